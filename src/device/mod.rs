@@ -1,0 +1,4 @@
+pub mod mos;
+pub mod tap;
+
+pub use mos::{MosRow, RowLayout, RowNames, Strip};

@@ -1,0 +1,12 @@
+pub mod cell;
+pub mod device;
+pub mod error;
+pub mod geom;
+pub mod prim;
+pub mod route;
+pub mod tech;
+pub mod tile;
+pub mod value;
+pub mod write;
+
+pub use error::{Error, Result};

@@ -1,0 +1,169 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Args, Parser, Subcommand};
+
+use wacstriptile::cell::Cell;
+use wacstriptile::geom::um;
+use wacstriptile::prim::mirror::{self, MirrorParams};
+use wacstriptile::tech::{MosKind, Rules};
+use wacstriptile::tile::Pattern;
+use wacstriptile::write::{self, gds, lef, spice};
+use wacstriptile::{value, Error, Result};
+
+#[derive(Parser)]
+#[command(name = "wacstriptile", version, about = "SKY130 layout primitives and a cathode-strip readout front end")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Draw a primitive and write its SPICE, GDS and LEF.
+    #[command(subcommand)]
+    Prim(Prim),
+}
+
+#[derive(Subcommand)]
+enum Prim {
+    /// A current mirror of thick-oxide MOS units in one row.
+    Mirror(MirrorArgs),
+}
+
+#[derive(Args)]
+struct MirrorArgs {
+    /// Device kind: nfet_g5v0d10v5.
+    #[arg(long, default_value = "nfet_g5v0d10v5")]
+    dev: String,
+    /// Unit counts of the devices, the first diode-connected, such as 1:1:4.
+    #[arg(long, default_value = "1:1")]
+    ratio: String,
+    /// Width of one unit in um (SPICE suffixes allowed).
+    #[arg(long, default_value = "4")]
+    w: String,
+    /// Gate length in um (SPICE suffixes allowed).
+    #[arg(long, default_value = "1")]
+    l: String,
+    /// ABBA (common centroid), ABAB (interdigitated), or one letter per finger.
+    #[arg(long, default_value = "ABBA")]
+    pattern: String,
+    /// Dummy fingers at each row end.
+    #[arg(long, default_value = "1")]
+    dummies: String,
+    /// Leave the first device's gate apart from its drain, as port G.
+    #[arg(long)]
+    no_diode: bool,
+    /// Also write the bench view under a linear threshold gradient to this file.
+    #[arg(long)]
+    gradient_view: Option<PathBuf>,
+    #[command(flatten)]
+    output: Output,
+}
+
+#[derive(Args)]
+struct Output {
+    /// Prefix of the three files written; the cell takes its last part as its name.
+    #[arg(short = 'o', long = "output")]
+    prefix: Option<PathBuf>,
+    /// Print the summary as one JSON object.
+    #[arg(long)]
+    json: bool,
+}
+
+fn main() -> ExitCode {
+    let cli = match Cli::try_parse() {
+        Ok(cli) => cli,
+        Err(e) if !e.use_stderr() => {
+            let _ = e.print();
+            return ExitCode::SUCCESS;
+        }
+        Err(e) => {
+            let text = e.to_string();
+            eprintln!("{}", text.lines().next().unwrap_or("error: bad arguments"));
+            return ExitCode::from(2);
+        }
+    };
+    match run(cli) {
+        Ok(line) => {
+            println!("{line}");
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("error: {e}");
+            ExitCode::from(e.exit_code() as u8)
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<String> {
+    let rules = Rules::SKY130;
+    match cli.command {
+        Command::Prim(Prim::Mirror(args)) => {
+            let ratio = value::ratio("--ratio", &args.ratio)?;
+            let kind = MosKind::from_name(&args.dev).ok_or_else(|| {
+                let allowed: Vec<&str> = MosKind::ALL.iter().map(|k| k.short_name()).collect();
+                Error::argument("--dev", &args.dev, format!("unknown device; allowed {}", allowed.join(", ")))
+            })?;
+            let width = value::length_nm("--w", &args.w)?;
+            let length = value::length_nm("--l", &args.l)?;
+            let pattern = Pattern::parse(&args.pattern).ok_or_else(|| {
+                Error::argument("--pattern", &args.pattern, "allowed ABBA, ABAB, or one capital letter per finger, A for the first device")
+            })?;
+            let dummies = value::count("--dummies", &args.dummies)?;
+            let default_name = format!("mirror_{}_{}", kind.short_name(), args.ratio.replace(':', "_"));
+            let (prefix, name) = output_prefix(args.output.prefix.as_deref(), &default_name)?;
+            let params = MirrorParams { name, kind, ratio, width, length, pattern, dummies, diode: !args.no_diode };
+            let built = mirror::draw(&params, &rules)?;
+            let mut files = views(&built.cell, &prefix, &["B"])?;
+            if let Some(path) = &args.gradient_view {
+                files.push((path.clone(), spice::gradient_view(&built.cell, built.pitch).into_bytes()));
+            }
+            write::write_all(&files)?;
+            Ok(summary(&built.cell, args.output.json))
+        }
+    }
+}
+
+/// The prefix and the cell name, its last part, which must be a legal cell name.
+fn output_prefix(given: Option<&Path>, default_name: &str) -> Result<(PathBuf, String)> {
+    let prefix = given.map(Path::to_path_buf).unwrap_or_else(|| Path::new("build").join(default_name));
+    let name = prefix.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let legal = name.starts_with(|c: char| c.is_ascii_alphabetic()) && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !legal {
+        return Err(Error::argument("-o", &prefix.display().to_string(), "the last part names the cell: a letter, then letters, digits or _"));
+    }
+    Ok((prefix, name))
+}
+
+fn with_extension(prefix: &Path, extension: &str) -> PathBuf {
+    let mut name = prefix.as_os_str().to_owned();
+    name.push(".");
+    name.push(extension);
+    PathBuf::from(name)
+}
+
+fn views(cell: &Cell, prefix: &Path, ground: &[&str]) -> Result<Vec<(PathBuf, Vec<u8>)>> {
+    Ok(vec![
+        (with_extension(prefix, "spice"), spice::netlist(cell).into_bytes()),
+        (with_extension(prefix, "gds"), gds::to_bytes(cell)?),
+        (with_extension(prefix, "lef"), lef::to_string(cell, ground)?.into_bytes()),
+    ])
+}
+
+fn summary(cell: &Cell, json: bool) -> String {
+    let (w, h) = (cell.width(), cell.height());
+    let area = um(w) * um(h);
+    if json {
+        serde_json::json!({
+            "cell": cell.name,
+            "width_um": um(w),
+            "height_um": um(h),
+            "area_um2": (area * 1e4).round() / 1e4,
+            "devices": cell.device_count(),
+        })
+        .to_string()
+    } else {
+        format!("{} width {:.3} um height {:.3} um area {:.2} um2 devices {}", cell.name, um(w), um(h), area, cell.device_count())
+    }
+}

@@ -1,0 +1,182 @@
+use crate::cell::Cell;
+use crate::device::mos::{lone_footprint, MosRow, RowNames};
+use crate::device::tap::ptap_strip;
+use crate::error::{Error, Result};
+use crate::geom::{bounding_box, Nm, Rect};
+use crate::route::{mcon, met1_tracks, track_width};
+use crate::tech::{Layer, MosKind, Rules};
+use crate::tile::{plan_row, Pattern, Request, RowPlan};
+
+/// Greatest number of fingers in one row, dummies included.
+pub const MAX_FINGERS: u32 = 400;
+pub const MAX_DUMMIES: u32 = 4;
+
+/// A current mirror: devices of one kind and size in one row, `ratio[i]` units each, the
+/// first diode-connected unless `diode` is false.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MirrorParams {
+    pub name: String,
+    pub kind: MosKind,
+    pub ratio: Vec<u32>,
+    /// Width of one unit device, nm.
+    pub width: Nm,
+    pub length: Nm,
+    pub pattern: Pattern,
+    /// Dummy fingers at each row end.
+    pub dummies: u32,
+    pub diode: bool,
+}
+
+pub struct Mirror {
+    pub cell: Cell,
+    pub plan: RowPlan,
+    /// Distance between neighbouring gates of the row.
+    pub pitch: Nm,
+}
+
+impl MirrorParams {
+    pub fn can_split(&self, rules: &Rules) -> bool {
+        let half = self.width / 2;
+        self.width % 2 == 0 && half >= self.kind.min_width() && rules.on_grid(half)
+    }
+
+    /// Refuse what the kit or the row can't give, naming the argument and what is allowed.
+    pub fn check(&self, rules: &Rules) -> Result<RowPlan> {
+        let kind = self.kind;
+        let um = |v: Nm| crate::device::mos::format_um(v);
+        if self.width < kind.min_width() || self.width > kind.max_width() || !rules.on_grid(self.width) {
+            return Err(Error::argument(
+                "--w",
+                &um(self.width),
+                format!("{} allows a width of {} to {} um on the {} nm grid", kind.short_name(), um(kind.min_width()), um(kind.max_width()), rules.x_1b_grid),
+            ));
+        }
+        if self.length < kind.min_length() || self.length > kind.max_length() || !rules.on_grid(self.length) {
+            return Err(Error::argument(
+                "--l",
+                &um(self.length),
+                format!("{} allows a length of {} to {} um on the {} nm grid", kind.short_name(), um(kind.min_length()), um(kind.max_length()), rules.x_1b_grid),
+            ));
+        }
+        let ratio_text = self.ratio.iter().map(|r| r.to_string()).collect::<Vec<_>>().join(":");
+        if self.ratio.is_empty() || self.ratio.len() > 26 || self.ratio.contains(&0) {
+            return Err(Error::argument("--ratio", &ratio_text, "give 1 to 26 whole unit counts of 1 or more, such as 1:1:4"));
+        }
+        if self.dummies > MAX_DUMMIES {
+            return Err(Error::argument("--dummies", &self.dummies.to_string(), format!("allowed 0 to {MAX_DUMMIES} dummy fingers at each row end")));
+        }
+        let request = Request { units: &self.ratio, pattern: &self.pattern, dummies: self.dummies, can_split: self.can_split(rules) };
+        let pattern_text = match &self.pattern {
+            Pattern::CommonCentroid => "ABBA".to_string(),
+            Pattern::Interdigitated => "ABAB".to_string(),
+            Pattern::Explicit(o) => o.iter().map(|&d| (b'A' + d as u8) as char).collect(),
+        };
+        let plan = plan_row(&request).map_err(|why| Error::argument("--pattern", &pattern_text, why))?;
+        let fingers = plan.fingers().count() as u32;
+        if fingers > MAX_FINGERS {
+            return Err(Error::argument("--ratio", &ratio_text, format!("the row would hold {fingers} fingers, allowed {MAX_FINGERS} at most")));
+        }
+        Ok(plan)
+    }
+
+    /// Sum of the footprints of the unit devices each drawn alone.
+    pub fn lone_footprint_nm2(&self, rules: &Rules) -> i64 {
+        let units: u32 = self.ratio.iter().sum();
+        lone_footprint(rules, self.kind, self.width, self.length).area() * units as i64
+    }
+}
+
+pub fn draw(params: &MirrorParams, rules: &Rules) -> Result<Mirror> {
+    let plan = params.check(rules)?;
+    let finger_width = params.width / plan.fingers_per_unit as Nm;
+    let drains: Vec<String> = (0..params.ratio.len()).map(|d| format!("D{d}")).collect();
+    let names = RowNames {
+        source: "S".into(),
+        drains: drains.clone(),
+        gate: if params.diode { "D0".into() } else { "G".into() },
+        body: "B".into(),
+    };
+    let mut track_nets = vec![names.source.clone()];
+    track_nets.extend(drains.iter().cloned());
+
+    // tracks over the diffusion, placed first so the strips reach them
+    let probe = met1_tracks(rules, &track_nets, 0, 1, finger_width / 2);
+    let half_cut = rules.ct_1_size / 2;
+    let reach = (probe[0].centre_y() - half_cut, probe[probe.len() - 1].centre_y() + half_cut);
+
+    let mut cell = Cell::new(&params.name);
+    let row = MosRow { kind: params.kind, finger_width, length: params.length, plan: &plan, strip_reach: reach, names: names.clone() };
+    let layout = row.draw(&mut cell, rules);
+    let diffusion = bounding_box(&layout.diffusion).expect("a row has diffusion");
+
+    // gate strap, and the diode tie of the first device
+    let mut gate_li = layout.gate_li;
+    if params.diode {
+        for strip in layout.strips.iter().filter(|s| names.net(s.net) == names.gate) {
+            cell.add_net(Layer::Li, Rect::new(strip.li.x0, strip.li.y1 - rules.li_1_width, strip.li.x1, gate_li.y1), &names.gate);
+            gate_li = gate_li.union(&Rect::new(strip.li.x0, gate_li.y0, strip.li.x1, gate_li.y1));
+        }
+    }
+    cell.add_net(Layer::Li, gate_li, &names.gate);
+
+    // tracks and their drops
+    let tracks = met1_tracks(rules, &track_nets, diffusion.x0, diffusion.x1, finger_width / 2);
+    for strip in &layout.strips {
+        let net = names.net(strip.net);
+        let track = tracks.iter().find(|t| t.net == net).expect("every strip's net has a track");
+        mcon(&mut cell, rules, (strip.li.x0 + strip.li.x1) / 2, track.centre_y(), net);
+    }
+    for track in &tracks {
+        cell.add_pin(&track.net, Layer::Met1, track.rect);
+    }
+    if !params.diode {
+        let cuts = crate::device::tap::row_of(rules.ct_1_size, rules.ct_2_spacing, gate_li.x0, gate_li.x1, rules.x_1b_grid);
+        let y = (gate_li.y0 + gate_li.y1) / 2;
+        for &x in &cuts {
+            mcon(&mut cell, rules, x + half_cut, y, &names.gate);
+        }
+        let met1 = Rect::new(
+            cuts[0] - rules.m1_5_enclosure_one_way,
+            y - track_width(rules) / 2,
+            cuts[cuts.len() - 1] + rules.ct_1_size + rules.m1_5_enclosure_one_way,
+            y - track_width(rules) / 2 + track_width(rules),
+        );
+        cell.add_pin(&names.gate, Layer::Met1, met1);
+    }
+
+    // substrate tap below the row
+    let lowest_track = tracks[0].rect.y0;
+    let tap_li_drop = rules.licon_5a_diff_enclosure;
+    let tap_met1_drop = crate::device::tap::ptap_met1_drop(rules);
+    let top = [
+        diffusion.y0 - rules.difftap_15b_mv_ndiff_to_ptap,
+        diffusion.y0 - rules.hvntm_3_enclosure - rules.hvntm_6a_to_ptap,
+        diffusion.y0 - rules.poly_8_endcap - rules.poly_5_to_tap,
+        layout.li_bottom - rules.li_3_spacing + tap_li_drop,
+        lowest_track - rules.m1_2_spacing + tap_met1_drop,
+    ]
+    .into_iter()
+    .min()
+    .expect("five bounds");
+    let top = top - top.rem_euclid(rules.x_1b_grid);
+    let tap_met1 = ptap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body);
+    cell.add_pin(&names.body, Layer::Met1, tap_met1);
+
+    // thick-oxide marker over diffusion and tap
+    let difftap: Vec<Rect> = cell.shapes.iter().filter(|s| matches!(s.layer, Layer::Diff | Layer::Tap)).map(|s| s.rect).collect();
+    let marker = bounding_box(&difftap).expect("diffusion is drawn").grow(rules.hvdifftap_22_hvi_enclosure.max(rules.hvntm_3_enclosure));
+    cell.add(Layer::Hvi, marker);
+
+    cell.ports = drains;
+    cell.ports.push(names.source.clone());
+    if !params.diode {
+        cell.ports.push(names.gate.clone());
+    }
+    cell.ports.push(names.body.clone());
+    cell.normalise();
+    let pitch = params.length + MosRow::inner_region(rules);
+    Ok(Mirror { cell, plan, pitch })
+}
+
+#[cfg(test)]
+mod tests;

@@ -1,0 +1,7 @@
+mod devices;
+mod layers;
+mod rules;
+
+pub use devices::MosKind;
+pub use layers::{GdsLayer, Layer};
+pub use rules::Rules;

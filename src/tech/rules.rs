@@ -1,0 +1,174 @@
+use crate::geom::Nm;
+
+/// The SKY130 rule values that the generators draw against, in nm (areas in nm2).
+///
+/// Each field is named after its rule in the kit's rule sources. Generators take a `Rules`
+/// so that a test can move one value and see the drawing follow it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Rules {
+    /// x.1b: every vertex on the manufacturing grid
+    pub x_1b_grid: Nm,
+    /// difftap.1: least tap width
+    pub difftap_1_tap_width: Nm,
+    /// difftap.14: least width of diffusion inside hvi
+    pub difftap_14_mv_diff_width: Nm,
+    /// difftap.15a: least spacing of diffusion inside hvi
+    pub difftap_15a_mv_diff_spacing: Nm,
+    /// difftap.15b: least spacing of MV n+ diffusion to MV p+ tap
+    pub difftap_15b_mv_ndiff_to_ptap: Nm,
+    /// poly.1a: least poly width
+    pub poly_1a_width: Nm,
+    /// poly.2: least poly spacing
+    pub poly_2_spacing: Nm,
+    /// poly.4: least spacing of field poly to diffusion
+    pub poly_4_to_diff: Nm,
+    /// poly.5: least spacing of poly to tap
+    pub poly_5_to_tap: Nm,
+    /// poly.7: least extension of diffusion past a gate
+    pub poly_7_diff_past_gate: Nm,
+    /// poly.8: least extension of poly past diffusion (endcap)
+    pub poly_8_endcap: Nm,
+    /// hvpoly.13: least gate length inside hvi
+    pub hvpoly_13_gate_length: Nm,
+    /// licon.1: licon size
+    pub licon_1_size: Nm,
+    /// licon.2: least licon spacing
+    pub licon_2_spacing: Nm,
+    /// licon.4: least spacing of a diffusion licon to npc
+    pub licon_4_to_npc: Nm,
+    /// licon.5a: least enclosure of a licon by diffusion
+    pub licon_5a_diff_enclosure: Nm,
+    /// licon.5c: least enclosure of a licon by diffusion on one pair of opposite sides
+    pub licon_5c_diff_enclosure_one_way: Nm,
+    /// licon.7: least enclosure of a licon by tap on one pair of opposite sides
+    pub licon_7_tap_enclosure_one_way: Nm,
+    /// licon.8: least enclosure of a poly licon by poly
+    pub licon_8_poly_enclosure: Nm,
+    /// licon.8a: least enclosure of a poly licon by poly on one pair of opposite sides
+    pub licon_8a_poly_enclosure_one_way: Nm,
+    /// licon.11: least spacing of a diffusion licon to a gate
+    pub licon_11_to_gate: Nm,
+    /// licon.14: least spacing of a poly licon to diffusion
+    pub licon_14_poly_licon_to_diff: Nm,
+    /// licon.15: least enclosure of a poly licon by npc
+    pub licon_15_npc_enclosure: Nm,
+    /// npc.1: least npc width
+    pub npc_1_width: Nm,
+    /// li.1: least li width
+    pub li_1_width: Nm,
+    /// li.3: least li spacing
+    pub li_3_spacing: Nm,
+    /// li.5: least enclosure of a licon by li on one pair of opposite sides
+    pub li_5_enclosure_one_way: Nm,
+    /// li.6: least li area, nm2
+    pub li_6_area: i64,
+    /// ct.1: mcon size
+    pub ct_1_size: Nm,
+    /// ct.2: least mcon spacing
+    pub ct_2_spacing: Nm,
+    /// m1.1: least met1 width
+    pub m1_1_width: Nm,
+    /// m1.2: least met1 spacing
+    pub m1_2_spacing: Nm,
+    /// m1.4: least enclosure of an mcon by met1
+    pub m1_4_enclosure: Nm,
+    /// m1.5: least enclosure of an mcon by met1 on one pair of opposite sides
+    pub m1_5_enclosure_one_way: Nm,
+    /// m1.6: least met1 area, nm2
+    pub m1_6_area: i64,
+    /// nsd.5a: least enclosure of n+ diffusion by nsdm (psd.5a and .5b alike for psdm)
+    pub nsd_5a_enclosure: Nm,
+    /// nsd.1: least nsdm and psdm width
+    pub nsd_1_width: Nm,
+    /// hvdifftap.22: least enclosure of diffusion or tap by hvi
+    pub hvdifftap_22_hvi_enclosure: Nm,
+    /// hvi.1: least hvi width
+    pub hvi_1_width: Nm,
+    /// hvntm.1: least hvntm width
+    pub hvntm_1_width: Nm,
+    /// hvntm.3: least enclosure of MV n+ diffusion by hvntm
+    pub hvntm_3_enclosure: Nm,
+    /// hvntm.6a: least spacing of hvntm to p+ tap
+    pub hvntm_6a_to_ptap: Nm,
+    /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well
+    pub lu_2_tap_distance: Nm,
+}
+
+impl Rules {
+    pub const SKY130: Rules = Rules {
+        x_1b_grid: 5,
+        difftap_1_tap_width: 150,
+        difftap_14_mv_diff_width: 290,
+        difftap_15a_mv_diff_spacing: 300,
+        difftap_15b_mv_ndiff_to_ptap: 370,
+        poly_1a_width: 150,
+        poly_2_spacing: 210,
+        poly_4_to_diff: 75,
+        poly_5_to_tap: 55,
+        poly_7_diff_past_gate: 250,
+        poly_8_endcap: 130,
+        hvpoly_13_gate_length: 500,
+        licon_1_size: 170,
+        licon_2_spacing: 170,
+        licon_4_to_npc: 90,
+        licon_5a_diff_enclosure: 40,
+        licon_5c_diff_enclosure_one_way: 60,
+        licon_7_tap_enclosure_one_way: 120,
+        licon_8_poly_enclosure: 50,
+        licon_8a_poly_enclosure_one_way: 80,
+        licon_11_to_gate: 55,
+        licon_14_poly_licon_to_diff: 190,
+        licon_15_npc_enclosure: 100,
+        npc_1_width: 270,
+        li_1_width: 170,
+        li_3_spacing: 170,
+        li_5_enclosure_one_way: 80,
+        li_6_area: 56_100,
+        ct_1_size: 170,
+        ct_2_spacing: 190,
+        m1_1_width: 140,
+        m1_2_spacing: 140,
+        m1_4_enclosure: 30,
+        m1_5_enclosure_one_way: 60,
+        m1_6_area: 83_000,
+        nsd_5a_enclosure: 125,
+        nsd_1_width: 380,
+        hvdifftap_22_hvi_enclosure: 180,
+        hvi_1_width: 600,
+        hvntm_1_width: 700,
+        hvntm_3_enclosure: 185,
+        hvntm_6a_to_ptap: 185,
+        lu_2_tap_distance: 15_000,
+    };
+
+    /// Round a length up to the manufacturing grid.
+    pub fn grid_up(&self, value: Nm) -> Nm {
+        let g = self.x_1b_grid;
+        (value + g - 1).div_euclid(g) * g
+    }
+
+    pub fn on_grid(&self, value: Nm) -> bool {
+        value % self.x_1b_grid == 0
+    }
+}
+
+impl Default for Rules {
+    fn default() -> Self {
+        Rules::SKY130
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn grid_rounds_up() {
+        let r = Rules::SKY130;
+        assert_eq!(r.grid_up(0), 0);
+        assert_eq!(r.grid_up(1), 5);
+        assert_eq!(r.grid_up(5), 5);
+        assert_eq!(r.grid_up(6), 10);
+        assert!(r.on_grid(4000) && !r.on_grid(4002));
+    }
+}
