@@ -162,10 +162,11 @@ pub fn draw(params: &MirrorParams, rules: &Rules) -> Result<Mirror> {
     let tap_met1 = ptap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body);
     cell.add_pin(&names.body, Layer::Met1, tap_met1);
 
-    // thick-oxide marker over diffusion and tap
+    // thick-oxide marker over diffusion, tap and all poly, which may not straddle it
     let difftap: Vec<Rect> = cell.shapes.iter().filter(|s| matches!(s.layer, Layer::Diff | Layer::Tap)).map(|s| s.rect).collect();
     let marker = bounding_box(&difftap).expect("diffusion is drawn").grow(rules.hvdifftap_22_hvi_enclosure.max(rules.hvntm_3_enclosure));
-    cell.add(Layer::Hvi, marker);
+    let poly = bounding_box(&cell.rects_on(Layer::Poly)).expect("gates are drawn");
+    cell.add(Layer::Hvi, marker.union(&poly));
 
     cell.ports = drains;
     cell.ports.push(names.source.clone());

@@ -1,1 +1,301 @@
+use super::*;
+use crate::geom::Rect;
+use crate::tile::Pattern;
 
+fn mir114() -> MirrorParams {
+    MirrorParams {
+        name: "mir114".into(),
+        kind: MosKind::Nfet5v,
+        ratio: vec![1, 1, 4],
+        width: 4000,
+        length: 1000,
+        pattern: Pattern::CommonCentroid,
+        dummies: 1,
+        diode: true,
+    }
+}
+
+fn rects(cell: &Cell, layer: Layer) -> Vec<Rect> {
+    cell.rects_on(layer)
+}
+
+fn inside_any(r: &Rect, outer: &[Rect]) -> bool {
+    outer.iter().any(|o| o.contains(r))
+}
+
+fn overlapping_any(r: &Rect, others: &[Rect]) -> bool {
+    others.iter().any(|o| o.overlaps(r))
+}
+
+/// Least spacing between shapes of the two sets that neither touch nor belong to one piece.
+fn spacing(a: &[Rect], b: &[Rect]) -> Nm {
+    let mut least = Nm::MAX;
+    for x in a {
+        for y in b {
+            if x.touches(y) {
+                continue;
+            }
+            least = least.min(x.spacing_to(y));
+        }
+    }
+    least
+}
+
+/// Least spacing between shapes of one layer that do not touch; a notch inside one piece
+/// counts as DRC counts it.
+fn same_layer_spacing(rs: &[Rect]) -> Nm {
+    let mut least = Nm::MAX;
+    for (i, x) in rs.iter().enumerate() {
+        for y in &rs[i + 1..] {
+            if !x.touches(y) {
+                least = least.min(x.spacing_to(y));
+            }
+        }
+    }
+    least
+}
+
+/// Least enclosure of each inner shape by the outer shape that encloses it best.
+fn enclosure(outer: &[Rect], inner: &[Rect]) -> Nm {
+    inner.iter().map(|i| outer.iter().map(|o| o.enclosure_of(i)).max().unwrap_or(Nm::MIN)).min().unwrap_or(Nm::MAX)
+}
+
+/// Least enclosure on the better pair of opposite sides.
+fn enclosure_one_way(outer: &[Rect], inner: &[Rect]) -> Nm {
+    inner
+        .iter()
+        .map(|i| {
+            outer
+                .iter()
+                .filter(|o| o.contains(i))
+                .map(|o| ((i.x0 - o.x0).min(o.x1 - i.x1)).max((i.y0 - o.y0).min(o.y1 - i.y1)))
+                .max()
+                .unwrap_or(Nm::MIN)
+        })
+        .min()
+        .unwrap_or(Nm::MAX)
+}
+
+fn min_width(rs: &[Rect]) -> Nm {
+    rs.iter().map(|r| r.width().min(r.height())).min().unwrap_or(Nm::MAX)
+}
+
+fn gates(cell: &Cell) -> Vec<Rect> {
+    let diff = rects(cell, Layer::Diff);
+    let mut out = Vec::new();
+    for p in rects(cell, Layer::Poly) {
+        for d in &diff {
+            if p.overlaps(d) {
+                out.push(Rect::new(p.x0.max(d.x0), p.y0.max(d.y0), p.x1.min(d.x1), p.y1.min(d.y1)));
+            }
+        }
+    }
+    out
+}
+
+fn diff_licons(cell: &Cell) -> Vec<Rect> {
+    let diff = rects(cell, Layer::Diff);
+    rects(cell, Layer::Licon).into_iter().filter(|l| inside_any(l, &diff)).collect()
+}
+
+fn tap_licons(cell: &Cell) -> Vec<Rect> {
+    let tap = rects(cell, Layer::Tap);
+    rects(cell, Layer::Licon).into_iter().filter(|l| inside_any(l, &tap)).collect()
+}
+
+fn poly_licons(cell: &Cell) -> Vec<Rect> {
+    let poly = rects(cell, Layer::Poly);
+    rects(cell, Layer::Licon).into_iter().filter(|l| overlapping_any(l, &poly)).collect()
+}
+
+type Measure = fn(&Cell) -> Nm;
+
+/// The rules the mirror draws against: the kit's value and the drawn figure.
+fn table() -> Vec<(&'static str, fn(&Rules) -> Nm, fn(&mut Rules) -> &mut Nm, Measure)> {
+    vec![
+        ("licon.1", |r| r.licon_1_size, |r| &mut r.licon_1_size, |c| min_width(&rects(c, Layer::Licon))),
+        ("licon.2", |r| r.licon_2_spacing, |r| &mut r.licon_2_spacing, |c| same_layer_spacing(&rects(c, Layer::Licon))),
+        ("licon.5a", |r| r.licon_5a_diff_enclosure, |r| &mut r.licon_5a_diff_enclosure, |c| enclosure(&rects(c, Layer::Diff), &diff_licons(c))),
+        ("licon.5c", |r| r.licon_5c_diff_enclosure_one_way, |r| &mut r.licon_5c_diff_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Diff), &diff_licons(c))),
+        ("licon.7", |r| r.licon_7_tap_enclosure_one_way, |r| &mut r.licon_7_tap_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Tap), &tap_licons(c))),
+        ("licon.8", |r| r.licon_8_poly_enclosure, |r| &mut r.licon_8_poly_enclosure, |c| enclosure(&rects(c, Layer::Poly), &poly_licons(c))),
+        ("licon.8a", |r| r.licon_8a_poly_enclosure_one_way, |r| &mut r.licon_8a_poly_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Poly), &poly_licons(c))),
+        ("licon.11", |r| r.licon_11_to_gate, |r| &mut r.licon_11_to_gate, |c| spacing(&diff_licons(c), &gates(c))),
+        ("licon.14", |r| r.licon_14_poly_licon_to_diff, |r| &mut r.licon_14_poly_licon_to_diff, |c| spacing(&poly_licons(c), &rects(c, Layer::Diff))),
+        ("licon.15", |r| r.licon_15_npc_enclosure, |r| &mut r.licon_15_npc_enclosure, |c| enclosure(&rects(c, Layer::Npc), &poly_licons(c))),
+        ("licon.4", |r| r.licon_4_to_npc, |r| &mut r.licon_4_to_npc, |c| spacing(&diff_licons(c), &rects(c, Layer::Npc))),
+        ("poly.2", |r| r.poly_2_spacing, |r| &mut r.poly_2_spacing, |c| same_layer_spacing(&rects(c, Layer::Poly))),
+        ("poly.5", |r| r.poly_5_to_tap, |r| &mut r.poly_5_to_tap, |c| spacing(&rects(c, Layer::Poly), &rects(c, Layer::Tap))),
+        ("poly.7", |r| r.poly_7_diff_past_gate, |r| &mut r.poly_7_diff_past_gate, |c| {
+            let g = gates(c);
+            rects(c, Layer::Diff).iter().map(|d| g.iter().filter(|x| d.contains(x)).map(|x| (x.x0 - d.x0).min(d.x1 - x.x1)).min().unwrap_or(Nm::MAX)).min().unwrap_or(Nm::MAX)
+        }),
+        ("poly.8", |r| r.poly_8_endcap, |r| &mut r.poly_8_endcap, |c| {
+            let d = rects(c, Layer::Diff);
+            rects(c, Layer::Poly).iter().filter(|p| overlapping_any(p, &d)).map(|p| d.iter().map(|x| x.y0 - p.y0).max().unwrap_or(0)).min().unwrap_or(Nm::MAX)
+        }),
+        ("li.1", |r| r.li_1_width, |r| &mut r.li_1_width, |c| min_width(&rects(c, Layer::Li))),
+        ("li.3", |r| r.li_3_spacing, |r| &mut r.li_3_spacing, |c| same_layer_spacing(&rects(c, Layer::Li))),
+        ("li.5", |r| r.li_5_enclosure_one_way, |r| &mut r.li_5_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Li), &rects(c, Layer::Licon))),
+        ("ct.1", |r| r.ct_1_size, |r| &mut r.ct_1_size, |c| min_width(&rects(c, Layer::Mcon))),
+        ("ct.2", |r| r.ct_2_spacing, |r| &mut r.ct_2_spacing, |c| same_layer_spacing(&rects(c, Layer::Mcon))),
+        ("m1.1", |r| r.m1_1_width, |r| &mut r.m1_1_width, |c| min_width(&rects(c, Layer::Met1))),
+        ("m1.2", |r| r.m1_2_spacing, |r| &mut r.m1_2_spacing, |c| same_layer_spacing(&rects(c, Layer::Met1))),
+        ("m1.4", |r| r.m1_4_enclosure, |r| &mut r.m1_4_enclosure, |c| enclosure(&rects(c, Layer::Met1), &rects(c, Layer::Mcon))),
+        ("m1.5", |r| r.m1_5_enclosure_one_way, |r| &mut r.m1_5_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Met1), &rects(c, Layer::Mcon))),
+        ("nsd.5a", |r| r.nsd_5a_enclosure, |r| &mut r.nsd_5a_enclosure, |c| enclosure(&rects(c, Layer::Nsdm), &rects(c, Layer::Diff)).min(enclosure(&rects(c, Layer::Psdm), &rects(c, Layer::Tap)))),
+        ("nsd.1", |r| r.nsd_1_width, |r| &mut r.nsd_1_width, |c| min_width(&rects(c, Layer::Nsdm)).min(min_width(&rects(c, Layer::Psdm)))),
+        ("hvdifftap.22", |r| r.hvdifftap_22_hvi_enclosure, |r| &mut r.hvdifftap_22_hvi_enclosure, |c| {
+            let mut difftap = rects(c, Layer::Diff);
+            difftap.extend(rects(c, Layer::Tap));
+            enclosure(&rects(c, Layer::Hvi), &difftap)
+        }),
+        ("hvntm.3", |r| r.hvntm_3_enclosure, |r| &mut r.hvntm_3_enclosure, |c| enclosure(&rects(c, Layer::Hvntm), &rects(c, Layer::Diff))),
+        ("hvntm.6a", |r| r.hvntm_6a_to_ptap, |r| &mut r.hvntm_6a_to_ptap, |c| spacing(&rects(c, Layer::Hvntm), &rects(c, Layer::Tap))),
+        ("hvntm.1", |r| r.hvntm_1_width, |r| &mut r.hvntm_1_width, |c| min_width(&rects(c, Layer::Hvntm))),
+        ("hvi.1", |r| r.hvi_1_width, |r| &mut r.hvi_1_width, |c| min_width(&rects(c, Layer::Hvi))),
+        ("difftap.14", |r| r.difftap_14_mv_diff_width, |r| &mut r.difftap_14_mv_diff_width, |c| min_width(&rects(c, Layer::Diff))),
+        ("difftap.15b", |r| r.difftap_15b_mv_ndiff_to_ptap, |r| &mut r.difftap_15b_mv_ndiff_to_ptap, |c| spacing(&rects(c, Layer::Diff), &rects(c, Layer::Tap))),
+        ("difftap.1", |r| r.difftap_1_tap_width, |r| &mut r.difftap_1_tap_width, |c| min_width(&rects(c, Layer::Tap))),
+    ]
+}
+
+fn drawn(params: &MirrorParams, rules: &Rules) -> Cell {
+    draw(params, rules).expect("the mirror draws").cell
+}
+
+#[test]
+fn mir114_meets_every_rule_it_draws_against() {
+    let kit = Rules::SKY130;
+    let cell = drawn(&mir114(), &kit);
+    for (name, value, _, measure) in table() {
+        let figure = measure(&cell);
+        assert!(figure >= value(&kit), "{name}: drawn {figure} nm, the rule needs {} nm", value(&kit));
+    }
+}
+
+/// Move each rule 5 nm under the kit's value. Where the rule sets the drawing, the drawing
+/// follows and the measure falls one grid step past the kit's limit, which shows the measure
+/// sees such a miss. Where another rule or the routing sets the figure, it stays legal.
+#[test]
+fn a_rule_moved_just_past_its_limit_moves_the_drawing() {
+    let kit = Rules::SKY130;
+    let mut binding = Vec::new();
+    for (name, value, field, measure) in table() {
+        let mut moved = kit.clone();
+        *field(&mut moved) -= kit.x_1b_grid;
+        let figure = measure(&drawn(&mir114(), &moved));
+        if figure == value(&kit) - kit.x_1b_grid {
+            binding.push(name);
+        } else {
+            assert!(figure >= value(&kit), "{name}: a smaller rule value broke the kit's rule ({figure} nm)");
+        }
+    }
+    for expected in ["licon.1", "licon.11", "licon.14", "licon.15", "li.5", "ct.1", "m1.2", "m1.4", "hvntm.3", "nsd.5a", "poly.8"] {
+        assert!(binding.contains(&expected), "{expected} was expected to set the drawing; binding {binding:?}");
+    }
+}
+
+#[test]
+fn a_miss_of_one_grid_step_is_measured() {
+    let outer = [Rect::new(0, 0, 1000, 1000)];
+    let inner = [Rect::new(125, 125, 500, 500)];
+    assert_eq!(enclosure(&outer, &inner), 125);
+    let short = [Rect::new(120, 125, 500, 500)];
+    assert_eq!(enclosure(&outer, &short), 120);
+    let pair = [Rect::new(0, 0, 100, 100), Rect::new(265, 0, 400, 100)];
+    assert_eq!(same_layer_spacing(&pair), 165);
+    assert_eq!(spacing(&pair[..1], &pair[1..]), 165);
+    assert_eq!(spacing(&pair[1..], &pair[..1]), 165);
+}
+
+#[test]
+fn devices_and_ports_follow_the_ratio() {
+    let m = draw(&mir114(), &Rules::SKY130).unwrap();
+    assert_eq!(m.cell.ports, ["D0", "D1", "D2", "S", "B"]);
+    let active: Vec<_> = m.cell.devices.iter().filter(|d| !d.dummy).collect();
+    assert_eq!(active.len(), 12);
+    for (drain, count) in [("D0", 2), ("D1", 2), ("D2", 8)] {
+        assert_eq!(active.iter().filter(|d| d.terminals[0] == drain).count(), count, "{drain}");
+    }
+    assert!(active.iter().all(|d| d.terminals[1] == "D0" && d.terminals[2] == "S" && d.terminals[3] == "B"));
+    let dummies: Vec<_> = m.cell.devices.iter().filter(|d| d.dummy).collect();
+    assert_eq!(dummies.len(), 2);
+    assert!(dummies.iter().all(|d| d.terminals[1] == "S"));
+    assert_eq!(m.plan.breaks(), 0);
+}
+
+#[test]
+fn no_diode_brings_out_the_gate() {
+    let mut p = mir114();
+    p.diode = false;
+    let m = draw(&p, &Rules::SKY130).unwrap();
+    assert_eq!(m.cell.ports, ["D0", "D1", "D2", "S", "G", "B"]);
+    assert!(m.cell.pins.iter().any(|pin| pin.net == "G"));
+    assert!(m.cell.devices.iter().filter(|d| !d.dummy).all(|d| d.terminals[1] == "G"));
+}
+
+#[test]
+fn every_port_has_one_pin_on_met1() {
+    let m = draw(&mir114(), &Rules::SKY130).unwrap();
+    for port in &m.cell.ports {
+        let pins: Vec<_> = m.cell.pins.iter().filter(|p| &p.net == port).collect();
+        assert_eq!(pins.len(), 1, "{port}");
+        assert_eq!(pins[0].layer, Layer::Met1);
+    }
+}
+
+#[test]
+fn every_drawn_coordinate_is_on_the_grid() {
+    let rules = Rules::SKY130;
+    for pattern in [Pattern::CommonCentroid, Pattern::Interdigitated] {
+        let mut p = mir114();
+        p.pattern = pattern;
+        let cell = drawn(&p, &rules);
+        for s in &cell.shapes {
+            let r = s.rect;
+            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| rules.on_grid(*v)), "{:?} {:?}", s.layer, r);
+        }
+    }
+}
+
+#[test]
+fn rows_with_breaks_keep_diffusion_spacing() {
+    let rules = Rules::SKY130;
+    let mut p = mir114();
+    p.ratio = vec![1, 1, 1, 1];
+    let m = draw(&p, &rules).unwrap();
+    assert!(m.plan.breaks() > 0);
+    assert!(same_layer_spacing(&rects(&m.cell, Layer::Diff)) >= rules.difftap_15a_mv_diff_spacing);
+    for (name, value, _, measure) in table() {
+        assert!(measure(&m.cell) >= value(&rules), "{name} in a row with breaks");
+    }
+}
+
+#[test]
+fn lone_footprint_matches_a_hand_count() {
+    // one finger of 4 x 1 um: 0.285 um of contacted diffusion each side of the gate and
+    // 0.185 um of hvi round it give 1.94 um across. Twelve contacts centred in 4 um leave
+    // 0.045 um at each end and li runs 0.08 um past the last, so li ends 0.035 um above the
+    // diffusion; the gate contact sits 0.17 um above that and is 0.17 um tall, npc runs
+    // 0.1 um past it, and hvi reaches 0.185 um under the diffusion: 4.66 um in all.
+    let r = lone_footprint(&Rules::SKY130, MosKind::Nfet5v, 4000, 1000);
+    assert_eq!((r.width(), r.height()), (1940, 4660));
+}
+
+#[test]
+fn mir114_area_is_under_the_stretch_row() {
+    let cell = drawn(&mir114(), &Rules::SKY130);
+    let area = cell.width() as f64 * cell.height() as f64 / 1e6;
+    assert!(area < 150.0, "{area} um2");
+}
+
+#[test]
+fn poly_lies_inside_hvi() {
+    // hvpoly.14: poly may not straddle the thick-oxide marker, and no deck that signoff runs holds it
+    let cell = drawn(&mir114(), &Rules::SKY130);
+    let hvi = rects(&cell, Layer::Hvi);
+    for poly in rects(&cell, Layer::Poly) {
+        assert!(inside_any(&poly, &hvi), "{poly:?}");
+    }
+}

@@ -1,0 +1,55 @@
+CARGO ?= cargo
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIGNOFF ?= signoff
+BIN := target/release/wacstriptile
+SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
+
+# the specification's corners and mismatch samples, read from the locked limits
+SPEC_CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1; next} c && /^name/{gsub(/"/, "", $$3); printf "%s ", $$3; c=0}' signoff/prims.limits.toml)
+SPEC_MC := $(shell grep -h '^samples' signoff/*.limits.toml | awk '{print $$3}' | sort -u)
+CORNERS ?= $(SPEC_CORNERS)
+MC ?= $(SPEC_MC)
+
+CONFIGS := prims
+CELLS := build/mir114.gds
+
+.PHONY: all prims test implant-check signoff signoff-area spec-settings area clean
+
+all: prims
+
+$(BIN): $(SOURCES)
+	$(CARGO) build --release --locked
+
+prims: $(BIN)
+	$(BIN) prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/mir114 --gradient-view build/mir114_gradient.spice
+
+test: prims signoff-area
+	$(CARGO) test --release --locked
+	IMPLANT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/implant
+
+implant-check: prims
+	$(PYTHON_EXE) scripts/implant_check.py $(CELLS)
+
+# the area figure that the command's own area is compared with
+signoff-area: prims
+	$(SIGNOFF) run signoff/prims.toml --only lvs
+
+spec-settings:
+	@if [ -z "$(strip $(SPEC_CORNERS))" ] || [ -z "$(strip $(SPEC_MC))" ]; then \
+	  echo "the specification's corners or mismatch samples can't be read from signoff/*.limits.toml"; exit 2; \
+	fi
+	@if [ "$(sort $(CORNERS))" != "$(sort $(SPEC_CORNERS))" ] || [ "$(strip $(MC))" != "$(strip $(SPEC_MC))" ]; then \
+	  echo "make signoff runs the specification's corners ($(strip $(SPEC_CORNERS))) and $(strip $(SPEC_MC)) mismatch samples;" \
+	       "CORNERS=\"$(strip $(CORNERS))\" MC=$(strip $(MC)) differ, so nothing is run"; \
+	  exit 2; \
+	fi
+
+signoff: spec-settings prims
+	@for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || exit 1; done
+	$(MAKE) --no-print-directory implant-check
+
+area:
+	$(CARGO) run --release --locked --quiet --example area_table > doc/area.md
+
+clean:
+	rm -rf build
