@@ -74,7 +74,7 @@ Findings of the first review
      - A wide FET written as one line, ``w=2000 nf=200 l=0.5``, has no model bin, because the 5 V bins stop at 1010 um per instance.
      - high
      - One netlist line per finger, ``w`` of one finger and no ``nf``, which is also how Magic extracts it.
-     - The netlister tests in tests/views.rs (one line per finger of mir114 and no ``m=``) and lvs of mir114 in ``signoff run signoff/prims.toml``, where 14 extracted fingers match 14 lines. The channel's pulse bench with ``--schematic`` is still to run.
+     - ``netlist_has_one_kit_device_line_per_finger`` and ``netlist_width_follows_the_split`` in tests/views.rs, which read mir114's netlist back (14 lines of one finger each, no ``m=``), and lvs of mir114 in ``signoff run signoff/prims.toml``, where 14 extracted fingers match 14 lines. The channel's pulse bench with ``--schematic`` is still to run.
      - covered for the primitives
    * - 11
      - The MIM model adds 0.15 um to each side of a plate, so a 5 um unit is 6 % above its drawn area and the carray row was ambiguous.

@@ -1,20 +1,10 @@
 use wacstriptile::geom::um;
 use wacstriptile::prim::mirror::{self, MirrorParams};
-use wacstriptile::tech::{MosKind, Rules};
-use wacstriptile::tile::Pattern;
+use wacstriptile::tech::Rules;
 
 fn main() {
     let rules = Rules::SKY130;
-    let mir114 = MirrorParams {
-        name: "mir114".into(),
-        kind: MosKind::Nfet5v,
-        ratio: vec![1, 1, 4],
-        width: 4000,
-        length: 1000,
-        pattern: Pattern::CommonCentroid,
-        dummies: 1,
-        diode: true,
-    };
+    let mir114 = MirrorParams::mir114();
     let rows = [(
         "prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1",
         &mir114,

@@ -128,10 +128,15 @@ fn run(cli: Cli) -> Result<String> {
 /// The prefix and the cell name, its last part, which must be a legal cell name.
 fn output_prefix(given: Option<&Path>, default_name: &str) -> Result<(PathBuf, String)> {
     let prefix = given.map(Path::to_path_buf).unwrap_or_else(|| Path::new("build").join(default_name));
-    let name = prefix.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let text = prefix.to_string_lossy();
+    let name = if text.ends_with(std::path::MAIN_SEPARATOR) || text.ends_with('/') {
+        String::new()
+    } else {
+        prefix.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default()
+    };
     let legal = name.starts_with(|c: char| c.is_ascii_alphabetic()) && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
     if !legal {
-        return Err(Error::argument("-o", &prefix.display().to_string(), "the last part names the cell: a letter, then letters, digits or _"));
+        return Err(Error::argument("-o", &prefix.display().to_string(), "give a file prefix whose last part names the cell: a letter, then letters, digits or _"));
     }
     Ok((prefix, name))
 }

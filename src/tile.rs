@@ -105,22 +105,37 @@ pub struct Request<'a> {
 const BREAK_COST: u64 = 1000;
 const RUN_COST: u64 = 1;
 
-/// Order and orient the fingers of a row. The error says why the pattern can't be placed.
-pub fn plan_row(request: &Request) -> Result<RowPlan, String> {
-    let (fingers_per_unit, owners) = match request.pattern {
+/// Every way to order and orient the fingers of a row that the pattern allows: with whole
+/// units, and with units split into fingers of half width where that is legal. The caller
+/// keeps the one of least area. The error says why the pattern can't be placed.
+pub fn plan_rows(request: &Request) -> Result<Vec<RowPlan>, String> {
+    let candidates: Vec<(u32, Vec<usize>)> = match request.pattern {
         Pattern::CommonCentroid => common_centroid(request)?,
         Pattern::Interdigitated => {
-            let split = if request.can_split { 2 } else { 1 };
-            (split, interdigitated(request.units, split))
+            let mut splits = vec![1];
+            if request.can_split {
+                splits.push(2);
+            }
+            splits.into_iter().map(|split| (split, interdigitated(request.units, split))).collect()
         }
-        Pattern::Explicit(owners) => (explicit(request, owners)?, owners.clone()),
+        Pattern::Explicit(owners) => vec![(explicit(request, owners)?, owners.clone())],
     };
-    let mut items = orient(&owners);
-    add_dummies(&mut items, request.dummies);
-    Ok(RowPlan { fingers_per_unit, items })
+    Ok(candidates
+        .into_iter()
+        .map(|(fingers_per_unit, owners)| {
+            let mut items = orient(&owners);
+            add_dummies(&mut items, request.dummies);
+            RowPlan { fingers_per_unit, items }
+        })
+        .collect())
 }
 
-fn common_centroid(request: &Request) -> Result<(u32, Vec<usize>), String> {
+/// The first of the rows that `plan_rows` offers: whole units where they serve.
+pub fn plan_row(request: &Request) -> Result<RowPlan, String> {
+    plan_rows(request).map(|mut plans| plans.remove(0))
+}
+
+fn common_centroid(request: &Request) -> Result<Vec<(u32, Vec<usize>)>, String> {
     let odd: Vec<usize> = (0..request.units.len()).filter(|&i| request.units[i] % 2 == 1).collect();
     let mut candidates = Vec::new();
     if odd.len() <= 1 {
@@ -129,16 +144,14 @@ fn common_centroid(request: &Request) -> Result<(u32, Vec<usize>), String> {
     if request.can_split {
         candidates.push((2, mirrored(request.units, 2)));
     }
-    candidates
-        .into_iter()
-        .min_by_key(|(split, owners)| (count_breaks(owners), *split))
-        .ok_or_else(|| {
-            let names: Vec<String> = odd.iter().map(|i| format!("D{i}")).collect();
-            format!(
-                "{} have an odd unit count and the unit width can't be split into two legal fingers, so no row gives every device the array's centroid",
-                names.join(" and ")
-            )
-        })
+    if candidates.is_empty() {
+        let names: Vec<String> = odd.iter().map(|i| format!("D{i}")).collect();
+        return Err(format!(
+            "{} have an odd unit count and the unit width can't be split into two legal fingers, so no row gives every device the array's centroid",
+            names.join(" and ")
+        ));
+    }
+    Ok(candidates)
 }
 
 /// A row mirrored about its centre with the fewest diffusion breaks, then the fewest
@@ -313,10 +326,6 @@ fn orient(owners: &[usize]) -> Vec<Item> {
     items
 }
 
-fn count_breaks(owners: &[usize]) -> usize {
-    orient(owners).iter().filter(|i| matches!(i, Item::Break)).count()
-}
-
 /// Dummies share the end diffusion of the row and show the source outward.
 fn add_dummies(items: &mut Vec<Item>, dummies: u32) {
     let end_nets = |item: Option<&Item>| match item {
@@ -408,7 +417,10 @@ mod tests {
 
     #[test]
     fn interdigitated_keeps_pairs_whole() {
-        let p = plan(&[1, 1, 4], "ABAB", 1, true).unwrap();
+        let pattern = Pattern::Interdigitated;
+        let plans = plan_rows(&Request { units: &[1, 1, 4], pattern: &pattern, dummies: 1, can_split: true }).unwrap();
+        assert_eq!(plans.len(), 2);
+        let p = plans.into_iter().find(|p| p.fingers_per_unit == 2).unwrap();
         assert_eq!(p.breaks(), 0);
         assert_eq!(owners(&p), ".CCAACCBBCCCC.");
     }

@@ -45,8 +45,20 @@ else
   let gradient_err_pct = gradient_err4_pct
 end
 
+let err1_signed_pct = 100*(i(vsense1)/i(vsense0) - 1)
+let err4_signed_pct = 100*(i(vsense2)/i(vsense0) - 4)/4
+
 print vref iref_ua err1_pct err4_pct ratio_err_pct
+print err1_signed_pct err4_signed_pct
 print gradient_err1_pct gradient_err4_pct gradient_err_pct
+
+* gm/Id of the diode from a 1 % step of the reference
+set vref_before = $&vref
+let istep = 1.01*i(vsense0)
+alter iref0 dc = $&istep
+op
+let gm_over_id = ln(1.01)/(v(d0) - $vref_before)
+print gm_over_id
 .endc
 
 .end

@@ -5,7 +5,7 @@ use crate::error::{Error, Result};
 use crate::geom::{bounding_box, Nm, Rect};
 use crate::route::{mcon, met1_tracks, track_width};
 use crate::tech::{Layer, MosKind, Rules};
-use crate::tile::{plan_row, Pattern, Request, RowPlan};
+use crate::tile::{plan_rows, Pattern, Request, RowPlan};
 
 /// Greatest number of fingers in one row, dummies included.
 pub const MAX_FINGERS: u32 = 400;
@@ -35,13 +35,28 @@ pub struct Mirror {
 }
 
 impl MirrorParams {
+    /// The 1:1:4 mirror of the specification, `mir114`.
+    pub fn mir114() -> MirrorParams {
+        MirrorParams {
+            name: "mir114".into(),
+            kind: MosKind::Nfet5v,
+            ratio: vec![1, 1, 4],
+            width: 4000,
+            length: 1000,
+            pattern: Pattern::CommonCentroid,
+            dummies: 1,
+            diode: true,
+        }
+    }
+
     pub fn can_split(&self, rules: &Rules) -> bool {
         let half = self.width / 2;
         self.width % 2 == 0 && half >= self.kind.min_width() && rules.on_grid(half)
     }
 
-    /// Refuse what the kit or the row can't give, naming the argument and what is allowed.
-    pub fn check(&self, rules: &Rules) -> Result<RowPlan> {
+    /// Refuse what the kit or the row can't give, naming the argument and what is allowed,
+    /// and return the rows the pattern allows.
+    pub fn check(&self, rules: &Rules) -> Result<Vec<RowPlan>> {
         let kind = self.kind;
         let um = |v: Nm| crate::device::mos::format_um(v);
         if self.width < kind.min_width() || self.width > kind.max_width() || !rules.on_grid(self.width) {
@@ -71,12 +86,12 @@ impl MirrorParams {
             Pattern::Interdigitated => "ABAB".to_string(),
             Pattern::Explicit(o) => o.iter().map(|&d| (b'A' + d as u8) as char).collect(),
         };
-        let plan = plan_row(&request).map_err(|why| Error::argument("--pattern", &pattern_text, why))?;
-        let fingers = plan.fingers().count() as u32;
+        let plans = plan_rows(&request).map_err(|why| Error::argument("--pattern", &pattern_text, why))?;
+        let fingers = plans.iter().map(|p| p.fingers().count() as u32).min().unwrap_or(0);
         if fingers > MAX_FINGERS {
             return Err(Error::argument("--ratio", &ratio_text, format!("the row would hold {fingers} fingers, allowed {MAX_FINGERS} at most")));
         }
-        Ok(plan)
+        Ok(plans.into_iter().filter(|p| p.fingers().count() as u32 <= MAX_FINGERS).collect())
     }
 
     /// Sum of the footprints of the unit devices each drawn alone.
@@ -86,8 +101,20 @@ impl MirrorParams {
     }
 }
 
+/// The mirror of least area among the rows that the pattern allows.
 pub fn draw(params: &MirrorParams, rules: &Rules) -> Result<Mirror> {
-    let plan = params.check(rules)?;
+    let mut best: Option<Mirror> = None;
+    for plan in params.check(rules)? {
+        let mirror = draw_row(params, rules, plan);
+        let area = |m: &Mirror| m.cell.width() * m.cell.height();
+        if best.as_ref().map_or(true, |b| area(&mirror) < area(b)) {
+            best = Some(mirror);
+        }
+    }
+    best.ok_or_else(|| Error::layout(&params.name, "the pattern gives no row"))
+}
+
+fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     let finger_width = params.width / plan.fingers_per_unit as Nm;
     let drains: Vec<String> = (0..params.ratio.len()).map(|d| format!("D{d}")).collect();
     let names = RowNames {
@@ -176,7 +203,7 @@ pub fn draw(params: &MirrorParams, rules: &Rules) -> Result<Mirror> {
     cell.ports.push(names.body.clone());
     cell.normalise();
     let pitch = params.length + MosRow::inner_region(rules);
-    Ok(Mirror { cell, plan, pitch })
+    Mirror { cell, plan, pitch }
 }
 
 #[cfg(test)]

@@ -11,16 +11,9 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "implant_check.py"
 CLEAN = Path(os.environ.get("IMPLANT_CLEAN_GDS", ROOT / "build" / "mir114.gds"))
 
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "hvi": (75, 20),
-    "hvntm": (125, 20),
-    "nwell": (64, 20),
-    "poly": (66, 20),
-}
+sys.path.insert(0, str(ROOT / "scripts"))
+from implant_check import LAYERS  # noqa: E402
+
 
 # rule, layer whose edge is pulled in, layers of the pieces it encloses, rule value in nm
 PULLS = (

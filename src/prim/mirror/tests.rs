@@ -3,16 +3,7 @@ use crate::geom::Rect;
 use crate::tile::Pattern;
 
 fn mir114() -> MirrorParams {
-    MirrorParams {
-        name: "mir114".into(),
-        kind: MosKind::Nfet5v,
-        ratio: vec![1, 1, 4],
-        width: 4000,
-        length: 1000,
-        pattern: Pattern::CommonCentroid,
-        dummies: 1,
-        diode: true,
-    }
+    MirrorParams::mir114()
 }
 
 fn rects(cell: &Cell, layer: Layer) -> Vec<Rect> {

@@ -1,0 +1,382 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use serde_json::Value;
+
+mod common;
+use common::{Scratch, MIR114};
+
+/// Values changed from mir114's, with the argument the refusal must name and what it must allow.
+type BadCase = (&'static [(&'static str, &'static str)], &'static str, &'static str);
+
+fn text(path: &Path) -> String {
+    path.display().to_string()
+}
+
+/// The mir114 call with some values changed or added, then the given switches.
+fn mirror(changes: &[(&str, &str)], switches: &[&str]) -> Output {
+    let mut args: Vec<String> = vec!["prim".into(), "mirror".into()];
+    for (flag, value) in MIR114 {
+        let value = changes.iter().find(|(f, _)| *f == flag).map_or(value, |(_, v)| *v);
+        args.extend([flag.to_string(), value.to_string()]);
+    }
+    for (flag, value) in changes.iter().filter(|(f, _)| !MIR114.iter().any(|(m, _)| m == f)) {
+        args.extend([flag.to_string(), value.to_string()]);
+    }
+    args.extend(switches.iter().map(|s| s.to_string()));
+    Command::new(env!("CARGO_BIN_EXE_wacstriptile")).args(&args).output().expect("the command starts")
+}
+
+fn stdout(output: &Output) -> String {
+    String::from_utf8(output.stdout.clone()).expect("stdout is UTF-8")
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8(output.stderr.clone()).expect("stderr is UTF-8")
+}
+
+/// Names in a folder, sorted; none where the folder is absent.
+fn entries(dir: &Path) -> Vec<String> {
+    let Ok(read) = fs::read_dir(dir) else { return Vec::new() };
+    let mut names: Vec<String> = read.map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+    names.sort();
+    names
+}
+
+fn succeeded(output: &Output) -> String {
+    assert!(output.status.success(), "exit {:?}, stderr {}", output.status.code(), stderr(output));
+    let out = stdout(output);
+    assert_eq!(out.lines().count(), 1, "one line on stdout: {out:?}");
+    out.trim_end().to_string()
+}
+
+#[derive(Debug)]
+struct Summary {
+    cell: String,
+    width: String,
+    height: String,
+    area: String,
+    devices: usize,
+}
+
+fn decimals(number: &str) -> Option<usize> {
+    number.parse::<f64>().ok()?;
+    number.split_once('.').map(|(_, fraction)| fraction.len())
+}
+
+/// The printed line `NAME width W um height H um area A um2 devices N`; anything else is None.
+fn parse_summary(line: &str) -> Option<Summary> {
+    let tokens: Vec<&str> = line.split(' ').collect();
+    let [cell, "width", width, "um", "height", height, "um", "area", area, "um2", "devices", devices] = tokens.as_slice() else {
+        return None;
+    };
+    if decimals(width)? != 3 || decimals(height)? != 3 || decimals(area)? != 2 {
+        return None;
+    }
+    Some(Summary {
+        cell: cell.to_string(),
+        width: width.to_string(),
+        height: height.to_string(),
+        area: area.to_string(),
+        devices: devices.parse().ok()?,
+    })
+}
+
+fn summary_of(output: &Output) -> Summary {
+    let line = succeeded(output);
+    parse_summary(&line).unwrap_or_else(|| panic!("summary line not understood: {line:?}"))
+}
+
+fn number(text: &str) -> f64 {
+    text.parse().unwrap_or_else(|_| panic!("not a number: {text:?}"))
+}
+
+fn spice_lines(path: &Path) -> Vec<Vec<String>> {
+    let text = fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    text.lines().map(|l| l.split_whitespace().map(str::to_string).collect()).collect()
+}
+
+fn subckt_ports(lines: &[Vec<String>]) -> Vec<String> {
+    let subckts: Vec<&Vec<String>> = lines.iter().filter(|t| t.first().is_some_and(|w| w == ".subckt")).collect();
+    assert_eq!(subckts.len(), 1, "one .subckt line");
+    subckts[0][2..].to_vec()
+}
+
+/// Device lines as (drain, gate); every line must be a comment, .subckt, .ends or a device.
+fn devices(lines: &[Vec<String>]) -> Vec<(String, String)> {
+    let mut out = Vec::new();
+    for tokens in lines {
+        match tokens.first().map(String::as_str) {
+            Some(".subckt") | Some(".ends") => {}
+            Some(first) if first.starts_with('*') => {}
+            Some(first) if first.starts_with('x') && tokens.len() >= 6 => out.push((tokens[1].clone(), tokens[2].clone())),
+            _ => panic!("netlist line not understood: {tokens:?}"),
+        }
+    }
+    out
+}
+
+#[test]
+fn bad_input_is_refused_before_anything_is_written() {
+    let cases: [BadCase; 18] = [
+        (&[("--w", "0.3")], "--w", "0.42 to 100 um"),
+        (&[("--w", "0.415")], "--w", "0.42 to 100 um"),
+        (&[("--w", "4.002")], "--w", "on the 5 nm grid"),
+        (&[("--l", "0.4")], "--l", "0.5 to 100 um"),
+        (&[("--l", "0.495")], "--l", "0.5 to 100 um"),
+        (&[("--dev", "nokit_fet")], "--dev", "allowed nfet_g5v0d10v5"),
+        (&[("--ratio", "1:x:4")], "--ratio", "whole unit counts of 1 or more"),
+        (&[("--ratio", "1::4")], "--ratio", "whole unit counts of 1 or more"),
+        (&[("--ratio", "0:1")], "--ratio", "whole unit counts of 1 or more"),
+        (&[("--pattern", "AACCCCBBCCCC")], "--pattern", "every device needs the array's centroid"),
+        (&[("--pattern", "ABBA"), ("--w", "0.5")], "--pattern", "every device the array's centroid"),
+        (&[("--pattern", "ACCCCBBCCCCA"), ("--w", "0.5")], "--pattern", "under the kit's least width"),
+        (&[("--pattern", "abba")], "--pattern", "allowed ABBA, ABAB"),
+        (&[("--w", "u")], "--w", "give a length in um"),
+        (&[("--l", "um")], "--l", "give a length in um"),
+        (&[("--dummies", "x")], "--dummies", "give a count"),
+        (&[("--dummies", "9")], "--dummies", "allowed 0 to 4"),
+        (&[("-o", "9bad")], "-o", "a letter, then letters, digits or _"),
+    ];
+    let mut failures = Vec::new();
+    for (changes, argument, allowed) in cases {
+        let scratch = Scratch::new("cli-bad");
+        let out = scratch.join("out");
+        fs::create_dir_all(&out).unwrap();
+        let prefix = text(&out.join(changes.iter().find(|(f, _)| *f == "-o").map_or("mir114", |(_, v)| *v)));
+        let view = text(&out.join("mir114_gradient.spice"));
+        let mut changes: Vec<(&str, &str)> = changes.iter().filter(|(f, _)| *f != "-o").copied().collect();
+        changes.push(("-o", &prefix));
+        changes.push(("--gradient-view", &view));
+        let output = mirror(&changes, &[]);
+        let message = stderr(&output);
+        let line = message.lines().next().unwrap_or_default();
+        let case = format!("{changes:?}");
+        if output.status.code() != Some(2) {
+            failures.push(format!("{case}: exit {:?}, want 2", output.status.code()));
+        }
+        if message.lines().count() != 1 {
+            failures.push(format!("{case}: stderr has {} lines: {message:?}", message.lines().count()));
+        }
+        if !line.starts_with(&format!("error: {argument} ")) {
+            failures.push(format!("{case}: stderr does not name {argument}: {line:?}"));
+        }
+        if !line.contains(allowed) {
+            failures.push(format!("{case}: stderr does not say {allowed:?}: {line:?}"));
+        }
+        if !output.stdout.is_empty() {
+            failures.push(format!("{case}: stdout {:?}", stdout(&output)));
+        }
+        if !entries(&out).is_empty() || entries(&scratch.0) != ["out"] {
+            failures.push(format!("{case}: left {:?} in the output folder", entries(&out)));
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+#[test]
+fn writes_exactly_three_views() {
+    let scratch = Scratch::new("cli-three");
+    let out = scratch.join("out");
+    fs::create_dir_all(&out).unwrap();
+    let prefix = text(&out.join("mir114"));
+    succeeded(&mirror(&[("-o", &prefix)], &[]));
+    assert_eq!(entries(&out), ["mir114.gds", "mir114.lef", "mir114.spice"]);
+    for name in entries(&out) {
+        assert!(fs::metadata(out.join(&name)).unwrap().len() > 0, "{name} is empty");
+    }
+}
+
+#[test]
+fn summary_line_gives_name_size_area_and_devices() {
+    let scratch = Scratch::new("cli-summary");
+    let prefix = text(&scratch.join("mir114"));
+    let summary = summary_of(&mirror(&[("-o", &prefix)], &[]));
+    assert_eq!(summary.cell, "mir114");
+    assert_eq!(summary.devices, 14, "12 fingers and 2 dummies");
+    let (width, height, area) = (number(&summary.width), number(&summary.height), number(&summary.area));
+    assert!(width > 0.0 && height > 0.0, "{summary:?}");
+    assert!((width * height - area).abs() <= 0.005 + 1e-9, "area {area} is not width times height, {summary:?}");
+}
+
+#[test]
+fn summary_parser_refuses_garbled_lines() {
+    for bad in [
+        "",
+        "mir114 width 18.580 um height 3.265 um area 60.66 um2",
+        "mir114 width 18.58 um height 3.265 um area 60.66 um2 devices 14",
+        "mir114 width x.580 um height 3.265 um area 60.66 um2 devices 14",
+        "mir114 width 18.580 um height 3.265 um area 60.66 um2 devices many",
+        "mir114 height 3.265 um width 18.580 um area 60.66 um2 devices 14",
+    ] {
+        assert!(parse_summary(bad).is_none(), "{bad:?}");
+    }
+    assert!(parse_summary("mir114 width 18.580 um height 3.265 um area 60.66 um2 devices 14").is_some());
+}
+
+#[test]
+fn json_summary_matches_the_line() {
+    let scratch = Scratch::new("cli-json");
+    let line_prefix = text(&scratch.join("line").join("mir114"));
+    let json_prefix = text(&scratch.join("json").join("mir114"));
+    let summary = summary_of(&mirror(&[("-o", &line_prefix)], &[]));
+    let printed = succeeded(&mirror(&[("-o", &json_prefix)], &["--json"]));
+    let value: Value = serde_json::from_str(&printed).unwrap_or_else(|e| panic!("not JSON: {e}: {printed:?}"));
+    let object = value.as_object().unwrap_or_else(|| panic!("not one object: {printed}"));
+    let mut keys: Vec<&str> = object.keys().map(String::as_str).collect();
+    keys.sort();
+    assert_eq!(keys, ["area_um2", "cell", "devices", "height_um", "width_um"]);
+    let figure = |key: &str| object[key].as_f64().unwrap_or_else(|| panic!("{key} is not a number: {printed}"));
+    assert_eq!(object["cell"].as_str(), Some(summary.cell.as_str()));
+    assert_eq!(object["devices"].as_u64(), Some(summary.devices as u64));
+    assert_eq!(format!("{:.3}", figure("width_um")), summary.width);
+    assert_eq!(format!("{:.3}", figure("height_um")), summary.height);
+    assert!((figure("area_um2") - number(&summary.area)).abs() <= 0.005 + 1e-9, "{printed} against {summary:?}");
+}
+
+#[test]
+fn interdigitated_pattern_orders_fingers_in_turn() {
+    let scratch = Scratch::new("cli-abab");
+    let prefix = scratch.join("mir114");
+    let summary = summary_of(&mirror(&[("-o", &text(&prefix)), ("--pattern", "ABAB")], &[]));
+    assert_eq!(summary.devices, 14);
+    let lines = spice_lines(&prefix.with_extension("spice"));
+    assert_eq!(subckt_ports(&lines), ["D0", "D1", "D2", "S", "B"]);
+    let active: Vec<String> = devices(&lines).into_iter().filter(|(_, gate)| gate == "D0").map(|(drain, _)| drain).collect();
+    assert_eq!(active, ["D2", "D2", "D0", "D0", "D2", "D2", "D1", "D1", "D2", "D2", "D2", "D2"]);
+}
+
+#[test]
+fn no_diode_adds_gate_port() {
+    let scratch = Scratch::new("cli-nodiode");
+    let prefix = scratch.join("mir114");
+    let summary = summary_of(&mirror(&[("-o", &text(&prefix))], &["--no-diode"]));
+    assert_eq!(summary.devices, 14);
+    let lines = spice_lines(&prefix.with_extension("spice"));
+    assert_eq!(subckt_ports(&lines), ["D0", "D1", "D2", "S", "G", "B"]);
+    let gates: Vec<(String, String)> = devices(&lines);
+    assert_eq!(gates.iter().filter(|(_, gate)| gate == "G").count(), 12);
+    assert!(gates.iter().all(|(_, gate)| gate != "D0"), "a gate is still on D0: {gates:?}");
+}
+
+#[test]
+fn edge_values_inside_the_limits_pass() {
+    let scratch = Scratch::new("cli-edge");
+    let narrow = scratch.join("narrow").join("mir114");
+    let short = scratch.join("short").join("mir114");
+    summary_of(&mirror(&[("-o", &text(&narrow)), ("--w", "0.84")], &[]));
+    summary_of(&mirror(&[("-o", &text(&short)), ("--l", "0.5")], &[]));
+    let narrow_text = fs::read_to_string(narrow.with_extension("spice")).unwrap();
+    let short_text = fs::read_to_string(short.with_extension("spice")).unwrap();
+    assert_eq!(narrow_text.matches(" w=0.42 l=1\n").count(), 14, "{narrow_text}");
+    assert_eq!(short_text.matches(" w=2 l=0.5\n").count(), 14, "{short_text}");
+}
+
+#[test]
+fn write_under_a_regular_file_fails_and_leaves_nothing() {
+    let scratch = Scratch::new("cli-blocked");
+    let blocker = scratch.join("blocker");
+    fs::write(&blocker, "keep\n").unwrap();
+    let output = mirror(&[("-o", &text(&blocker.join("mir114")))], &[]);
+    assert!(!output.status.success(), "stdout {}", stdout(&output));
+    assert_eq!(stderr(&output).lines().count(), 1, "{}", stderr(&output));
+    assert_eq!(entries(&scratch.0), ["blocker"]);
+    assert_eq!(fs::read_to_string(&blocker).unwrap(), "keep\n");
+}
+
+#[test]
+fn failed_view_write_removes_temporary_files() {
+    let scratch = Scratch::new("cli-viewblocked");
+    let out = scratch.join("out");
+    fs::create_dir_all(&out).unwrap();
+    let blocker = scratch.join("blocker");
+    fs::write(&blocker, "keep\n").unwrap();
+    let view = text(&blocker.join("mir114_gradient.spice"));
+    let output = mirror(&[("-o", &text(&out.join("mir114"))), ("--gradient-view", &view)], &[]);
+    assert!(!output.status.success(), "stdout {}", stdout(&output));
+    assert_eq!(stderr(&output).lines().count(), 1, "{}", stderr(&output));
+    assert_eq!(entries(&out), Vec::<String>::new());
+    assert_eq!(entries(&scratch.0), ["blocker", "out"]);
+}
+
+#[test]
+fn failed_rename_leaves_no_partial_cell() {
+    // a folder in place of the LEF makes the last rename fail after the others have landed
+    let scratch = Scratch::new("cli-rename");
+    let out = scratch.join("out");
+    fs::create_dir_all(out.join("mir114.lef")).unwrap();
+    let output = mirror(&[("-o", &text(&out.join("mir114")))], &[]);
+    assert!(!output.status.success(), "stdout {}", stdout(&output));
+    assert_eq!(entries(&out), ["mir114.lef"], "a failed run left views of the cell behind");
+}
+
+#[test]
+fn prefix_ending_in_a_slash_writes_no_hidden_views() {
+    let scratch = Scratch::new("cli-slash");
+    let out = scratch.join("out");
+    let prefix = format!("{}/", text(&out.join("mir114")));
+    let output = mirror(&[("-o", &prefix)], &[]);
+    let mut found = Vec::new();
+    for name in entries(&out) {
+        found.push(name.clone());
+        found.extend(entries(&out.join(&name)).into_iter().map(|inner| format!("{name}/{inner}")));
+    }
+    if output.status.success() {
+        assert_eq!(found, ["mir114.gds", "mir114.lef", "mir114.spice"], "written for -o {prefix}");
+    } else {
+        assert_eq!(output.status.code(), Some(2), "{}", stderr(&output));
+        assert_eq!(found, Vec::<String>::new());
+    }
+}
+
+fn report_path() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("build/signoff/prims/report.json")
+}
+
+/// The figure `<cell>.area_um2` of a sign-off report's text.
+fn area_from_report(text: &str, cell: &str) -> Result<f64, String> {
+    let report: Value = serde_json::from_str(text).map_err(|e| format!("the report is not JSON: {e}"))?;
+    let key = format!("{cell}.area_um2");
+    let figure = report.get("figures").and_then(|f| f.get(&key)).ok_or_else(|| format!("the report has no figure {key}"))?;
+    figure.as_f64().filter(|v| v.is_finite() && *v > 0.0).ok_or_else(|| format!("figure {key} is not a positive number: {figure}"))
+}
+
+fn area_from_report_file(path: &Path, cell: &str) -> Result<f64, String> {
+    let text = fs::read_to_string(path).map_err(|e| format!("can't read {}: {e}", path.display()))?;
+    area_from_report(&text, cell)
+}
+
+#[test]
+fn report_reader_refuses_missing_or_garbled_reports() {
+    let scratch = Scratch::new("cli-report");
+    assert!(area_from_report_file(&scratch.join("report.json"), "mir114").is_err());
+    for bad in [
+        "",
+        "{",
+        "[]",
+        r#"{"figures": {}}"#,
+        r#"{"figures": {"mir114.wiring_fF": 17.3}}"#,
+        r#"{"figures": {"mir114.area_um2": "60.66"}}"#,
+        r#"{"figures": {"mir114.area_um2": 0}}"#,
+        r#"{"mir114.area_um2": 60.66}"#,
+    ] {
+        assert!(area_from_report(bad, "mir114").is_err(), "{bad:?}");
+    }
+    assert_eq!(area_from_report(r#"{"figures": {"mir114.area_um2": 60.6637}}"#, "mir114"), Ok(60.6637));
+}
+
+#[test]
+fn area_matches_signoff_report() {
+    let path = report_path();
+    let expected = area_from_report_file(&path, "mir114")
+        .unwrap_or_else(|why| panic!("{why}; run `make signoff-area` or `make signoff` first, which writes {}", path.display()));
+    let scratch = Scratch::new("cli-area");
+    let summary = summary_of(&mirror(&[("-o", &text(&scratch.join("mir114")))], &[]));
+    let printed = number(&summary.area);
+    assert!(
+        (printed - expected).abs() <= 0.01 * expected,
+        "printed area {printed} um2 against {expected} um2 in {}",
+        path.display()
+    );
+}

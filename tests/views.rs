@@ -1,0 +1,343 @@
+use std::collections::HashMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use gds21::{GdsElement, GdsLibrary};
+use lef21::{LefGeometry, LefLibrary, LefShape};
+
+mod common;
+use common::{Scratch, MIR114};
+
+const MODEL: &str = "sky130_fd_pr__nfet_g5v0d10v5";
+
+/// Width and height as printed, in nm.
+struct Size {
+    width: i64,
+    height: i64,
+}
+
+fn nm(text: &str) -> i64 {
+    let um: f64 = text.parse().unwrap_or_else(|_| panic!("not a number: {text:?}"));
+    (um * 1000.0).round() as i64
+}
+
+/// Draw a mirror with mir114's settings and some changed, into `dir/name`; the printed size.
+fn draw(dir: &Path, name: &str, changes: &[&str]) -> (PathBuf, Size) {
+    let mut settings = MIR114.to_vec();
+    let mut switches = Vec::new();
+    let mut given = changes.iter();
+    while let Some(&flag) = given.next() {
+        match settings.iter_mut().find(|(f, _)| *f == flag) {
+            Some(setting) => setting.1 = *given.next().expect("a value follows the flag"),
+            None => switches.push(flag),
+        }
+    }
+    let prefix = dir.join(name);
+    let mut command = Command::new(env!("CARGO_BIN_EXE_wacstriptile"));
+    command.args(["prim", "mirror"]);
+    for (flag, value) in &settings {
+        command.args([flag, value]);
+    }
+    command.args(&switches).arg("-o").arg(&prefix);
+    let output = command.output().expect("the command starts");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "exit {:?}: {stderr}", output.status.code());
+    let line = String::from_utf8(output.stdout).expect("stdout is UTF-8");
+    let tokens: Vec<&str> = line.split_whitespace().collect();
+    let [cell, "width", width, "um", "height", height, "um", "area", _, "um2", "devices", _] = tokens.as_slice() else {
+        panic!("summary line not understood: {line:?}");
+    };
+    assert_eq!(*cell, name);
+    (prefix, Size { width: nm(width), height: nm(height) })
+}
+
+fn with_extension(prefix: &Path, extension: &str) -> PathBuf {
+    let mut name = prefix.as_os_str().to_owned();
+    name.push(".");
+    name.push(extension);
+    PathBuf::from(name)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Rect {
+    x0: i64,
+    y0: i64,
+    x1: i64,
+    y1: i64,
+}
+
+impl Rect {
+    fn contains_point(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+
+    fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && other.x1 <= self.x1 && self.y0 <= other.y0 && other.y1 <= self.y1
+    }
+}
+
+/// A closed boundary of four corners on axis-parallel edges; anything else fails.
+fn gds_rect(points: &[gds21::GdsPoint]) -> Rect {
+    assert_eq!(points.len(), 5, "a rectangle closes on its fifth point: {points:?}");
+    assert_eq!(points[0], points[4], "{points:?}");
+    for pair in points.windows(2) {
+        assert!(pair[0].x == pair[1].x || pair[0].y == pair[1].y, "an edge is not axis-parallel: {points:?}");
+    }
+    let xs = points.iter().map(|p| p.x as i64);
+    let ys = points.iter().map(|p| p.y as i64);
+    let rect = Rect { x0: xs.clone().min().unwrap(), y0: ys.clone().min().unwrap(), x1: xs.max().unwrap(), y1: ys.max().unwrap() };
+    assert!(rect.x0 < rect.x1 && rect.y0 < rect.y1, "an empty rectangle: {points:?}");
+    rect
+}
+
+#[test]
+fn gds_has_one_top_cell_with_a_labelled_pin_for_every_port() {
+    let scratch = Scratch::new("views-gds");
+    for (switches, ports) in [(&[][..], &["D0", "D1", "D2", "S", "B"][..]), (&["--no-diode"][..], &["D0", "D1", "D2", "S", "G", "B"][..])] {
+        let dir = scratch.join(if switches.is_empty() { "diode" } else { "nodiode" });
+        let (prefix, _) = draw(&dir, "mir114", switches);
+        let lib = GdsLibrary::load(with_extension(&prefix, "gds")).expect("the GDS reads back");
+
+        // units: 1 nm database unit, 1000 of them a user unit
+        assert!((lib.units.0 - 1e-3).abs() < 1e-15, "{:?}", lib.units);
+        assert!((lib.units.1 - 1e-9).abs() < 1e-21, "{:?}", lib.units);
+
+        // top structure
+        let mut referenced = Vec::new();
+        for s in &lib.structs {
+            for elem in &s.elems {
+                match elem {
+                    GdsElement::GdsStructRef(r) => referenced.push(r.name.clone()),
+                    GdsElement::GdsArrayRef(r) => referenced.push(r.name.clone()),
+                    _ => {}
+                }
+            }
+        }
+        let tops: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).filter(|n| !referenced.iter().any(|r| r == n)).collect();
+        assert_eq!(tops, ["mir114"]);
+        let top = lib.structs.iter().find(|s| s.name == "mir114").unwrap();
+
+        // pins, drawn metal and labels on met1
+        let mut pins = Vec::new();
+        let mut drawn = Vec::new();
+        let mut labels = Vec::new();
+        for elem in &top.elems {
+            match elem {
+                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (68, 16) => pins.push(gds_rect(&b.xy)),
+                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (68, 20) => drawn.push(gds_rect(&b.xy)),
+                GdsElement::GdsTextElem(t) if t.layer == 68 => {
+                    assert_eq!(t.texttype, 5, "label {} is not on met1's label datatype", t.string);
+                    labels.push((t.string.clone(), t.xy.x as i64, t.xy.y as i64));
+                }
+                GdsElement::GdsTextElem(t) => panic!("label {} on layer {}", t.string, t.layer),
+                _ => {}
+            }
+        }
+        for port in ports {
+            let found = labels.iter().filter(|(name, _, _)| name == port).count();
+            assert!(found >= 1, "port {port} has no label on 68/5: {labels:?}");
+        }
+        for (name, x, y) in &labels {
+            assert!(ports.contains(&name.as_str()), "label {name} names no port");
+            let pin = pins.iter().find(|p| p.contains_point(*x, *y)).unwrap_or_else(|| panic!("label {name} at ({x}, {y}) is in no 68/16 pin"));
+            assert!(drawn.iter().any(|d| d.contains(pin)), "pin of {name} {pin:?} is not drawn on 68/20");
+        }
+    }
+}
+
+#[test]
+fn lef_has_one_macro_of_the_printed_size_with_a_met1_pin_per_port() {
+    let scratch = Scratch::new("views-lef");
+    let (prefix, size) = draw(&scratch.0, "mir114", &[]);
+    let path = with_extension(&prefix, "lef");
+
+    // lef21 writes `MACRO name ;`, which the writer mends
+    let raw = fs::read_to_string(&path).unwrap();
+    let macro_lines: Vec<&str> = raw.lines().map(str::trim).filter(|l| l.starts_with("MACRO")).collect();
+    assert_eq!(macro_lines, ["MACRO mir114"]);
+
+    let lib = LefLibrary::open(&path).unwrap_or_else(|e| panic!("{}: {e:?}", path.display()));
+    assert_eq!(lib.macros.len(), 1);
+    let cell = &lib.macros[0];
+    assert_eq!(cell.name, "mir114");
+    let (width, height) = cell.size.expect("SIZE is given");
+    assert_eq!((nm(&width.to_string()), nm(&height.to_string())), (size.width, size.height));
+
+    let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(names, ["D0", "D1", "D2", "S", "B"]);
+    for pin in &cell.pins {
+        let layers: Vec<_> = pin.ports.iter().flat_map(|p| &p.layers).collect();
+        assert!(!layers.is_empty(), "pin {} has no shape", pin.name);
+        for layer in layers {
+            assert_eq!(layer.layer_name, "met1", "pin {}", pin.name);
+            assert!(!layer.geometries.is_empty(), "pin {} has an empty layer", pin.name);
+            for geometry in &layer.geometries {
+                let LefGeometry::Shape(LefShape::Rect(a, b)) = geometry else {
+                    panic!("pin {} has a shape other than a rectangle: {geometry:?}", pin.name);
+                };
+                let (x0, y0, x1, y1) = (nm(&a.x.to_string()), nm(&a.y.to_string()), nm(&b.x.to_string()), nm(&b.y.to_string()));
+                assert!(0 <= x0 && x0 < x1 && x1 <= size.width, "pin {} x {x0}..{x1}", pin.name);
+                assert!(0 <= y0 && y0 < y1 && y1 <= size.height, "pin {} y {y0}..{y1}", pin.name);
+            }
+        }
+    }
+}
+
+/// A device line: name, the four nets, the model and its parameters.
+#[derive(Debug)]
+struct DeviceLine {
+    name: String,
+    nets: Vec<String>,
+    model: String,
+    params: Vec<String>,
+}
+
+struct Netlist {
+    subckt: Vec<String>,
+    devices: Vec<DeviceLine>,
+    /// Gate shift sources: name, positive node, negative node, value.
+    sources: Vec<(String, String, String, String)>,
+}
+
+/// Every line must be a comment, the one .subckt, .ends, a device or a source.
+fn read_netlist(path: &Path) -> Netlist {
+    let text = fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let mut subckts = Vec::new();
+    let mut ends = 0;
+    let mut devices = Vec::new();
+    let mut sources = Vec::new();
+    for line in text.lines() {
+        let tokens: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+        assert!(
+            !tokens.iter().any(|t| t.to_ascii_lowercase().starts_with("m=")),
+            "m= in {}: {line}",
+            path.display()
+        );
+        match tokens.first().map(String::as_str) {
+            Some(".subckt") => subckts.push(tokens),
+            Some(".ends") if tokens.len() == 1 => ends += 1,
+            Some(first) if first.starts_with('*') => {}
+            Some(first) if first.starts_with('x') && tokens.len() >= 6 => devices.push(DeviceLine {
+                name: first[1..].to_string(),
+                nets: tokens[1..5].to_vec(),
+                model: tokens[5].clone(),
+                params: tokens[6..].to_vec(),
+            }),
+            Some(first) if first.starts_with('v') && tokens.len() == 4 => {
+                sources.push((first[1..].to_string(), tokens[1].clone(), tokens[2].clone(), tokens[3].clone()))
+            }
+            _ => panic!("line not understood in {}: {line:?}", path.display()),
+        }
+    }
+    assert_eq!(subckts.len(), 1, "one .subckt line in {}", path.display());
+    assert_eq!(ends, 1, "one .ends line in {}", path.display());
+    Netlist { subckt: subckts.remove(0), devices, sources }
+}
+
+#[test]
+fn netlist_has_one_kit_device_line_per_finger() {
+    let scratch = Scratch::new("views-spice");
+    let (prefix, _) = draw(&scratch.0, "mir114", &[]);
+    let netlist = read_netlist(&with_extension(&prefix, "spice"));
+    assert_eq!(netlist.subckt, [".subckt", "mir114", "D0", "D1", "D2", "S", "B"]);
+    let ports = &netlist.subckt[2..];
+    assert!(netlist.sources.is_empty());
+    assert_eq!(netlist.devices.len(), 14, "12 fingers and 2 dummies");
+    for device in &netlist.devices {
+        assert_eq!(device.model, MODEL, "{device:?}");
+        assert_eq!(device.params, ["w=2", "l=1"], "{device:?}");
+        assert!(device.nets.iter().all(|n| ports.contains(n)), "a net is not a port: {device:?}");
+        assert_eq!(device.nets[2], "S", "{device:?}");
+        assert_eq!(device.nets[3], "B", "{device:?}");
+    }
+    let active: Vec<&str> = netlist.devices.iter().filter(|d| d.nets[1] == "D0").map(|d| d.nets[0].as_str()).collect();
+    assert_eq!(active.len(), 12);
+    for (drain, units) in [("D0", 1), ("D1", 1), ("D2", 4)] {
+        assert_eq!(active.iter().filter(|&&d| d == drain).count(), 2 * units, "fingers of {drain}");
+    }
+    let dummies: Vec<&DeviceLine> = netlist.devices.iter().filter(|d| d.nets[1] != "D0").collect();
+    assert_eq!(dummies.len(), 2);
+    assert!(dummies.iter().all(|d| d.nets[1] == "S"), "a dummy's gate is not tied to S: {dummies:?}");
+}
+
+#[test]
+fn netlist_width_follows_the_split() {
+    let scratch = Scratch::new("views-split");
+    for (ratio, units) in [("1:2", 3), ("2:4", 6)] {
+        let name = format!("mir{}", ratio.replace(':', ""));
+        let (prefix, _) = draw(&scratch.0, &name, &["--ratio", ratio, "--w", "4"]);
+        let netlist = read_netlist(&with_extension(&prefix, "spice"));
+        assert_eq!(netlist.subckt[2..], ["D0", "D1", "S", "B"]);
+        let active: Vec<&DeviceLine> = netlist.devices.iter().filter(|d| d.nets[1] == "D0").collect();
+        assert_eq!(netlist.devices.len() - active.len(), 2, "dummies of {ratio}");
+        assert_eq!(active.len() % units, 0, "{ratio}: {} fingers for {units} units", active.len());
+        let fingers_per_unit = active.len() / units;
+        let widths: Vec<i64> = netlist
+            .devices
+            .iter()
+            .map(|d| {
+                assert_eq!(d.params.len(), 2, "{d:?}");
+                assert_eq!(d.params[1], "l=1", "{d:?}");
+                nm(d.params[0].strip_prefix("w=").unwrap_or_else(|| panic!("no w= first: {d:?}")))
+            })
+            .collect();
+        for width in &widths {
+            assert_eq!(width * fingers_per_unit as i64, 4000, "{ratio}: w of {width} nm with {fingers_per_unit} fingers a unit");
+        }
+        if ratio == "2:4" {
+            assert_eq!(fingers_per_unit, 1, "even units need no split");
+        }
+    }
+}
+
+#[test]
+fn gradient_view_shifts_active_gates_symmetrically() {
+    let scratch = Scratch::new("views-gradient");
+    let view = scratch.join("mir114_gradient.spice");
+    let view_text = view.display().to_string();
+    let (prefix, _) = draw(&scratch.join("out"), "mir114", &["--gradient-view", &view_text]);
+    let cell = read_netlist(&with_extension(&prefix, "spice"));
+    let bench = read_netlist(&view);
+    assert_eq!(bench.subckt, [".subckt", "mir114_gradient", "D0", "D1", "D2", "S", "B", "step=1m"]);
+    assert_eq!(bench.devices.len(), cell.devices.len());
+
+    let sources: HashMap<&str, &(String, String, String, String)> =
+        bench.sources.iter().map(|s| (s.0.strip_suffix("_shift").unwrap_or_else(|| panic!("source {s:?}")), s)).collect();
+    assert_eq!(sources.len(), bench.sources.len(), "two sources of one device");
+    let mut offsets = Vec::new();
+    let mut dummies = 0;
+    for (device, plain) in bench.devices.iter().zip(&cell.devices) {
+        assert_eq!(device.name, plain.name);
+        assert_eq!((&device.model, &device.params), (&plain.model, &plain.params));
+        assert_eq!((&device.nets[0], &device.nets[2..]), (&plain.nets[0], &plain.nets[2..]), "{device:?}");
+        match sources.get(device.name.as_str()) {
+            Some((_, positive, negative, value)) => {
+                assert_eq!(positive, &plain.nets[1], "{device:?}");
+                assert_eq!(negative, &format!("{}_gate", device.name));
+                assert_eq!(&device.nets[1], negative);
+                let offset: f64 = value
+                    .strip_prefix("{step*")
+                    .and_then(|v| v.strip_suffix('}'))
+                    .and_then(|v| v.parse().ok())
+                    .unwrap_or_else(|| panic!("source value not understood: {value}"));
+                offsets.push(offset);
+            }
+            None => {
+                assert_eq!(device.nets[1], plain.nets[1], "{device:?}");
+                assert_eq!(plain.nets[1], "S", "a device without a source is not a dummy: {plain:?}");
+                dummies += 1;
+            }
+        }
+    }
+    assert_eq!(dummies, 2);
+    assert_eq!(offsets.len(), 12);
+    assert_eq!(sources.len(), 12);
+    for pair in offsets.windows(2) {
+        assert!((pair[1] - pair[0] - 1.0).abs() < 1e-6, "gates are not one pitch apart: {offsets:?}");
+    }
+    for (low, high) in offsets.iter().zip(offsets.iter().rev()) {
+        assert!((low + high).abs() < 1e-6, "offsets are not symmetric about zero: {offsets:?}");
+    }
+    assert!((offsets[0] + 5.5).abs() < 1e-6 && (offsets[11] - 5.5).abs() < 1e-6, "{offsets:?}");
+}

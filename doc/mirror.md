@@ -1,0 +1,55 @@
+# Current mirror mir114
+
+## Design
+
+mir114 is a 1:1:4 current mirror of sky130_fd_pr__nfet_g5v0d10v5 units of W = 4 um and L = 1 um, drawn by `wacstriptile prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/mir114`. D0 and D1 have one unit each, so no row of whole units gives every device the array's centroid. The tiler therefore splits every unit into two fingers of W = 2 um and places the twelve fingers in the mirrored order B C C C C A A C C C C B, where A is D0, B is D1 and C is D2. Neighbouring fingers share their diffusion wherever the nets agree, which they do along the whole row, so the row has no break. A dummy finger at each end shares the end drain and has its gate and outer diffusion on S.
+
+Each source and drain region carries a strip of li over its contacts. Four met1 tracks run along the row over the diffusion, one each for S, D0, D1 and D2, and each strip drops an mcon onto its own net's track. The gates are joined by a poly bar above the row, whose li ties them to the D0 strips, so the first device is diode-connected. A substrate tap strip with its own met1 runs under the row. The cell is 18.58 um by 3.265 um.
+
+| port | use |
+|---|---|
+| D0 | reference input, drain and gate of the diode-connected device |
+| D1 | output of one unit |
+| D2 | output of four units |
+| S | common source |
+| B | substrate tap |
+
+## Testbench
+
+The testbench tb/mirror.sp feeds 10 uA into D0, the channel's bias current that the mirror copies into its branches. Voltage-controlled sources hold D1 and D2 at V(D0), so the ratio error is that of the devices alone. `ratio_err_pct` is the worse of |I(D1)/I(D0) - 1| and |I(D2)/(4 I(D0)) - 1|. The bench also measures gm/Id of the diode from a 1 % step of the reference current.
+
+A second circuit in the same deck drives the gradient view, a netlist of the same fingers in which each gate sees a threshold shift of 1 mV per gate pitch (1.28 um) from the array's centre. `gradient_err_pct` is its worse ratio error. The view is written by the generator with `--gradient-view`, from the same finger positions that it draws, and it is a bench view, not a cell.
+
+## Results
+
+The figures come from `make signoff`, which runs `signoff run signoff/prims.toml` on the extracted layout at the specification's corners.
+
+| corner | V(D0) | gm/Id | ratio error | limit | gradient ratio error | limit |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 1.002 V | 8.87 /V | 2.6e-5 % | 1 % | 0.062 % | 0.2 % |
+| ss, 70 C | 1.012 V | 7.80 /V | 6.6e-5 % | 1 % | 0.048 % | 0.2 % |
+| ff, 0 C | 0.982 V | 9.76 /V | 2.1e-5 % | 1 % | 0.075 % | 0.2 % |
+
+| figure | value | limit |
+|---|---|---|
+| area, bounding box | 60.66 um2 | 150 um2 (stretch) |
+| ratio error, sigma of 40 samples at tt | 2.93 % | 0.5 % (stretch), missed |
+
+The ratio error at the corners is close to zero because the row is common-centroid, the outputs sit at the reference's drain voltage and the extraction adds no resistance in series with the sources. What is left is the leakage of the dummies into D0.
+
+The gradient error agrees with a square-law estimate. In a mirrored row a linear gradient cancels, and each pair of fingers at ±k pitches gains (k δ gm/Id / 2)² in current, with δ = 1 mV. At tt, D1's fingers sit at ±5.5 pitches and D0's at ±0.5, which gives (8.87/2)² (5.5² - 0.5²) 1e-6 = 0.059 % against the simulated 0.062 %. D2's fingers at ±1.5 to ±4.5 give 0.020 % against the simulated 0.021 %.
+
+## Mismatch
+
+The kit's model for this device has one mismatch term, a threshold shift of 8.2 mV / sqrt(W L) per finger, which is 5.8 mV for a 2 um by 1 um finger. D1 against D0 then differ by 5.8 mV in sigma and D2 against D0 by 4.6 mV. At gm/Id = 8.87 /V the signed errors should have sigmas near 5.1 % and 4.1 %. The schematic run over the row's 40 samples gives 6.19 % and 4.30 %, within the spread that 40 samples allow. The row's figure is the sigma of the worse of the two magnitudes, which is smaller than either signed sigma, 2.93 % on the extracted layout and 3.29 % on the schematic.
+
+The unit is fixed by the specification, so the only free quantity is the overdrive. Three further reference currents were run on the schematic with 40 samples at tt, each with `signoff sim signoff/prims.toml mirror --schematic --samples 40 --at iref=X`.
+
+| reference | V(D0) | gm/Id | sigma of ratio error | sigma of D1 error, signed | sigma of D2 error, signed |
+|---|---|---|---|---|---|
+| 10 uA, design | 1.00 V | 8.87 /V | 3.29 % | 6.19 % | 4.30 % |
+| 40 uA | 1.23 V | 4.31 /V | 1.60 % | 3.01 % | 2.10 % |
+| 160 uA | 1.72 V | 1.89 /V | 0.71 % | 1.34 % | 0.94 % |
+| 320 uA | 2.18 V | 1.19 /V | 0.46 % | 0.87 % | 0.61 % |
+
+The sigma falls in proportion to gm/Id, as the threshold-only model predicts. Only the 320 uA point meets 0.5 %, and it leaves the specification. Six units then carry 1.92 mA, against the 0.1 mA that the channel's budget gives all its bias diodes and mirrors, which would take a channel near 4.2 mA against its 3 mA supply row. The diode also takes 2.18 V of the 3.3 V supply. At 10 uA the same W/L would need about 33 times the gate area for 0.5 %, near 800 um2 for the six units, against the 150 um2 area row. The row therefore stays on the pending list with its best figure at the design current, 2.93 %. The model has no current-factor mismatch, so silicon would spread more than these figures at high overdrive.
