@@ -195,11 +195,10 @@ enum Open {
     Drain(usize),
 }
 
-fn outward(
-    counts: &mut Vec<u32>,
-    open: Open,
-    memo: &mut HashMap<(Vec<u32>, Open), (u64, Vec<usize>)>,
-) -> (u64, Vec<usize>) {
+/// Least cost of placing the remaining fingers outward, and their order, by state.
+type Memo = HashMap<(Vec<u32>, Open), (u64, Vec<usize>)>;
+
+fn outward(counts: &mut Vec<u32>, open: Open, memo: &mut Memo) -> (u64, Vec<usize>) {
     if counts.iter().all(|&c| c == 0) {
         return (0, Vec::new());
     }
@@ -221,7 +220,7 @@ fn outward(
             counts[d] -= 1;
             let (cost, mut rest) = outward(counts, next, memo);
             counts[d] += 1;
-            if best.as_ref().map_or(true, |(b, _)| step + cost < *b) {
+            if best.as_ref().is_none_or(|(b, _)| step + cost < *b) {
                 rest.insert(0, d);
                 best = Some((step + cost, rest));
             }
@@ -243,7 +242,7 @@ fn interdigitated(units: &[u32], split: u32) -> Vec<usize> {
             .max_by_key(|&d| (units[d] as i64 * t - placed[d] as i64 * total as i64, -(d as i64)))
             .expect("a unit is left while t <= total");
         placed[next] += 1;
-        owners.extend(std::iter::repeat(next).take(split as usize));
+        owners.extend(std::iter::repeat_n(next, split as usize));
     }
     owners
 }

@@ -107,7 +107,7 @@ pub fn draw(params: &MirrorParams, rules: &Rules) -> Result<Mirror> {
     for plan in params.check(rules)? {
         let mirror = draw_row(params, rules, plan);
         let area = |m: &Mirror| m.cell.width() * m.cell.height();
-        if best.as_ref().map_or(true, |b| area(&mirror) < area(b)) {
+        if best.as_ref().is_none_or(|b| area(&mirror) < area(b)) {
             best = Some(mirror);
         }
     }

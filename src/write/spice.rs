@@ -54,3 +54,55 @@ pub fn gradient_view(cell: &Cell, pitch: Nm) -> String {
     let _ = writeln!(out, ".ends");
     out
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::{Device, Instance};
+    use crate::geom::{Point, Transform};
+
+    fn unit() -> Cell {
+        let mut cell = Cell::new("unit");
+        cell.ports = vec!["A".into(), "B".into()];
+        cell.devices.push(Device {
+            name: "m0".into(),
+            model: "sky130_fd_pr__nfet_g5v0d10v5".into(),
+            terminals: vec!["A".into(), "B".into(), "B".into(), "B".into()],
+            params: vec![("w".into(), "2".into()), ("l".into(), "1".into())],
+            at: Point::default(),
+            dummy: false,
+        });
+        cell
+    }
+
+    #[test]
+    fn own_subcircuits_are_repeated_never_multiplied() {
+        let mut top = Cell::new("pair");
+        top.ports = vec!["X".into(), "Y".into()];
+        for k in 0..2 {
+            top.instances.push(Instance {
+                name: format!("u{k}"),
+                cell: unit(),
+                transform: Transform::shift(k * 1000, 0),
+                connections: vec!["X".into(), "Y".into()],
+            });
+        }
+        let text = netlist(&top);
+        assert_eq!(text.matches(".subckt unit A B").count(), 1);
+        assert!(text.contains("xu0 X Y unit\n") && text.contains("xu1 X Y unit\n"), "{text}");
+        assert!(!text.contains("m="), "{text}");
+        let unit_at = text.find(".subckt unit").unwrap();
+        let pair_at = text.find(".subckt pair").unwrap();
+        assert!(unit_at < pair_at, "a subcircuit is written before its first use");
+    }
+
+    #[test]
+    fn every_finger_is_one_line() {
+        let mut cell = unit();
+        cell.devices.push(cell.devices[0].clone());
+        cell.devices[1].name = "m1".into();
+        let text = netlist(&cell);
+        let lines: Vec<&str> = text.lines().filter(|l| l.starts_with('x')).collect();
+        assert_eq!(lines, ["xm0 A B B B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1", "xm1 A B B B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1"]);
+    }
+}

@@ -100,9 +100,10 @@ fn poly_licons(cell: &Cell) -> Vec<Rect> {
 }
 
 type Measure = fn(&Cell) -> Nm;
+type RuleRow = (&'static str, fn(&Rules) -> Nm, fn(&mut Rules) -> &mut Nm, Measure);
 
 /// The rules the mirror draws against: the kit's value and the drawn figure.
-fn table() -> Vec<(&'static str, fn(&Rules) -> Nm, fn(&mut Rules) -> &mut Nm, Measure)> {
+fn table() -> Vec<RuleRow> {
     vec![
         ("licon.1", |r| r.licon_1_size, |r| &mut r.licon_1_size, |c| min_width(&rects(c, Layer::Licon))),
         ("licon.2", |r| r.licon_2_spacing, |r| &mut r.licon_2_spacing, |c| same_layer_spacing(&rects(c, Layer::Licon))),
