@@ -45,8 +45,6 @@ pub struct Strip {
 pub struct RowLayout {
     pub diffusion: Vec<Rect>,
     pub strips: Vec<Strip>,
-    /// Poly of every gate over the diffusion, with its owner.
-    pub gates: Vec<(Owner, Rect)>,
     /// li over the contacts of the joined gates of the devices.
     pub gate_li: Rect,
     /// Bottom of the lowest li of the row, the contacts' strips included.
@@ -217,8 +215,7 @@ impl MosRow<'_> {
             });
         }
 
-        let gates = gates.into_iter().map(|g| (g.owner, g.poly)).collect();
-        RowLayout { diffusion, strips, gates, gate_li, li_bottom: strip_y0 }
+        RowLayout { diffusion, strips, gate_li, li_bottom: strip_y0 }
     }
 }
 

@@ -91,7 +91,20 @@ impl MirrorParams {
         if fingers > MAX_FINGERS {
             return Err(Error::argument("--ratio", &ratio_text, format!("the row would hold {fingers} fingers, allowed {MAX_FINGERS} at most")));
         }
-        Ok(plans.into_iter().filter(|p| p.fingers().count() as u32 <= MAX_FINGERS).collect())
+        // the tap runs under the row only, so the far edge of a finger must stay within LU.2 of it
+        let widest = rules.lu_2_tap_distance - rules.difftap_15b_mv_ndiff_to_ptap;
+        let plans: Vec<RowPlan> = plans
+            .into_iter()
+            .filter(|p| p.fingers().count() as u32 <= MAX_FINGERS && self.width / p.fingers_per_unit as Nm <= widest)
+            .collect();
+        if plans.is_empty() {
+            return Err(Error::argument(
+                "--w",
+                &um(self.width),
+                format!("a finger wider than {} um puts diffusion beyond {} um of the substrate tap (LU.2)", um(widest), um(rules.lu_2_tap_distance)),
+            ));
+        }
+        Ok(plans)
     }
 
     /// Sum of the footprints of the unit devices each drawn alone.
@@ -127,9 +140,9 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     track_nets.extend(drains.iter().cloned());
 
     // tracks over the diffusion, placed first so the strips reach them
-    let probe = met1_tracks(rules, &track_nets, 0, 1, finger_width / 2);
+    let mut tracks = met1_tracks(rules, &track_nets, 0, 0, finger_width / 2);
     let half_cut = rules.ct_1_size / 2;
-    let reach = (probe[0].centre_y() - half_cut, probe[probe.len() - 1].centre_y() + half_cut);
+    let reach = (tracks[0].centre_y() - half_cut, tracks[tracks.len() - 1].centre_y() + half_cut);
 
     let mut cell = Cell::new(&params.name);
     let row = MosRow { kind: params.kind, finger_width, length: params.length, plan: &plan, strip_reach: reach, names: names.clone() };
@@ -146,8 +159,11 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     }
     cell.add_net(Layer::Li, gate_li, &names.gate);
 
-    // tracks and their drops
-    let tracks = met1_tracks(rules, &track_nets, diffusion.x0, diffusion.x1, finger_width / 2);
+    // tracks along the row and their drops
+    for track in &mut tracks {
+        track.rect.x0 = diffusion.x0;
+        track.rect.x1 = diffusion.x1;
+    }
     for strip in &layout.strips {
         let net = names.net(strip.net);
         let track = tracks.iter().find(|t| t.net == net).expect("every strip's net has a track");

@@ -291,3 +291,15 @@ fn poly_lies_inside_hvi() {
         assert!(inside_any(&poly, &hvi), "{poly:?}");
     }
 }
+
+#[test]
+fn fingers_stay_within_latch_up_reach_of_the_tap() {
+    let rules = Rules::SKY130;
+    let mut p = mir114();
+    p.width = 2 * (rules.lu_2_tap_distance - rules.difftap_15b_mv_ndiff_to_ptap);
+    assert!(draw(&p, &rules).is_ok());
+    p.width += 2 * rules.x_1b_grid;
+    let e = draw(&p, &rules).err().expect("a finger past LU.2 is refused");
+    assert_eq!(e.exit_code(), 2);
+    assert!(e.to_string().starts_with("--w ") && e.to_string().contains("LU.2"), "{e}");
+}
