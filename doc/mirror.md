@@ -35,6 +35,13 @@ The figures come from `make signoff`, which runs `signoff run signoff/prims.toml
 | area, bounding box | 60.66 um2 | 150 um2 (stretch) |
 | ratio error, sigma of 40 samples at tt | 2.93 % | 0.5 % (stretch), missed |
 
+The crossings that the ranges allow were run once outside CI on the extracted layout with `signoff sim signoff/prims.toml mirror --corner C --at temp=T`. The bench takes no supply, so the 3.135 V crossing does not apply to it.
+
+| crossing | V(D0) | ratio error | gradient ratio error |
+|---|---|---|---|
+| ss, 0 C | 1.063 V | 2.2e-5 % | 0.069 % |
+| ff, 70 C | 0.929 V | 1.7e-4 % | 0.052 % |
+
 The ratio error at the corners is close to zero because the row is common-centroid, the outputs sit at the reference's drain voltage and the extraction adds no resistance in series with the sources. What is left is the leakage of the dummies into D0.
 
 The gradient error agrees with a square-law estimate. In a mirrored row a linear gradient cancels, and each pair of fingers at ±k pitches gains (k δ gm/Id / 2)² in current, with δ = 1 mV. At tt, D1's fingers sit at ±5.5 pitches and D0's at ±0.5, which gives (8.87/2)² (5.5² - 0.5²) 1e-6 = 0.059 % against the simulated 0.062 %. D2's fingers at ±1.5 to ±4.5 give 0.020 % against the simulated 0.021 %.
