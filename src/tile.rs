@@ -130,11 +130,6 @@ pub fn plan_rows(request: &Request) -> Result<Vec<RowPlan>, String> {
         .collect())
 }
 
-/// The first of the rows that `plan_rows` offers: whole units where they serve.
-pub fn plan_row(request: &Request) -> Result<RowPlan, String> {
-    plan_rows(request).map(|mut plans| plans.remove(0))
-}
-
 fn common_centroid(request: &Request) -> Result<Vec<(u32, Vec<usize>)>, String> {
     let odd: Vec<usize> = (0..request.units.len()).filter(|&i| request.units[i] % 2 == 1).collect();
     let mut candidates = Vec::new();
@@ -361,7 +356,7 @@ mod tests {
 
     fn plan(units: &[u32], pattern: &str, dummies: u32, can_split: bool) -> Result<RowPlan, String> {
         let pattern = Pattern::parse(pattern).unwrap();
-        plan_row(&Request { units, pattern: &pattern, dummies, can_split })
+        plan_rows(&Request { units, pattern: &pattern, dummies, can_split }).map(|mut plans| plans.remove(0))
     }
 
     #[test]

@@ -116,10 +116,10 @@ impl MirrorParams {
 
 /// The mirror of least area among the rows that the pattern allows.
 pub fn draw(params: &MirrorParams, rules: &Rules) -> Result<Mirror> {
+    let area = |m: &Mirror| m.cell.width() * m.cell.height();
     let mut best: Option<Mirror> = None;
     for plan in params.check(rules)? {
         let mirror = draw_row(params, rules, plan);
-        let area = |m: &Mirror| m.cell.width() * m.cell.height();
         if best.as_ref().is_none_or(|b| area(&mirror) < area(b)) {
             best = Some(mirror);
         }

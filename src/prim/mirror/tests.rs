@@ -2,10 +2,6 @@ use super::*;
 use crate::geom::Rect;
 use crate::tile::Pattern;
 
-fn mir114() -> MirrorParams {
-    MirrorParams::mir114()
-}
-
 fn rects(cell: &Cell, layer: Layer) -> Vec<Rect> {
     cell.rects_on(layer)
 }
@@ -18,7 +14,7 @@ fn overlapping_any(r: &Rect, others: &[Rect]) -> bool {
     others.iter().any(|o| o.overlaps(r))
 }
 
-/// Least spacing between shapes of the two sets that neither touch nor belong to one piece.
+/// Least spacing between shapes of the two sets that do not touch.
 fn spacing(a: &[Rect], b: &[Rect]) -> Nm {
     let mut least = Nm::MAX;
     for x in a {
@@ -159,7 +155,7 @@ fn drawn(params: &MirrorParams, rules: &Rules) -> Cell {
 #[test]
 fn mir114_meets_every_rule_it_draws_against() {
     let kit = Rules::SKY130;
-    let cell = drawn(&mir114(), &kit);
+    let cell = drawn(&MirrorParams::mir114(), &kit);
     for (name, value, _, measure) in table() {
         let figure = measure(&cell);
         assert!(figure >= value(&kit), "{name}: drawn {figure} nm, the rule needs {} nm", value(&kit));
@@ -176,7 +172,7 @@ fn a_rule_moved_just_past_its_limit_moves_the_drawing() {
     for (name, value, field, measure) in table() {
         let mut moved = kit.clone();
         *field(&mut moved) -= kit.x_1b_grid;
-        let figure = measure(&drawn(&mir114(), &moved));
+        let figure = measure(&drawn(&MirrorParams::mir114(), &moved));
         if figure == value(&kit) - kit.x_1b_grid {
             binding.push(name);
         } else {
@@ -203,7 +199,7 @@ fn a_miss_of_one_grid_step_is_measured() {
 
 #[test]
 fn devices_and_ports_follow_the_ratio() {
-    let m = draw(&mir114(), &Rules::SKY130).unwrap();
+    let m = draw(&MirrorParams::mir114(), &Rules::SKY130).unwrap();
     assert_eq!(m.cell.ports, ["D0", "D1", "D2", "S", "B"]);
     let active: Vec<_> = m.cell.devices.iter().filter(|d| !d.dummy).collect();
     assert_eq!(active.len(), 12);
@@ -219,7 +215,7 @@ fn devices_and_ports_follow_the_ratio() {
 
 #[test]
 fn no_diode_brings_out_the_gate() {
-    let mut p = mir114();
+    let mut p = MirrorParams::mir114();
     p.diode = false;
     let m = draw(&p, &Rules::SKY130).unwrap();
     assert_eq!(m.cell.ports, ["D0", "D1", "D2", "S", "G", "B"]);
@@ -229,7 +225,7 @@ fn no_diode_brings_out_the_gate() {
 
 #[test]
 fn every_port_has_one_pin_on_met1() {
-    let m = draw(&mir114(), &Rules::SKY130).unwrap();
+    let m = draw(&MirrorParams::mir114(), &Rules::SKY130).unwrap();
     for port in &m.cell.ports {
         let pins: Vec<_> = m.cell.pins.iter().filter(|p| &p.net == port).collect();
         assert_eq!(pins.len(), 1, "{port}");
@@ -241,7 +237,7 @@ fn every_port_has_one_pin_on_met1() {
 fn every_drawn_coordinate_is_on_the_grid() {
     let rules = Rules::SKY130;
     for pattern in [Pattern::CommonCentroid, Pattern::Interdigitated] {
-        let mut p = mir114();
+        let mut p = MirrorParams::mir114();
         p.pattern = pattern;
         let cell = drawn(&p, &rules);
         for s in &cell.shapes {
@@ -254,7 +250,7 @@ fn every_drawn_coordinate_is_on_the_grid() {
 #[test]
 fn rows_with_breaks_keep_diffusion_spacing() {
     let rules = Rules::SKY130;
-    let mut p = mir114();
+    let mut p = MirrorParams::mir114();
     p.ratio = vec![1, 1, 1, 1];
     let m = draw(&p, &rules).unwrap();
     assert!(m.plan.breaks() > 0);
@@ -277,7 +273,7 @@ fn lone_footprint_matches_a_hand_count() {
 
 #[test]
 fn mir114_area_is_under_the_stretch_row() {
-    let cell = drawn(&mir114(), &Rules::SKY130);
+    let cell = drawn(&MirrorParams::mir114(), &Rules::SKY130);
     let area = cell.width() as f64 * cell.height() as f64 / 1e6;
     assert!(area < 150.0, "{area} um2");
 }
@@ -285,7 +281,7 @@ fn mir114_area_is_under_the_stretch_row() {
 #[test]
 fn poly_lies_inside_hvi() {
     // hvpoly.14: poly may not straddle the thick-oxide marker, and no deck that signoff runs holds it
-    let cell = drawn(&mir114(), &Rules::SKY130);
+    let cell = drawn(&MirrorParams::mir114(), &Rules::SKY130);
     let hvi = rects(&cell, Layer::Hvi);
     for poly in rects(&cell, Layer::Poly) {
         assert!(inside_any(&poly, &hvi), "{poly:?}");
@@ -295,7 +291,7 @@ fn poly_lies_inside_hvi() {
 #[test]
 fn fingers_stay_within_latch_up_reach_of_the_tap() {
     let rules = Rules::SKY130;
-    let mut p = mir114();
+    let mut p = MirrorParams::mir114();
     p.width = 2 * (rules.lu_2_tap_distance - rules.difftap_15b_mv_ndiff_to_ptap);
     assert!(draw(&p, &rules).is_ok());
     p.width += 2 * rules.x_1b_grid;
