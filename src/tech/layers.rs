@@ -11,6 +11,13 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Capm,
+    Urpm,
+    PolyRes,
     Nsdm,
     Psdm,
     Npc,
@@ -37,7 +44,7 @@ const fn routed(number: i16) -> GdsLayer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 17] = [
+    pub const ALL: [Layer; 24] = [
         Layer::Nwell,
         Layer::Dnwell,
         Layer::Diff,
@@ -49,6 +56,13 @@ impl Layer {
         Layer::Met1,
         Layer::Via,
         Layer::Met2,
+        Layer::Via2,
+        Layer::Met3,
+        Layer::Via3,
+        Layer::Met4,
+        Layer::Capm,
+        Layer::Urpm,
+        Layer::PolyRes,
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Npc,
@@ -70,6 +84,13 @@ impl Layer {
             Layer::Met1 => routed(68),
             Layer::Via => plain(68, 44),
             Layer::Met2 => routed(69),
+            Layer::Via2 => plain(69, 44),
+            Layer::Met3 => routed(70),
+            Layer::Via3 => plain(70, 44),
+            Layer::Met4 => routed(71),
+            Layer::Capm => plain(89, 44),
+            Layer::Urpm => plain(79, 20),
+            Layer::PolyRes => plain(66, 13),
             Layer::Nsdm => plain(93, 44),
             Layer::Psdm => plain(94, 20),
             Layer::Npc => plain(95, 20),
@@ -85,6 +106,8 @@ impl Layer {
             Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
             _ => None,
         }
     }
