@@ -239,8 +239,14 @@ CHECKS = {
 def check_file(path):
     layout, top = load(path)
     cell = Cell(layout, top)
+    if top.bbox().empty():
+        raise CheckError(f"{path}: nothing is drawn in {cell.name}")
     if cell.layers["diff"].is_empty() and cell.layers["tap"].is_empty():
-        raise CheckError(f"{path}: no diff and no tap in {cell.name}")
+        others = [name for name, region in cell.layers.items() if not region.is_empty()]
+        if others:
+            raise CheckError(f"{path}: no diff and no tap in {cell.name}, but {', '.join(others)}")
+        print(f"implant check passed: {cell.name} (no diff, tap, implant or well is drawn)")
+        return 0
     faults = []
     for rule in RULES:
         found = CHECKS[rule.name](cell, rule)

@@ -102,6 +102,10 @@ def wrap(piece_layer, layer, enclosure_nm):
     return edit
 
 
+def add_plate(layout, top):
+    top.shapes(layout.layer(89, 44)).insert(db.Box(0, 0, to_dbu(layout, 5000), to_dbu(layout, 5000)))
+
+
 class ImplantCheckTest(unittest.TestCase):
     def setUp(self):
         if not CLEAN.is_file():
@@ -229,6 +233,26 @@ class ImplantCheckTest(unittest.TestCase):
     def test_no_diff_or_tap(self):
         path = self.edited("bare", remove("diff"), remove("tap"))
         self.assertIn("no diff and no tap", self.assert_error(path))
+
+    def test_cell_without_devices(self):
+        plates = self.edited("plates", *(remove(name) for name in LAYERS), add_plate)
+        result = self.run_check(plates)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(result.stdout, f"implant check passed: {self.cell} (no diff, tap, implant or well is drawn)\n")
+
+    def test_implant_without_devices(self):
+        for layer in ("nsdm", "psdm", "hvi", "hvntm", "nwell", "poly"):
+            with self.subTest(layer=layer):
+                def add_box(layout, top):
+                    top.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(0, 0, to_dbu(layout, 1000), to_dbu(layout, 1000)))
+                bare = (remove(name) for name in LAYERS)
+                path = self.edited(f"only_{layer}", *bare, add_plate, add_box)
+                self.assertIn(f"no diff and no tap in {self.cell}, but {layer}", self.assert_error(path))
+
+    def test_nothing_drawn(self):
+        def clear(layout, top):
+            top.clear_shapes()
+        self.assertIn("nothing is drawn", self.assert_error(self.edited("blank", clear)))
 
     def test_error_outranks_fault(self):
         faulty = self.edited("no_hvntm", remove("hvntm"))
