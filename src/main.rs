@@ -33,7 +33,7 @@ enum Prim {
 
 #[derive(Args)]
 struct MirrorArgs {
-    /// Device kind: nfet_g5v0d10v5.
+    /// Device kind: nfet_g5v0d10v5 or pfet_g5v0d10v5.
     #[arg(long, default_value = "nfet_g5v0d10v5")]
     dev: String,
     /// Unit counts of the devices, the first diode-connected, such as 1:1:4.
@@ -115,7 +115,9 @@ fn run(cli: Cli) -> Result<String> {
             let (prefix, name) = output_prefix(args.output.prefix.as_deref(), &default_name)?;
             let params = MirrorParams { name, kind, ratio, width, length, pattern, dummies, diode: !args.no_diode };
             let built = mirror::draw(&params, &rules)?;
-            let mut files = views(&built.cell, &prefix, &["B"])?;
+            // a PMOS body is its n-well, tied to the supply, so it is no ground pin
+            let ground: &[&str] = if kind.is_pmos() { &[] } else { &["B"] };
+            let mut files = views(&built.cell, &prefix, ground)?;
             if let Some(path) = &args.gradient_view {
                 files.push((path.clone(), spice::gradient_view(&built.cell, built.pitch).into_bytes()));
             }

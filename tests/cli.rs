@@ -380,3 +380,90 @@ fn area_matches_signoff_report() {
         path.display()
     );
 }
+
+#[test]
+fn pmos_area_matches_signoff_report() {
+    let path = report_path();
+    let expected = area_from_report_file(&path, "pmir114")
+        .unwrap_or_else(|why| panic!("{why}; run `make signoff-area` or `make signoff` first, which writes {}", path.display()));
+    let scratch = Scratch::new("cli-pmos-area");
+    let summary = summary_of(&mirror(&[("-o", &text(&scratch.join("pmir114"))), ("--dev", "pfet_g5v0d10v5")], &[]));
+    let printed = number(&summary.area);
+    assert!(
+        (printed - expected).abs() <= 0.01 * expected,
+        "printed area {printed} um2 against {expected} um2 in {}",
+        path.display()
+    );
+}
+
+/// FNV-1a over a GDS stream's records, leaving out the write times of BGNLIB and BGNSTR, so
+/// that two writes of the same cell agree.
+fn gds_digest(bytes: &[u8]) -> Result<u64, String> {
+    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    let mut at = 0;
+    while at < bytes.len() {
+        let header = bytes.get(at..at + 4).ok_or_else(|| format!("a record header is cut at byte {at}"))?;
+        let length = u16::from_be_bytes([header[0], header[1]]) as usize;
+        if length < 4 || at + length > bytes.len() {
+            return Err(format!("a record of {length} bytes at byte {at} does not fit"));
+        }
+        let record = &bytes[at..at + length];
+        let kept = if matches!(&record[2..4], [1, 2] | [5, 2]) { &record[..4] } else { record };
+        for byte in kept {
+            hash = (hash ^ u64::from(*byte)).wrapping_mul(0x0100_0000_01b3);
+        }
+        at += length;
+    }
+    Ok(hash)
+}
+
+/// Digest of mir114's GDS as drawn before the PMOS kind was added.
+const MIR114_GDS_DIGEST: u64 = 0x6de2_f762_33fd_d636;
+
+#[test]
+fn gds_digest_ignores_write_times_and_sees_a_moved_shape() {
+    let scratch = Scratch::new("cli-digest");
+    let prefix = scratch.join("mir114");
+    succeeded(&mirror(&[("-o", &text(&prefix))], &[]));
+    let bytes = fs::read(prefix.with_extension("gds")).unwrap();
+    let record = |kind: [u8; 2]| {
+        let mut at = 0;
+        while bytes[at + 2..at + 4] != kind {
+            at += u16::from_be_bytes([bytes[at], bytes[at + 1]]) as usize;
+        }
+        at
+    };
+    let mut stamped = bytes.clone();
+    stamped[record([1, 2]) + 5] ^= 0x01;
+    stamped[record([5, 2]) + 5] ^= 0x01;
+    assert_eq!(gds_digest(&stamped), gds_digest(&bytes));
+    let mut moved = bytes.clone();
+    moved[record([16, 3]) + 7] ^= 0x05;
+    assert_ne!(gds_digest(&moved), gds_digest(&bytes));
+    assert!(gds_digest(&bytes[..bytes.len() - 3]).is_err());
+    assert!(gds_digest(&[0, 2, 0, 0]).is_err());
+}
+
+#[test]
+fn pmos_device_draws_and_the_nmos_cell_is_unchanged() {
+    let scratch = Scratch::new("cli-pmos");
+    let pmos = scratch.join("pmos").join("pmir114");
+    let nmos = scratch.join("nmos").join("mir114");
+    let p = summary_of(&mirror(&[("-o", &text(&pmos)), ("--dev", "pfet_g5v0d10v5")], &[]));
+    assert_eq!((p.cell.as_str(), p.devices), ("pmir114", 14));
+    assert_eq!(entries(&scratch.join("pmos")), ["pmir114.gds", "pmir114.lef", "pmir114.spice"]);
+    let lines = spice_lines(&pmos.with_extension("spice"));
+    assert_eq!(subckt_ports(&lines), ["D0", "D1", "D2", "S", "B"]);
+    let models: Vec<&str> = lines.iter().filter(|t| t.first().is_some_and(|w| w.starts_with('x'))).map(|t| t[5].as_str()).collect();
+    assert_eq!(models, ["sky130_fd_pr__pfet_g5v0d10v5"; 14]);
+
+    let line = succeeded(&mirror(&[("-o", &text(&nmos))], &[]));
+    assert_eq!(line, "mir114 width 18.580 um height 3.265 um area 60.66 um2 devices 14");
+    let golden = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/mir114.spice")).unwrap();
+    let drawn = fs::read_to_string(nmos.with_extension("spice")).unwrap();
+    let body = |text: &str| text.lines().filter(|l| !l.starts_with('*')).map(str::to_string).collect::<Vec<_>>();
+    assert_eq!(body(&drawn), body(&golden), "mir114's netlist moved from tests/cases/mir114.spice");
+    let digest = gds_digest(&fs::read(nmos.with_extension("gds")).unwrap()).unwrap();
+    assert_eq!(digest, MIR114_GDS_DIGEST, "mir114's GDS moved: digest {digest:#x}");
+    assert!(number(&p.width) > 18.58 && number(&p.height) > 3.265, "the well round the PMOS row makes it larger: {p:?}");
+}

@@ -341,3 +341,85 @@ fn gradient_view_shifts_active_gates_symmetrically() {
     }
     assert!((offsets[0] + 5.5).abs() < 1e-6 && (offsets[11] - 5.5).abs() < 1e-6, "{offsets:?}");
 }
+
+const PMOS_MODEL: &str = "sky130_fd_pr__pfet_g5v0d10v5";
+
+#[test]
+fn pmos_netlist_names_the_pmos_model() {
+    let scratch = Scratch::new("views-pmos-spice");
+    let (prefix, _) = draw(&scratch.0, "pmir114", &["--dev", "pfet_g5v0d10v5"]);
+    let netlist = read_netlist(&with_extension(&prefix, "spice"));
+    assert_eq!(netlist.subckt, [".subckt", "pmir114", "D0", "D1", "D2", "S", "B"]);
+    assert_eq!(netlist.devices.len(), 14);
+    for device in &netlist.devices {
+        assert_eq!(device.model, PMOS_MODEL, "{device:?}");
+        assert_eq!(device.params, ["w=2", "l=1"], "{device:?}");
+        assert_eq!((device.nets[2].as_str(), device.nets[3].as_str()), ("S", "B"), "{device:?}");
+    }
+}
+
+/// Rectangles of one layer and datatype in the top structure.
+fn layer_rects(lib: &GdsLibrary, top: &str, layer: i16, datatype: i16) -> Vec<Rect> {
+    let top = lib.structs.iter().find(|s| s.name == top).unwrap_or_else(|| panic!("no structure {top}"));
+    top.elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (layer, datatype) => Some(gds_rect(&b.xy)),
+            _ => None,
+        })
+        .collect()
+}
+
+fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
+#[test]
+fn pmos_gds_has_a_well_round_its_diffusion_and_an_n_tap_for_b() {
+    let scratch = Scratch::new("views-pmos-gds");
+    let (prefix, _) = draw(&scratch.0, "pmir114", &["--dev", "pfet_g5v0d10v5"]);
+    let lib = GdsLibrary::load(with_extension(&prefix, "gds")).expect("the GDS reads back");
+    let rects = |layer, datatype| layer_rects(&lib, "pmir114", layer, datatype);
+    let (nwell, diff, tap, nsdm, psdm, hvi, hvntm) = (rects(64, 20), rects(65, 20), rects(65, 44), rects(93, 44), rects(94, 20), rects(75, 20), rects(125, 20));
+
+    // well, marker and implants
+    assert_eq!(nwell.len(), 1, "one n-well");
+    assert!(hvntm.is_empty(), "hvntm on a PMOS: {hvntm:?}");
+    assert!(!diff.is_empty() && tap.len() == 1, "diff {diff:?}, tap {tap:?}");
+    for piece in diff.iter().chain(&tap) {
+        assert!(nwell[0].contains(piece), "{piece:?} is outside the n-well");
+    }
+    assert!(hvi.iter().any(|h| h.contains(&nwell[0])), "the n-well is not inside hvi");
+    assert!(diff.iter().all(|d| psdm.iter().any(|p| p.contains(d)) && !nsdm.iter().any(|n| overlaps(n, d))));
+    assert!(nsdm.iter().any(|n| n.contains(&tap[0])) && !psdm.iter().any(|p| overlaps(p, &tap[0])));
+    assert!(diff.iter().all(|d| d.y0 > tap[0].y1), "the tap runs under the row");
+
+    // B labelled on the tap's met1
+    let top = lib.structs.iter().find(|s| s.name == "pmir114").unwrap();
+    let label = top
+        .elems
+        .iter()
+        .find_map(|e| match e {
+            GdsElement::GdsTextElem(t) if t.string == "B" => Some((t.xy.x as i64, t.xy.y as i64)),
+            _ => None,
+        })
+        .expect("a label B");
+    let pin = rects(68, 16).into_iter().find(|p| p.contains_point(label.0, label.1)).expect("B's label is in a met1 pin");
+    assert!(overlaps(&pin, &tap[0]), "B's pin {pin:?} is not over the tap {:?}", tap[0]);
+}
+
+#[test]
+fn pmos_lef_marks_no_ground_pin() {
+    let scratch = Scratch::new("views-pmos-lef");
+    let (prefix, _) = draw(&scratch.0, "pmir114", &["--dev", "pfet_g5v0d10v5"]);
+    let (nmos, _) = draw(&scratch.0, "mir114", &[]);
+    let uses = |prefix: &Path| {
+        let lib = LefLibrary::open(with_extension(prefix, "lef")).expect("the LEF reads back");
+        lib.macros[0].pins.iter().map(|p| (p.name.clone(), format!("{:?}", p.use_))).collect::<Vec<_>>()
+    };
+    let pmos = uses(&prefix);
+    assert_eq!(pmos.len(), 5);
+    assert!(pmos.iter().all(|(_, u)| u == "Some(Signal)"), "{pmos:?}");
+    let nmos = uses(&nmos);
+    assert!(nmos.iter().any(|(name, u)| name == "B" && u == "Some(Ground)"), "{nmos:?}");
+}

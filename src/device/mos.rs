@@ -79,7 +79,12 @@ impl MosRow<'_> {
 
     /// y of the bottom of the contacts that tie the gates, above the diffusion.
     pub fn gate_contact_y(&self, rules: &Rules, strip_top: Nm) -> Nm {
-        (self.finger_width + rules.licon_14_poly_licon_to_diff).max(strip_top + rules.li_3_spacing)
+        let clear = (self.finger_width + rules.licon_14_poly_licon_to_diff).max(strip_top + rules.li_3_spacing);
+        if self.kind.is_pmos() {
+            clear.max(self.finger_width + rules.nsd_5a_enclosure + rules.licon_9_poly_licon_to_psdm)
+        } else {
+            clear
+        }
     }
 
     pub fn draw(&self, cell: &mut Cell, rules: &Rules) -> RowLayout {
@@ -192,8 +197,10 @@ impl MosRow<'_> {
 
         // implants and marker over the diffusion
         let diff_box = bounding_box(&diffusion).expect("a row has diffusion");
-        cell.add(Layer::Nsdm, diff_box.grow(rules.nsd_5a_enclosure));
-        cell.add(Layer::Hvntm, diff_box.grow(rules.hvntm_3_enclosure));
+        cell.add(diffusion_implant(self.kind), diff_box.grow(rules.nsd_5a_enclosure));
+        if !self.kind.is_pmos() {
+            cell.add(Layer::Hvntm, diff_box.grow(rules.hvntm_3_enclosure));
+        }
 
         // devices, one per finger
         for (index, Gate { owner, poly: gate, finger, .. }) in gates.iter().enumerate() {
@@ -219,6 +226,27 @@ impl MosRow<'_> {
     }
 }
 
+/// Implant over a kind's source and drain diffusion.
+pub fn diffusion_implant(kind: MosKind) -> Layer {
+    if kind.is_pmos() {
+        Layer::Psdm
+    } else {
+        Layer::Nsdm
+    }
+}
+
+/// HV n-well of a PMOS row around its diffusion and its tap, at least nwell.1 across.
+pub fn pmos_well(rules: &Rules, diffusion: &Rect, tap: &Rect) -> Rect {
+    let well = diffusion.grow(rules.hvdifftap_17_nwell_p_diff_enclosure).union(&tap.grow(rules.hvdifftap_19_nwell_n_tap_enclosure));
+    let split = |size: Nm| {
+        let short = (rules.nwell_1_width - size).max(0);
+        let low = short / 2 - (short / 2).rem_euclid(rules.x_1b_grid);
+        (low, short - low)
+    };
+    let ((left, right), (bottom, top)) = (split(well.width()), split(well.height()));
+    Rect::new(well.x0 - left, well.y0 - bottom, well.x1 + right, well.y1 + top)
+}
+
 /// y of the bottom of each contact in a column that fits between y0 and y1 with the given
 /// enclosure, centred.
 pub fn contact_column(rules: &Rules, y0: Nm, y1: Nm, enclosure: Nm) -> Vec<Nm> {
@@ -239,7 +267,7 @@ pub fn format_um(value: Nm) -> String {
 }
 
 /// Footprint of one device alone, drawn as a single finger with its own contacts, gate
-/// contact, implants and marker, for comparison with an array's area.
+/// contact, implants, marker and, for a PMOS, its well, for comparison with an array's area.
 pub fn lone_footprint(rules: &Rules, kind: MosKind, width: Nm, length: Nm) -> Rect {
     let plan = RowPlan {
         fingers_per_unit: 1,
@@ -256,6 +284,12 @@ pub fn lone_footprint(rules: &Rules, kind: MosKind, width: Nm, length: Nm) -> Re
     let mut cell = Cell::new("lone");
     let layout = row.draw(&mut cell, rules);
     let diff = bounding_box(&layout.diffusion).expect("one finger has diffusion");
-    cell.add(Layer::Hvi, diff.grow(rules.hvntm_3_enclosure.max(rules.hvdifftap_22_hvi_enclosure)));
+    if kind.is_pmos() {
+        let well = diff.grow(rules.hvdifftap_17_nwell_p_diff_enclosure);
+        cell.add(Layer::Nwell, well);
+        cell.add(Layer::Hvi, well.grow(rules.nwell_9_hvi_enclosure).union(&diff.grow(rules.hvdifftap_22_hvi_enclosure)));
+    } else {
+        cell.add(Layer::Hvi, diff.grow(rules.hvntm_3_enclosure.max(rules.hvdifftap_22_hvi_enclosure)));
+    }
     cell.bbox().expect("one finger is drawn")
 }

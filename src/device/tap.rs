@@ -5,10 +5,19 @@ use crate::tech::{Layer, Rules};
 /// A substrate tap strip from x0 to x1 whose top edge is at `top`, with contacts, li, mcons
 /// and met1 on top. Returns the met1, which carries the net's pin.
 pub fn ptap_strip(cell: &mut Cell, rules: &Rules, x0: Nm, x1: Nm, top: Nm, net: &str) -> Rect {
-    let height = ptap_height(rules);
-    let tap = Rect::new(x0, top - height, x1, top);
+    tap_strip(cell, rules, Layer::Psdm, Rect::new(x0, top - ptap_height(rules), x1, top), net)
+}
+
+/// An n+ tap strip for an n-well, laid out as `ptap_strip` lays out its strip. The caller
+/// draws the well around it. Returns the met1, which carries the net's pin.
+pub fn ntap_strip(cell: &mut Cell, rules: &Rules, x0: Nm, x1: Nm, top: Nm, net: &str) -> Rect {
+    tap_strip(cell, rules, Layer::Nsdm, Rect::new(x0, top - ptap_height(rules), x1, top), net)
+}
+
+fn tap_strip(cell: &mut Cell, rules: &Rules, implant: Layer, tap: Rect, net: &str) -> Rect {
+    let (x0, x1) = (tap.x0, tap.x1);
     cell.add_net(Layer::Tap, tap, net);
-    cell.add(Layer::Psdm, tap.grow(rules.nsd_5a_enclosure));
+    cell.add(implant, tap.grow(rules.nsd_5a_enclosure));
 
     let licon_y = tap.y0 + rules.licon_5a_diff_enclosure;
     let licons = row_of(rules.licon_1_size, rules.licon_2_spacing, x0 + rules.licon_7_tap_enclosure_one_way, x1 - rules.licon_7_tap_enclosure_one_way, rules.x_1b_grid);
@@ -61,5 +70,23 @@ mod tests {
         assert!(xs.iter().all(|x| x % 5 == 0));
         assert!(xs[0] >= 120 && xs[5] + 170 <= 2120);
         assert!(xs.windows(2).all(|w| w[1] - w[0] == 340));
+    }
+
+    #[test]
+    fn ntap_strip_is_the_ptap_strip_with_n_implant() {
+        let rules = Rules::SKY130;
+        let mut p = Cell::new("p");
+        let mut n = Cell::new("n");
+        let p_met1 = ptap_strip(&mut p, &rules, 0, 4000, 0, "B");
+        let n_met1 = ntap_strip(&mut n, &rules, 0, 4000, 0, "B");
+        assert_eq!(p_met1, n_met1);
+        assert_eq!(n.rects_on(Layer::Psdm), Vec::<Rect>::new());
+        assert_eq!(n.rects_on(Layer::Nsdm), p.rects_on(Layer::Psdm));
+        for layer in [Layer::Tap, Layer::Licon, Layer::Li, Layer::Mcon] {
+            assert_eq!(n.rects_on(layer), p.rects_on(layer), "{layer:?}");
+        }
+        let tap = n.rects_on(Layer::Tap)[0];
+        assert_eq!((tap.y1, tap.height()), (0, ptap_height(&rules)));
+        assert_eq!(n.rects_on(Layer::Nsdm)[0].enclosure_of(&tap), rules.nsd_5a_enclosure);
     }
 }

@@ -1,6 +1,6 @@
 use crate::cell::Cell;
-use crate::device::mos::{lone_footprint, MosRow, RowNames};
-use crate::device::tap::ptap_strip;
+use crate::device::mos::{lone_footprint, pmos_well, MosRow, RowNames};
+use crate::device::tap::{ntap_strip, ptap_strip};
 use crate::error::{Error, Result};
 use crate::geom::{bounding_box, Nm, Rect};
 use crate::route::{mcon, met1_tracks, track_width};
@@ -49,6 +49,11 @@ impl MirrorParams {
         }
     }
 
+    /// The 1:1:4 PMOS mirror, `pmir114`, of the same units in an n-well.
+    pub fn pmir114() -> MirrorParams {
+        MirrorParams { name: "pmir114".into(), kind: MosKind::Pfet5v, ..MirrorParams::mir114() }
+    }
+
     pub fn can_split(&self, rules: &Rules) -> bool {
         let half = self.width / 2;
         self.width % 2 == 0 && half >= self.kind.min_width() && rules.on_grid(half)
@@ -92,7 +97,7 @@ impl MirrorParams {
             return Err(Error::argument("--ratio", &ratio_text, format!("the row would hold {fingers} fingers, allowed {MAX_FINGERS} at most")));
         }
         // the tap runs under the row only, so the far edge of a finger must stay within LU.2 of it
-        let widest = rules.lu_2_tap_distance - rules.difftap_15b_mv_ndiff_to_ptap;
+        let widest = rules.lu_2_tap_distance - diffusion_to_tap(self.kind, rules);
         let plans: Vec<RowPlan> = plans
             .into_iter()
             .filter(|p| p.fingers().count() as u32 <= MAX_FINGERS && self.width / p.fingers_per_unit as Nm <= widest)
@@ -101,7 +106,7 @@ impl MirrorParams {
             return Err(Error::argument(
                 "--w",
                 &um(self.width),
-                format!("a finger wider than {} um puts diffusion beyond {} um of the substrate tap (LU.2)", um(widest), um(rules.lu_2_tap_distance)),
+                format!("a finger wider than {} um puts diffusion beyond {} um of the {} tap (LU.2)", um(widest), um(rules.lu_2_tap_distance), if kind.is_pmos() { "well" } else { "substrate" }),
             ));
         }
         Ok(plans)
@@ -111,6 +116,15 @@ impl MirrorParams {
     pub fn lone_footprint_nm2(&self, rules: &Rules) -> i64 {
         let units: u32 = self.ratio.iter().sum();
         lone_footprint(rules, self.kind, self.width, self.length).area() * units as i64
+    }
+}
+
+/// Least spacing of the row's diffusion to its body tap.
+fn diffusion_to_tap(kind: MosKind, rules: &Rules) -> Nm {
+    if kind.is_pmos() {
+        rules.difftap_3_mv_diff_to_tap
+    } else {
+        rules.difftap_15b_mv_ndiff_to_ptap
     }
 }
 
@@ -187,29 +201,42 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
         cell.add_pin(&names.gate, Layer::Met1, met1);
     }
 
-    // substrate tap below the row
+    // body tap below the row, substrate for an NMOS and n-well for a PMOS
     let lowest_track = tracks[0].rect.y0;
     let tap_li_drop = rules.licon_5a_diff_enclosure;
     let tap_met1_drop = crate::device::tap::ptap_met1_drop(rules);
-    let top = [
-        diffusion.y0 - rules.difftap_15b_mv_ndiff_to_ptap,
-        diffusion.y0 - rules.hvntm_3_enclosure - rules.hvntm_6a_to_ptap,
+    let mut bounds = vec![
+        diffusion.y0 - diffusion_to_tap(params.kind, rules),
         diffusion.y0 - rules.poly_8_endcap - rules.poly_5_to_tap,
         layout.li_bottom - rules.li_3_spacing + tap_li_drop,
         lowest_track - rules.m1_2_spacing + tap_met1_drop,
-    ]
-    .into_iter()
-    .min()
-    .expect("five bounds");
+    ];
+    if !params.kind.is_pmos() {
+        bounds.push(diffusion.y0 - rules.hvntm_3_enclosure - rules.hvntm_6a_to_ptap);
+    }
+    let top = bounds.into_iter().min().expect("four bounds at least");
     let top = top - top.rem_euclid(rules.x_1b_grid);
-    let tap_met1 = ptap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body);
+    let tap_met1 = if params.kind.is_pmos() {
+        ntap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body)
+    } else {
+        ptap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body)
+    };
     cell.add_pin(&names.body, Layer::Met1, tap_met1);
 
-    // thick-oxide marker over diffusion, tap and all poly, which may not straddle it
+    // thick-oxide marker over diffusion, tap, well and all poly, none of which may straddle it
     let difftap: Vec<Rect> = cell.shapes.iter().filter(|s| matches!(s.layer, Layer::Diff | Layer::Tap)).map(|s| s.rect).collect();
-    let marker = bounding_box(&difftap).expect("diffusion is drawn").grow(rules.hvdifftap_22_hvi_enclosure.max(rules.hvntm_3_enclosure));
+    let difftap_box = bounding_box(&difftap).expect("diffusion is drawn");
     let poly = bounding_box(&cell.rects_on(Layer::Poly)).expect("gates are drawn");
-    cell.add(Layer::Hvi, marker.union(&poly));
+    if params.kind.is_pmos() {
+        let tap = cell.shapes.iter().find(|s| s.layer == Layer::Tap).expect("the tap is drawn").rect;
+        let well = pmos_well(rules, &diffusion, &tap);
+        cell.add(Layer::Nwell, well);
+        let marker = difftap_box.grow(rules.hvdifftap_22_hvi_enclosure).union(&well.grow(rules.nwell_9_hvi_enclosure));
+        cell.add(Layer::Hvi, marker.union(&poly));
+    } else {
+        let marker = difftap_box.grow(rules.hvdifftap_22_hvi_enclosure.max(rules.hvntm_3_enclosure));
+        cell.add(Layer::Hvi, marker.union(&poly));
+    }
 
     cell.ports = drains;
     cell.ports.push(names.source.clone());

@@ -4,15 +4,17 @@ use crate::geom::Nm;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum MosKind {
     Nfet5v,
+    Pfet5v,
 }
 
 impl MosKind {
-    pub const ALL: [MosKind; 1] = [MosKind::Nfet5v];
+    pub const ALL: [MosKind; 2] = [MosKind::Nfet5v, MosKind::Pfet5v];
 
     /// Name on the command line.
     pub fn short_name(self) -> &'static str {
         match self {
             MosKind::Nfet5v => "nfet_g5v0d10v5",
+            MosKind::Pfet5v => "pfet_g5v0d10v5",
         }
     }
 
@@ -20,6 +22,7 @@ impl MosKind {
     pub fn model(self) -> &'static str {
         match self {
             MosKind::Nfet5v => "sky130_fd_pr__nfet_g5v0d10v5",
+            MosKind::Pfet5v => "sky130_fd_pr__pfet_g5v0d10v5",
         }
     }
 
@@ -28,24 +31,36 @@ impl MosKind {
         MosKind::ALL.into_iter().find(|k| k.short_name() == name)
     }
 
+    pub fn is_pmos(self) -> bool {
+        self == MosKind::Pfet5v
+    }
+
     /// Least finger width with a model bin, nm.
     pub fn min_width(self) -> Nm {
-        420
+        match self {
+            MosKind::Nfet5v | MosKind::Pfet5v => 420,
+        }
     }
 
     /// Greatest finger width with a model bin, nm.
     pub fn max_width(self) -> Nm {
-        100_000
+        match self {
+            MosKind::Nfet5v | MosKind::Pfet5v => 100_000,
+        }
     }
 
     /// Least gate length with a model bin (hvpoly.13), nm.
     pub fn min_length(self) -> Nm {
-        500
+        match self {
+            MosKind::Nfet5v | MosKind::Pfet5v => 500,
+        }
     }
 
     /// Greatest gate length with a model bin, nm.
     pub fn max_length(self) -> Nm {
-        100_000
+        match self {
+            MosKind::Nfet5v | MosKind::Pfet5v => 100_000,
+        }
     }
 }
 
@@ -58,5 +73,17 @@ mod tests {
         assert_eq!(MosKind::from_name("nfet_g5v0d10v5"), Some(MosKind::Nfet5v));
         assert_eq!(MosKind::from_name("sky130_fd_pr__nfet_g5v0d10v5"), Some(MosKind::Nfet5v));
         assert_eq!(MosKind::from_name("nokit_fet"), None);
+        assert_eq!(MosKind::from_name("pfet_g5v0d10v5"), Some(MosKind::Pfet5v));
+        assert_eq!(MosKind::from_name("sky130_fd_pr__pfet_g5v0d10v5"), Some(MosKind::Pfet5v));
+        assert_eq!(MosKind::Pfet5v.model(), "sky130_fd_pr__pfet_g5v0d10v5");
+    }
+
+    #[test]
+    fn pmos_sizes_are_the_kits_bins() {
+        // the tt bins of sky130_fd_pr__pfet_g5v0d10v5 span W 0.42 to 100 um and L 0.5 to 100 um
+        let kind = MosKind::Pfet5v;
+        assert_eq!((kind.min_width(), kind.max_width()), (420, 100_000));
+        assert_eq!((kind.min_length(), kind.max_length()), (500, 100_000));
+        assert!(kind.is_pmos() && !MosKind::Nfet5v.is_pmos());
     }
 }

@@ -76,7 +76,7 @@ pub struct Rules {
     pub m1_5_enclosure_one_way: Nm,
     /// m1.6: least met1 area, nm2
     pub m1_6_area: i64,
-    /// nsd.5a: least enclosure of n+ diffusion by nsdm (psd.5a and .5b alike for psdm)
+    /// nsd.5a: least enclosure of n+ diffusion by nsdm (nsd.5b for n+ tap, psd.5a and .5b for psdm alike)
     pub nsd_5a_enclosure: Nm,
     /// nsd.1: least nsdm and psdm width
     pub nsd_1_width: Nm,
@@ -92,6 +92,19 @@ pub struct Rules {
     pub hvntm_6a_to_ptap: Nm,
     /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well
     pub lu_2_tap_distance: Nm,
+
+    /// difftap.3: least spacing of MV diffusion to MV tap, which sets MV p+ diffusion to its n+ tap
+    pub difftap_3_mv_diff_to_tap: Nm,
+    /// nwell.1: least nwell width
+    pub nwell_1_width: Nm,
+    /// nwell.9: least enclosure of an HV nwell by hvi, which the well may not cross
+    pub nwell_9_hvi_enclosure: Nm,
+    /// hvdifftap.17: least enclosure of MV p+ diffusion by HV nwell
+    pub hvdifftap_17_nwell_p_diff_enclosure: Nm,
+    /// hvdifftap.19: least enclosure of MV n+ tap by HV nwell
+    pub hvdifftap_19_nwell_n_tap_enclosure: Nm,
+    /// licon.9: least spacing of a poly licon to psdm
+    pub licon_9_poly_licon_to_psdm: Nm,
 }
 
 impl Rules {
@@ -139,6 +152,13 @@ impl Rules {
         hvntm_3_enclosure: 185,
         hvntm_6a_to_ptap: 185,
         lu_2_tap_distance: 15_000,
+
+        difftap_3_mv_diff_to_tap: 270,
+        nwell_1_width: 840,
+        nwell_9_hvi_enclosure: 0,
+        hvdifftap_17_nwell_p_diff_enclosure: 330,
+        hvdifftap_19_nwell_n_tap_enclosure: 330,
+        licon_9_poly_licon_to_psdm: 110,
     };
 
     /// Round a length up to the manufacturing grid.

@@ -10,6 +10,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "implant_check.py"
 CLEAN = Path(os.environ.get("IMPLANT_CLEAN_GDS", ROOT / "build" / "mir114.gds"))
+CLEAN_PMOS = Path(os.environ.get("IMPLANT_CLEAN_PMOS_GDS", ROOT / "build" / "pmir114.gds"))
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from implant_check import LAYERS  # noqa: E402
@@ -33,6 +34,22 @@ WELLS = (
 REMOVALS = (
     ("hvntm.3", "hvntm", "MV n+ diff has no hvntm"),
     ("n/psdm.5a", "nsdm", "diff has neither nsdm nor psdm"),
+)
+
+# the PMOS cell's own well, p+ diff and n+ tap, in the same forms
+PMOS_PULLS = (
+    ("n/psdm.5a", "psdm", ("diff",), 125),
+    ("n/psdm.5b", "nsdm", ("tap",), 125),
+    ("hvdifftap.22", "hvi", ("diff", "tap"), 180),
+    ("hvdifftap.17", "nwell", ("diff",), 330),
+    ("hvdifftap.19", "nwell", ("tap",), 330),
+)
+
+PMOS_REMOVALS = (
+    ("hvdifftap.17", "nwell", "MV p+ diff has no nwell"),
+    ("hvdifftap.19", "nwell", "MV n+ tap has no nwell"),
+    ("n/psdm.5a", "psdm", "diff has neither nsdm nor psdm"),
+    ("n/psdm.5b", "nsdm", "tap has neither nsdm nor psdm"),
 )
 
 STRADDLE_NM = 100
@@ -102,14 +119,16 @@ def wrap(piece_layer, layer, enclosure_nm):
     return edit
 
 
-class ImplantCheckTest(unittest.TestCase):
+class CellCases:
+    """Planted cases on one clean cell, which a subclass names along with its cases."""
+
     def setUp(self):
-        if not CLEAN.is_file():
-            self.fail(f"clean GDS {CLEAN} is missing; build it or set IMPLANT_CLEAN_GDS")
+        if not self.clean.is_file():
+            self.fail(f"clean GDS {self.clean} is missing; build it or set {self.variable}")
         self.folder = tempfile.TemporaryDirectory(prefix="implant_check_")
         self.addCleanup(self.folder.cleanup)
         layout = db.Layout()
-        layout.read(str(CLEAN))
+        layout.read(str(self.clean))
         self.cell = layout.top_cell().name
 
     def run_check(self, *paths):
@@ -118,7 +137,7 @@ class ImplantCheckTest(unittest.TestCase):
 
     def edited(self, name, *edits):
         layout = db.Layout()
-        layout.read(str(CLEAN))
+        layout.read(str(self.clean))
         top = layout.top_cell()
         top.flatten(-1, True)
         for edit in edits:
@@ -150,16 +169,44 @@ class ImplantCheckTest(unittest.TestCase):
         return result.stderr
 
     def test_clean_cell_passes(self):
-        self.assert_passes(CLEAN)
+        self.assert_passes(self.clean)
 
     def test_pulled_edges(self):
-        for rule, layer, piece_layers, value in PULLS:
+        for rule, layer, piece_layers, value in self.pulls:
             with self.subTest(rule=rule, at="limit"):
                 self.assert_passes(self.edited("limit", pull(layer, piece_layers, value)))
             with self.subTest(rule=rule, at="short"):
                 path = self.edited("short", pull(layer, piece_layers, value - 5))
                 text = f"by {(value - 5) / 1000:.3f} um, needs {value / 1000:.3f}"
                 self.assert_fault(path, rule, text)
+
+    def test_removed_layers(self):
+        for rule, layer, text in self.removals:
+            with self.subTest(rule=rule, layer=layer):
+                self.assert_fault(self.edited(f"no_{layer}", remove(layer)), rule, text)
+
+    def test_straddled_hvi(self):
+        path = self.edited("straddle", pull("hvi", ("diff", "tap"), -STRADDLE_NM))
+        self.assert_fault(path, "hvdifftap.21", "straddles the hvi edge")
+
+    def test_overlapping_implants(self):
+        path = self.edited("overlap", copy(*self.overlap))
+        self.assert_fault(path, "nsdm_psdm_overlap", "nsdm and psdm overlap over tap")
+
+    def test_poly_straddles_hvi(self):
+        def shrink(layout, top):
+            difftap = region(layout, top, "diff") + region(layout, top, "tap")
+            replace(layout, top, "hvi", db.Region(difftap.bbox()).sized(to_dbu(layout, 185)))
+        self.assert_fault(self.edited("poly_out", shrink), "hvpoly.14", "poly straddles the hvi edge")
+
+
+class ImplantCheckTest(CellCases, unittest.TestCase):
+    clean = CLEAN
+    variable = "IMPLANT_CLEAN_GDS"
+    pulls = PULLS
+    removals = REMOVALS
+    # the substrate tap's psdm copied onto nsdm
+    overlap = ("psdm", "nsdm")
 
     def test_wells(self):
         for rule, source, target, piece_layer, piece_name, value in WELLS:
@@ -178,25 +225,6 @@ class ImplantCheckTest(unittest.TestCase):
                 path = self.edited("no_well", move(source, target))
                 self.assert_fault(path, rule, f"{piece_name} has no nwell")
 
-    def test_removed_layers(self):
-        for rule, layer, text in REMOVALS:
-            with self.subTest(rule=rule, layer=layer):
-                self.assert_fault(self.edited(f"no_{layer}", remove(layer)), rule, text)
-
-    def test_straddled_hvi(self):
-        path = self.edited("straddle", pull("hvi", ("diff", "tap"), -STRADDLE_NM))
-        self.assert_fault(path, "hvdifftap.21", "straddles the hvi edge")
-
-    def test_overlapping_implants(self):
-        path = self.edited("overlap", copy("psdm", "nsdm"))
-        self.assert_fault(path, "nsdm_psdm_overlap", "nsdm and psdm overlap over tap")
-
-    def test_poly_straddles_hvi(self):
-        def shrink(layout, top):
-            difftap = region(layout, top, "diff") + region(layout, top, "tap")
-            replace(layout, top, "hvi", db.Region(difftap.bbox()).sized(to_dbu(layout, 185)))
-        self.assert_fault(self.edited("poly_out", shrink), "hvpoly.14", "poly straddles the hvi edge")
-
     def test_missing_file(self):
         message = self.assert_error(Path(self.folder.name) / "absent.gds")
         self.assertIn("no such file", message)
@@ -208,7 +236,7 @@ class ImplantCheckTest(unittest.TestCase):
 
     def test_truncated_file(self):
         path = Path(self.folder.name) / "truncated.gds"
-        data = CLEAN.read_bytes()
+        data = self.clean.read_bytes()
         path.write_bytes(data[: len(data) // 2])
         self.assertIn("unreadable GDS", self.assert_error(path))
 
@@ -235,6 +263,21 @@ class ImplantCheckTest(unittest.TestCase):
         result = self.run_check(faulty, Path(self.folder.name) / "absent.gds")
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
         self.assertIn("hvntm.3", result.stdout)
+
+
+class PmosImplantCheckTest(CellCases, unittest.TestCase):
+    clean = CLEAN_PMOS
+    variable = "IMPLANT_CLEAN_PMOS_GDS"
+    pulls = PMOS_PULLS
+    removals = PMOS_REMOVALS
+    # the well tap's nsdm copied onto psdm
+    overlap = ("nsdm", "psdm")
+
+    def test_clean_cell_has_no_hvntm(self):
+        layout = db.Layout()
+        layout.read(str(self.clean))
+        self.assertTrue(region(layout, layout.top_cell(), "hvntm").is_empty())
+        self.assert_passes(self.clean)
 
 
 if __name__ == "__main__":

@@ -299,3 +299,139 @@ fn fingers_stay_within_latch_up_reach_of_the_tap() {
     assert_eq!(e.exit_code(), 2);
     assert!(e.to_string().starts_with("--w ") && e.to_string().contains("LU.2"), "{e}");
 }
+
+/// Rows of `table` whose measure or value holds only for an NMOS row.
+const NMOS_ONLY: [&str; 5] = ["nsd.5a", "hvntm.3", "hvntm.6a", "hvntm.1", "difftap.15b"];
+
+/// The rules the PMOS mirror draws against: the rows both kinds share, and those of the p+
+/// diffusion, the n+ tap and the n-well.
+fn pmos_table() -> Vec<RuleRow> {
+    let mut rows: Vec<RuleRow> = table().into_iter().filter(|(name, ..)| !NMOS_ONLY.contains(name)).collect();
+    let own: Vec<RuleRow> = vec![
+        ("nsd.5a", |r| r.nsd_5a_enclosure, |r| &mut r.nsd_5a_enclosure, |c| enclosure(&rects(c, Layer::Psdm), &rects(c, Layer::Diff)).min(enclosure(&rects(c, Layer::Nsdm), &rects(c, Layer::Tap)))),
+        ("difftap.3", |r| r.difftap_3_mv_diff_to_tap, |r| &mut r.difftap_3_mv_diff_to_tap, |c| spacing(&rects(c, Layer::Diff), &rects(c, Layer::Tap))),
+        ("licon.9", |r| r.licon_9_poly_licon_to_psdm, |r| &mut r.licon_9_poly_licon_to_psdm, |c| spacing(&poly_licons(c), &rects(c, Layer::Psdm))),
+        ("hvdifftap.17", |r| r.hvdifftap_17_nwell_p_diff_enclosure, |r| &mut r.hvdifftap_17_nwell_p_diff_enclosure, |c| enclosure(&rects(c, Layer::Nwell), &rects(c, Layer::Diff))),
+        ("hvdifftap.19", |r| r.hvdifftap_19_nwell_n_tap_enclosure, |r| &mut r.hvdifftap_19_nwell_n_tap_enclosure, |c| enclosure(&rects(c, Layer::Nwell), &rects(c, Layer::Tap))),
+        ("nwell.9", |r| r.nwell_9_hvi_enclosure, |r| &mut r.nwell_9_hvi_enclosure, |c| enclosure(&rects(c, Layer::Hvi), &rects(c, Layer::Nwell))),
+        ("nwell.1", |r| r.nwell_1_width, |r| &mut r.nwell_1_width, |c| min_width(&rects(c, Layer::Nwell))),
+    ];
+    rows.extend(own);
+    rows
+}
+
+#[test]
+fn pmir114_meets_every_rule_it_draws_against() {
+    let kit = Rules::SKY130;
+    let cell = drawn(&MirrorParams::pmir114(), &kit);
+    for (name, value, _, measure) in pmos_table() {
+        let figure = measure(&cell);
+        assert!(figure >= value(&kit), "{name}: drawn {figure} nm, the rule needs {} nm", value(&kit));
+    }
+}
+
+/// As for the NMOS row: each rule 5 nm under the kit's value either moves the drawing one grid
+/// step past the kit's limit or leaves it legal.
+#[test]
+fn a_pmos_rule_moved_just_past_its_limit_moves_the_drawing() {
+    let kit = Rules::SKY130;
+    let mut binding = Vec::new();
+    for (name, value, field, measure) in pmos_table() {
+        let mut moved = kit.clone();
+        *field(&mut moved) -= kit.x_1b_grid;
+        let figure = measure(&drawn(&MirrorParams::pmir114(), &moved));
+        if figure == value(&kit) - kit.x_1b_grid {
+            binding.push(name);
+        } else {
+            assert!(figure >= value(&kit), "{name}: a smaller rule value broke the kit's rule ({figure} nm)");
+        }
+    }
+    for expected in ["nsd.5a", "difftap.3", "licon.9", "hvdifftap.17", "hvdifftap.19", "nwell.9", "licon.15", "m1.4"] {
+        assert!(binding.contains(&expected), "{expected} was expected to set the drawing; binding {binding:?}");
+    }
+}
+
+#[test]
+fn a_well_narrower_than_nwell_1_is_widened() {
+    // the enclosures alone give a well of over 3 um, so nwell.1 is raised just past that
+    let mut rules = Rules::SKY130;
+    let well = rects(&drawn(&MirrorParams::pmir114(), &rules), Layer::Nwell);
+    assert_eq!(well.len(), 1);
+    rules.nwell_1_width = well[0].height() + rules.x_1b_grid;
+    let cell = drawn(&MirrorParams::pmir114(), &rules);
+    assert_eq!(min_width(&rects(&cell, Layer::Nwell)), rules.nwell_1_width);
+    for (name, value, _, measure) in pmos_table() {
+        assert!(measure(&cell) >= value(&rules), "{name} with a widened well");
+    }
+}
+
+#[test]
+fn pmos_row_has_p_implant_an_n_tap_and_no_hvntm() {
+    let cell = drawn(&MirrorParams::pmir114(), &Rules::SKY130);
+    assert!(rects(&cell, Layer::Hvntm).is_empty());
+    let diff = rects(&cell, Layer::Diff);
+    let tap = rects(&cell, Layer::Tap);
+    assert_eq!(tap.len(), 1);
+    assert!(diff.iter().all(|d| inside_any(d, &rects(&cell, Layer::Psdm)) && !overlapping_any(d, &rects(&cell, Layer::Nsdm))));
+    assert!(inside_any(&tap[0], &rects(&cell, Layer::Nsdm)) && !overlapping_any(&tap[0], &rects(&cell, Layer::Psdm)));
+    let body: Vec<_> = cell.shapes.iter().filter(|s| s.layer == Layer::Tap).map(|s| s.net.as_deref()).collect();
+    assert_eq!(body, [Some("B")]);
+    let hvi = rects(&cell, Layer::Hvi);
+    for shape in rects(&cell, Layer::Nwell).iter().chain(&rects(&cell, Layer::Poly)) {
+        assert!(inside_any(shape, &hvi), "{shape:?} is not inside hvi");
+    }
+}
+
+#[test]
+fn pmos_devices_follow_the_ratio_with_the_pmos_model() {
+    let m = draw(&MirrorParams::pmir114(), &Rules::SKY130).unwrap();
+    assert_eq!(m.cell.ports, ["D0", "D1", "D2", "S", "B"]);
+    assert!(m.cell.devices.iter().all(|d| d.model == "sky130_fd_pr__pfet_g5v0d10v5"));
+    let nmos = draw(&MirrorParams::mir114(), &Rules::SKY130).unwrap();
+    let terminals = |m: &Mirror| m.cell.devices.iter().map(|d| (d.terminals.clone(), d.params.clone(), d.at.x)).collect::<Vec<_>>();
+    let shift = m.cell.devices[0].at.x - nmos.cell.devices[0].at.x;
+    let moved: Vec<_> = terminals(&nmos).into_iter().map(|(t, p, x)| (t, p, x + shift)).collect();
+    assert_eq!(terminals(&m), moved, "the PMOS row orders its fingers as the NMOS row does");
+    assert_eq!(m.pitch, nmos.pitch);
+}
+
+#[test]
+fn pmos_fingers_stay_within_latch_up_reach_of_the_well_tap() {
+    let rules = Rules::SKY130;
+    let mut p = MirrorParams::pmir114();
+    p.width = 2 * (rules.lu_2_tap_distance - rules.difftap_3_mv_diff_to_tap);
+    assert!(draw(&p, &rules).is_ok());
+    p.width += 2 * rules.x_1b_grid;
+    let e = draw(&p, &rules).err().expect("a finger past LU.2 is refused");
+    assert_eq!(e.exit_code(), 2);
+    assert!(e.to_string().starts_with("--w ") && e.to_string().contains("well tap (LU.2)"), "{e}");
+}
+
+#[test]
+fn pmos_lone_footprint_matches_a_hand_count() {
+    // one finger of 4 x 1 um is 1.57 um of diffusion across, and 0.33 um of well each side
+    // give 2.23 um. The gate contact keeps 0.11 um from the psdm, which runs 0.125 um past the
+    // diffusion, so it sits 0.235 um above the diffusion. It is 0.17 um tall, npc runs 0.1 um
+    // past it and the well runs 0.33 um under the diffusion, which gives 4.835 um in all.
+    let r = lone_footprint(&Rules::SKY130, MosKind::Pfet5v, 4000, 1000);
+    assert_eq!((r.width(), r.height()), (2230, 4835));
+}
+
+#[test]
+fn pmos_rows_with_breaks_or_interdigitated_keep_every_rule() {
+    let rules = Rules::SKY130;
+    let mut broken = MirrorParams::pmir114();
+    broken.ratio = vec![1, 1, 1, 1];
+    let mut interdigitated = MirrorParams::pmir114();
+    interdigitated.pattern = Pattern::Interdigitated;
+    for p in [broken, interdigitated] {
+        let m = draw(&p, &rules).unwrap();
+        for s in &m.cell.shapes {
+            let r = s.rect;
+            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| rules.on_grid(*v)), "{:?} {:?}", s.layer, r);
+        }
+        for (name, value, _, measure) in pmos_table() {
+            assert!(measure(&m.cell) >= value(&rules), "{name} in {:?} with {} breaks", p.pattern, m.plan.breaks());
+        }
+    }
+}
