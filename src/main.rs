@@ -5,8 +5,9 @@ use clap::{Args, Parser, Subcommand};
 
 use wacstriptile::cell::Cell;
 use wacstriptile::geom::um;
+use wacstriptile::prim::carray::{self, CarrayParams};
 use wacstriptile::prim::mirror::{self, MirrorParams};
-use wacstriptile::tech::{MosKind, Rules};
+use wacstriptile::tech::{CapKind, MosKind, Rules};
 use wacstriptile::tile::Pattern;
 use wacstriptile::write::{self, gds, lef, spice};
 use wacstriptile::{value, Error, Result};
@@ -29,6 +30,8 @@ enum Command {
 enum Prim {
     /// A current mirror of thick-oxide MOS units in one row.
     Mirror(MirrorArgs),
+    /// A capacitor array of MIM plates in parallel.
+    Carray(CarrayArgs),
 }
 
 #[derive(Args)]
@@ -57,6 +60,24 @@ struct MirrorArgs {
     /// Also write the bench view under a linear threshold gradient to this file.
     #[arg(long)]
     gradient_view: Option<PathBuf>,
+    #[command(flatten)]
+    output: Output,
+}
+
+#[derive(Args)]
+struct CarrayArgs {
+    /// Device kind: cap_mim_m3_1.
+    #[arg(long, default_value = "cap_mim_m3_1")]
+    dev: String,
+    /// Number of unit plates, all in parallel.
+    #[arg(long, default_value = "4")]
+    units: String,
+    /// Plate width in um (SPICE suffixes allowed).
+    #[arg(long, default_value = "5")]
+    w: String,
+    /// Plate length in um (SPICE suffixes allowed).
+    #[arg(long, default_value = "5")]
+    l: String,
     #[command(flatten)]
     output: Output,
 }
@@ -120,6 +141,21 @@ fn run(cli: Cli) -> Result<String> {
                 files.push((path.clone(), spice::gradient_view(&built.cell, built.pitch).into_bytes()));
             }
             write::write_all(&files)?;
+            Ok(summary(&built.cell, args.output.json))
+        }
+        Command::Prim(Prim::Carray(args)) => {
+            let kind = CapKind::from_name(&args.dev).ok_or_else(|| {
+                let allowed: Vec<&str> = CapKind::ALL.iter().map(|k| k.short_name()).collect();
+                Error::argument("--dev", &args.dev, format!("unknown device; allowed {}", allowed.join(", ")))
+            })?;
+            let units = value::count("--units", &args.units)?;
+            let width = value::length_nm("--w", &args.w)?;
+            let length = value::length_nm("--l", &args.l)?;
+            let default_name = format!("carray_{}_{units}", kind.tag());
+            let (prefix, name) = output_prefix(args.output.prefix.as_deref(), &default_name)?;
+            let params = CarrayParams { name, kind, units, width, length };
+            let built = carray::draw(&params, &rules)?;
+            write::write_all(&views(&built.cell, &prefix, &[])?)?;
             Ok(summary(&built.cell, args.output.json))
         }
     }

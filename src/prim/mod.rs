@@ -1,1 +1,2 @@
+pub mod carray;
 pub mod mirror;

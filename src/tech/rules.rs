@@ -92,6 +92,49 @@ pub struct Rules {
     pub hvntm_6a_to_ptap: Nm,
     /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well
     pub lu_2_tap_distance: Nm,
+    /// capm.1: least capm width
+    pub capm_1_width: Nm,
+    /// capm.2a: least capm spacing
+    pub capm_2a_spacing: Nm,
+    /// capm.2b: least spacing of met3 bottom plates, each taken as its capm grown by capm.3;
+    /// a gap filled with met3 is no such spacing
+    pub capm_2b_bottom_plate_spacing: Nm,
+    /// capm.3: least enclosure of capm by met3
+    pub capm_3_met3_enclosure: Nm,
+    /// capm.4: least enclosure of via3 by capm
+    pub capm_4_via3_enclosure: Nm,
+    /// capm.5: least spacing of capm to a via3 outside it
+    pub capm_5_to_via3: Nm,
+    /// capm.8 in Magic's full rules: least spacing of via2 to capm
+    pub capm_8_via2_to_capm: Nm,
+    /// capm.11: least spacing of capm to met3 that does not overlap it, the larger value of
+    /// Magic's full rules (the KLayout deck holds 0.5 um)
+    pub capm_11_to_unrelated_met3: Nm,
+    /// via3.1: via3 size
+    pub via3_1_size: Nm,
+    /// via3.2: least via3 spacing
+    pub via3_2_spacing: Nm,
+    /// via3.4: least enclosure of via3 by met3
+    pub via3_4_met3_enclosure: Nm,
+    /// via3.5: least enclosure of via3 by met3 on two adjacent sides
+    pub via3_5_met3_enclosure_adjacent: Nm,
+    /// m3.1: least met3 width
+    pub m3_1_width: Nm,
+    /// m3.2: least met3 spacing
+    pub m3_2_spacing: Nm,
+    /// m3.3cd: least spacing to met3 wider than 3 um
+    pub m3_3cd_wide_spacing: Nm,
+    /// m4.1: least met4 width
+    pub m4_1_width: Nm,
+    /// m4.2: least met4 spacing
+    pub m4_2_spacing: Nm,
+    /// m4.3: least enclosure of via3 by met4
+    pub m4_3_via3_enclosure: Nm,
+    /// m4.5ab: least spacing to met4 wider than 3 um
+    pub m4_5ab_wide_spacing: Nm,
+    /// met4.5a in Magic's full rules: reach of the halo round met4 wider than 3 um; the parts
+    /// of attached met4 inside two such halos keep m4.5ab's spacing from each other
+    pub m4_5a_large_halo: Nm,
 }
 
 impl Rules {
@@ -139,6 +182,26 @@ impl Rules {
         hvntm_3_enclosure: 185,
         hvntm_6a_to_ptap: 185,
         lu_2_tap_distance: 15_000,
+        capm_1_width: 1000,
+        capm_2a_spacing: 840,
+        capm_2b_bottom_plate_spacing: 1200,
+        capm_3_met3_enclosure: 140,
+        capm_4_via3_enclosure: 140,
+        capm_5_to_via3: 140,
+        capm_8_via2_to_capm: 100,
+        capm_11_to_unrelated_met3: 1340,
+        via3_1_size: 200,
+        via3_2_spacing: 200,
+        via3_4_met3_enclosure: 60,
+        via3_5_met3_enclosure_adjacent: 90,
+        m3_1_width: 300,
+        m3_2_spacing: 300,
+        m3_3cd_wide_spacing: 400,
+        m4_1_width: 300,
+        m4_2_spacing: 300,
+        m4_3_via3_enclosure: 65,
+        m4_5ab_wide_spacing: 400,
+        m4_5a_large_halo: 400,
     };
 
     /// Round a length up to the manufacturing grid.
