@@ -14,6 +14,9 @@ LAYERS = {
     "hvntm": (125, 20),
     "nwell": (64, 20),
     "poly": (66, 20),
+    "poly_rs": (66, 13),
+    "urpm": (79, 20),
+    "npc": (95, 20),
 }
 
 Rule = namedtuple("Rule", "name value_nm")
@@ -31,6 +34,9 @@ RULES = (
     Rule("hvntm.3", 185),  # hvntm encloses MV n+ diff (L)
     Rule("hvdifftap.17", 330),  # HV nwell encloses MV p+ diff (L, M)
     Rule("hvdifftap.19", 330),  # HV nwell encloses MV n+ tap (L, M)
+    Rule("rpm.3", 200),  # urpm encloses precision resistor poly (L)
+    Rule("rpm.4", 110),  # psdm encloses precision resistor poly (L)
+    Rule("rpm.5", 95),  # npc encloses precision resistor poly (L)
 )
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -85,6 +91,8 @@ class Cell:
         self.mv_n_diff = diff.interacting(hvi).overlapping(nsdm)
         self.mv_p_diff = diff.interacting(hvi).overlapping(psdm)
         self.mv_n_tap = tap.interacting(hvi).overlapping(nsdm)
+        poly = self.layers["poly"]
+        self.resistor_poly = poly.interacting(self.layers["poly_rs"]).overlapping(self.layers["urpm"])
 
     def to_dbu(self, rule):
         units = rule.value_nm / (self.dbu_um * 1000.0)
@@ -223,6 +231,28 @@ def check_nwell_n_tap(cell, rule):
     )
 
 
+# The older deck writes rpm.3 to rpm.5 for rpm and the body alone. Hold
+# xhigh_po's urpm to the same values, and the whole resistor poly, heads
+# included, as the kit's device generator draws them. Poly with the body
+# marker and no urpm is a generic poly resistor, which these rules leave out.
+def resistor_faults(cell, rule, layer):
+    return enclosure_faults(
+        cell, rule, cell.resistor_poly, "resistor poly", cell.layers[layer], layer
+    )
+
+
+def check_resistor_urpm(cell, rule):
+    return resistor_faults(cell, rule, "urpm")
+
+
+def check_resistor_psdm(cell, rule):
+    return resistor_faults(cell, rule, "psdm")
+
+
+def check_resistor_npc(cell, rule):
+    return resistor_faults(cell, rule, "npc")
+
+
 CHECKS = {
     "n/psdm.5a": check_diff_implant,
     "n/psdm.5b": check_tap_implant,
@@ -233,6 +263,9 @@ CHECKS = {
     "hvntm.3": check_hvntm,
     "hvdifftap.17": check_nwell_p_diff,
     "hvdifftap.19": check_nwell_n_tap,
+    "rpm.3": check_resistor_urpm,
+    "rpm.4": check_resistor_psdm,
+    "rpm.5": check_resistor_npc,
 }
 
 

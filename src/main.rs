@@ -6,7 +6,8 @@ use clap::{Args, Parser, Subcommand};
 use wacstriptile::cell::Cell;
 use wacstriptile::geom::um;
 use wacstriptile::prim::mirror::{self, MirrorParams};
-use wacstriptile::tech::{MosKind, Rules};
+use wacstriptile::prim::rarray::{self, RarrayParams};
+use wacstriptile::tech::{MosKind, ResKind, Rules};
 use wacstriptile::tile::Pattern;
 use wacstriptile::write::{self, gds, lef, spice};
 use wacstriptile::{value, Error, Result};
@@ -29,6 +30,8 @@ enum Command {
 enum Prim {
     /// A current mirror of thick-oxide MOS units in one row.
     Mirror(MirrorArgs),
+    /// Two resistors of precision poly stripes interleaved in one row.
+    Rarray(RarrayArgs),
 }
 
 #[derive(Args)]
@@ -57,6 +60,33 @@ struct MirrorArgs {
     /// Also write the bench view under a linear threshold gradient to this file.
     #[arg(long)]
     gradient_view: Option<PathBuf>,
+    #[command(flatten)]
+    output: Output,
+}
+
+#[derive(Args)]
+struct RarrayArgs {
+    /// Device kind: res_xhigh_po.
+    #[arg(long, default_value = "res_xhigh_po")]
+    dev: String,
+    /// Poly width of a stripe in um, one of the kit's model widths 0.35, 0.69, 1.41, 2.85, 5.73.
+    #[arg(long, default_value = "0.35")]
+    w: String,
+    /// Body length of a stripe in um (SPICE suffixes allowed).
+    #[arg(long, default_value = "10")]
+    l: String,
+    /// Unit stripes of A and B together, dummies aside.
+    #[arg(long, default_value = "12")]
+    units: String,
+    /// AB (A and B alternating as evenly as the split allows), or one letter A or B per stripe.
+    #[arg(long, default_value = "AB")]
+    interleave: String,
+    /// Stripes of A and of B, such as 8:4; an equal split by default.
+    #[arg(long)]
+    ratio: Option<String>,
+    /// Dummy stripes at each end, tied to SUB.
+    #[arg(long, default_value = "1")]
+    dummies: String,
     #[command(flatten)]
     output: Output,
 }
@@ -120,6 +150,23 @@ fn run(cli: Cli) -> Result<String> {
                 files.push((path.clone(), spice::gradient_view(&built.cell, built.pitch).into_bytes()));
             }
             write::write_all(&files)?;
+            Ok(summary(&built.cell, args.output.json))
+        }
+        Command::Prim(Prim::Rarray(args)) => {
+            let kind = ResKind::from_name(&args.dev).ok_or_else(|| {
+                let allowed: Vec<&str> = ResKind::ALL.iter().map(|k| k.short_name()).collect();
+                Error::argument("--dev", &args.dev, format!("unknown device; allowed {}", allowed.join(", ")))
+            })?;
+            let width = value::length_nm("--w", &args.w)?;
+            let length = value::length_nm("--l", &args.l)?;
+            let units = value::count("--units", &args.units)?;
+            let dummies = value::count("--dummies", &args.dummies)?;
+            let order = rarray::plan_order(units, &args.interleave, args.ratio.as_deref())?;
+            let default_name = rarray::default_name(kind, &args.interleave, &order);
+            let (prefix, name) = output_prefix(args.output.prefix.as_deref(), &default_name)?;
+            let params = RarrayParams { name, kind, width, length, order, dummies };
+            let built = rarray::draw(&params, &rules)?;
+            write::write_all(&views(&built.cell, &prefix, &[rarray::SUBSTRATE])?)?;
             Ok(summary(&built.cell, args.output.json))
         }
     }

@@ -1,4 +1,5 @@
 pub mod mos;
+pub mod res;
 pub mod tap;
 
 pub use mos::{MosRow, RowLayout, RowNames, Strip};

@@ -2,6 +2,6 @@ mod devices;
 mod layers;
 mod rules;
 
-pub use devices::MosKind;
+pub use devices::{MosKind, ResKind};
 pub use layers::{GdsLayer, Layer};
 pub use rules::Rules;

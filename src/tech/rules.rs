@@ -92,6 +92,32 @@ pub struct Rules {
     pub hvntm_6a_to_ptap: Nm,
     /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well
     pub lu_2_tap_distance: Nm,
+
+    /// poly.9: least spacing of resistor poly to other poly, diffusion or tap
+    pub poly_9_resistor_spacing: Nm,
+    /// urpm.1a: least urpm width
+    pub urpm_1a_width: Nm,
+    /// urpm.2: least urpm spacing
+    pub urpm_2_spacing: Nm,
+    /// rpm.3: least enclosure of resistor poly by urpm, as by rpm
+    pub rpm_3_urpm_enclosure: Nm,
+    /// rpm.4: least enclosure of resistor poly by psdm
+    pub rpm_4_psdm_enclosure: Nm,
+    /// rpm.5: least enclosure of resistor poly by npc
+    pub rpm_5_npc_enclosure: Nm,
+    /// licon.1b: width of a licon slot in a resistor head
+    pub licon_1b_slot_width: Nm,
+    /// licon.1c: length of a licon slot in a resistor head
+    pub licon_1c_slot_length: Nm,
+    /// licon.2b: least spacing of the short edges of licon slots
+    pub licon_2b_slot_end_spacing: Nm,
+    /// licon.2c: least spacing of the long edges of licon slots
+    pub licon_2c_slot_side_spacing: Nm,
+    /// licon.1c with li.5 in Magic's rules: least length of a resistor head past the body
+    /// marker (Magic checks 2.16 um from 0.08 um inside the marker)
+    pub licon_1c_head_length: Nm,
+    /// psd.2: least psdm spacing, which the implants of the array and its tap meet by merging
+    pub psd_2_spacing: Nm,
 }
 
 impl Rules {
@@ -139,6 +165,19 @@ impl Rules {
         hvntm_3_enclosure: 185,
         hvntm_6a_to_ptap: 185,
         lu_2_tap_distance: 15_000,
+
+        poly_9_resistor_spacing: 480,
+        urpm_1a_width: 1270,
+        urpm_2_spacing: 840,
+        rpm_3_urpm_enclosure: 200,
+        rpm_4_psdm_enclosure: 110,
+        rpm_5_npc_enclosure: 95,
+        licon_1b_slot_width: 190,
+        licon_1c_slot_length: 2000,
+        licon_2b_slot_end_spacing: 350,
+        licon_2c_slot_side_spacing: 510,
+        licon_1c_head_length: 2080,
+        psd_2_spacing: 380,
     };
 
     /// Round a length up to the manufacturing grid.

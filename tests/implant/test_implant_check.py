@@ -10,6 +10,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "implant_check.py"
 CLEAN = Path(os.environ.get("IMPLANT_CLEAN_GDS", ROOT / "build" / "mir114.gds"))
+CLEAN_RESISTORS = Path(os.environ.get("IMPLANT_RESISTOR_GDS", ROOT / "build" / "rarray_xhigh_12_ab.gds"))
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from implant_check import LAYERS  # noqa: E402
@@ -33,6 +34,13 @@ WELLS = (
 REMOVALS = (
     ("hvntm.3", "hvntm", "MV n+ diff has no hvntm"),
     ("n/psdm.5a", "nsdm", "diff has neither nsdm nor psdm"),
+)
+
+# rule, layer whose top edge is pulled down towards the resistor poly, rule value in nm
+RESISTOR_PULLS = (
+    ("rpm.3", "urpm", 200),
+    ("rpm.4", "psdm", 110),
+    ("rpm.5", "npc", 95),
 )
 
 STRADDLE_NM = 100
@@ -76,6 +84,34 @@ def pull(layer, piece_layers, enclosure_nm):
     return edit
 
 
+def pull_top(layer, piece_layer, enclosure_nm):
+    def edit(layout, top):
+        outer = region(layout, top, layer)
+        box = outer.bbox()
+        margin = to_dbu(layout, 1000)
+        edge = region(layout, top, piece_layer).overlapping(outer).bbox().top + to_dbu(layout, enclosure_nm)
+        cut = db.Box(box.left - margin, edge, box.right + margin, box.top + margin)
+        replace(layout, top, layer, outer - db.Region(cut))
+    return edit
+
+
+def keep_only_around(layer, piece_layer, enclosure_nm):
+    def edit(layout, top):
+        around = region(layout, top, piece_layer).sized(to_dbu(layout, enclosure_nm))
+        replace(layout, top, layer, region(layout, top, layer) & around)
+    return edit
+
+
+def cut_over_middle(layer, piece_layer, side_nm):
+    def edit(layout, top):
+        pieces = sorted((p.bbox() for p in region(layout, top, piece_layer).each()), key=lambda b: b.left)
+        piece = pieces[len(pieces) // 2]
+        side = to_dbu(layout, side_nm)
+        cut = db.Box(piece.left - side, piece.bottom - side, piece.right + side, piece.top + side)
+        replace(layout, top, layer, region(layout, top, layer) - db.Region(cut))
+    return edit
+
+
 def remove(layer):
     def edit(layout, top):
         shapes(layout, top, layer).clear()
@@ -102,14 +138,17 @@ def wrap(piece_layer, layer, enclosure_nm):
     return edit
 
 
-class ImplantCheckTest(unittest.TestCase):
+class CheckCase(unittest.TestCase):
+    clean = CLEAN
+    variable = "IMPLANT_CLEAN_GDS"
+
     def setUp(self):
-        if not CLEAN.is_file():
-            self.fail(f"clean GDS {CLEAN} is missing; build it or set IMPLANT_CLEAN_GDS")
+        if not self.clean.is_file():
+            self.fail(f"clean GDS {self.clean} is missing; build it or set {self.variable}")
         self.folder = tempfile.TemporaryDirectory(prefix="implant_check_")
         self.addCleanup(self.folder.cleanup)
         layout = db.Layout()
-        layout.read(str(CLEAN))
+        layout.read(str(self.clean))
         self.cell = layout.top_cell().name
 
     def run_check(self, *paths):
@@ -118,7 +157,7 @@ class ImplantCheckTest(unittest.TestCase):
 
     def edited(self, name, *edits):
         layout = db.Layout()
-        layout.read(str(CLEAN))
+        layout.read(str(self.clean))
         top = layout.top_cell()
         top.flatten(-1, True)
         for edit in edits:
@@ -149,6 +188,8 @@ class ImplantCheckTest(unittest.TestCase):
         self.assertRegex(result.stderr, r"^implant check error: .+\n$")
         return result.stderr
 
+
+class ImplantCheckTest(CheckCase):
     def test_clean_cell_passes(self):
         self.assert_passes(CLEAN)
 
@@ -235,6 +276,38 @@ class ImplantCheckTest(unittest.TestCase):
         result = self.run_check(faulty, Path(self.folder.name) / "absent.gds")
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
         self.assertIn("hvntm.3", result.stdout)
+
+
+class ResistorImplantTest(CheckCase):
+    clean = CLEAN_RESISTORS
+    variable = "IMPLANT_RESISTOR_GDS"
+
+    def test_clean_cell_passes(self):
+        self.assert_passes(CLEAN_RESISTORS)
+
+    def test_pulled_edges(self):
+        for rule, layer, value in RESISTOR_PULLS:
+            with self.subTest(rule=rule, at="limit"):
+                self.assert_passes(self.edited("limit", pull_top(layer, "poly", value)))
+            with self.subTest(rule=rule, at="short"):
+                path = self.edited("short", pull_top(layer, "poly", value - 5))
+                text = f"{layer} encloses resistor poly by {(value - 5) / 1000:.3f} um, needs {value / 1000:.3f}"
+                self.assert_fault(path, rule, text)
+
+    def test_psdm_left_on_the_tap_alone(self):
+        path = self.edited("tap_psdm", keep_only_around("psdm", "tap", 125))
+        self.assert_fault(path, "rpm.4", "resistor poly has no psdm")
+
+    def test_implant_missing_over_one_stripe(self):
+        # gaps as wide as the layers' own spacing rules, which the deck would otherwise flag
+        for rule, layer, side in (("rpm.4", "psdm", 15), ("rpm.5", "npc", 5)):
+            with self.subTest(rule=rule):
+                path = self.edited(f"gap_{layer}", cut_over_middle(layer, "poly", side))
+                self.assert_fault(path, rule, "resistor poly has no " + layer)
+
+    def test_poly_partly_outside_urpm(self):
+        path = self.edited("urpm_gap", cut_over_middle("urpm", "poly", -100))
+        self.assert_fault(path, "rpm.3", "part of resistor poly lies outside urpm")
 
 
 if __name__ == "__main__":
