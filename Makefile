@@ -11,7 +11,7 @@ CORNERS ?= $(SPEC_CORNERS)
 MC ?= $(SPEC_MC)
 
 CONFIGS := prims
-CELLS := build/mir114.gds build/pmir114.gds build/carray_mim_4.gds
+CELLS := build/mir114.gds build/pmir114.gds build/rarray_xhigh_12_ab.gds build/carray_mim_4.gds
 
 .PHONY: all prims test implant-check signoff signoff-area spec-settings area clean
 
@@ -23,6 +23,7 @@ $(BIN): $(SOURCES)
 prims: $(BIN)
 	$(BIN) prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/mir114 --gradient-view build/mir114_gradient.spice
 	$(BIN) prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/pmir114 --gradient-view build/pmir114_gradient.spice
+	$(BIN) prim rarray --dev res_xhigh_po --units 12 --interleave AB -o build/rarray_xhigh_12_ab
 	$(BIN) prim carray --dev cap_mim_m3_1 --units 4 -o build/carray_mim_4
 
 test: prims signoff-area

@@ -1,2 +1,3 @@
 pub mod carray;
 pub mod mirror;
+pub mod rarray;

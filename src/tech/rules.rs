@@ -149,6 +149,32 @@ pub struct Rules {
     /// met4.5a in Magic's full rules: reach of the halo round met4 wider than 3 um; the parts
     /// of attached met4 inside two such halos keep m4.5ab's spacing from each other
     pub m4_5a_large_halo: Nm,
+
+    /// poly.9: least spacing of resistor poly to other poly, diffusion or tap
+    pub poly_9_resistor_spacing: Nm,
+    /// urpm.1a: least urpm width
+    pub urpm_1a_width: Nm,
+    /// urpm.2: least urpm spacing
+    pub urpm_2_spacing: Nm,
+    /// rpm.3: least enclosure of resistor poly by urpm, as by rpm
+    pub rpm_3_urpm_enclosure: Nm,
+    /// rpm.4: least enclosure of resistor poly by psdm
+    pub rpm_4_psdm_enclosure: Nm,
+    /// rpm.5: least enclosure of resistor poly by npc
+    pub rpm_5_npc_enclosure: Nm,
+    /// licon.1b: width of a licon slot in a resistor head
+    pub licon_1b_slot_width: Nm,
+    /// licon.1c: length of a licon slot in a resistor head
+    pub licon_1c_slot_length: Nm,
+    /// licon.2b: least spacing of the short edges of licon slots
+    pub licon_2b_slot_end_spacing: Nm,
+    /// licon.2c: least spacing of the long edges of licon slots
+    pub licon_2c_slot_side_spacing: Nm,
+    /// licon.1c with li.5 in Magic's rules: least length of a resistor head past the body
+    /// marker (Magic checks 2.16 um from 0.08 um inside the marker)
+    pub licon_1c_head_length: Nm,
+    /// psd.2: least psdm spacing, which the implants of the array and its tap meet by merging
+    pub psd_2_spacing: Nm,
 }
 
 impl Rules {
@@ -224,6 +250,19 @@ impl Rules {
         m4_3_via3_enclosure: 65,
         m4_5ab_wide_spacing: 400,
         m4_5a_large_halo: 400,
+
+        poly_9_resistor_spacing: 480,
+        urpm_1a_width: 1270,
+        urpm_2_spacing: 840,
+        rpm_3_urpm_enclosure: 200,
+        rpm_4_psdm_enclosure: 110,
+        rpm_5_npc_enclosure: 95,
+        licon_1b_slot_width: 190,
+        licon_1c_slot_length: 2000,
+        licon_2b_slot_end_spacing: 350,
+        licon_2c_slot_side_spacing: 510,
+        licon_1c_head_length: 2080,
+        psd_2_spacing: 380,
     };
 
     /// Round a length up to the manufacturing grid.

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "implant_check.py"
 CLEAN = Path(os.environ.get("IMPLANT_CLEAN_GDS", ROOT / "build" / "mir114.gds"))
 CLEAN_PMOS = Path(os.environ.get("IMPLANT_CLEAN_PMOS_GDS", ROOT / "build" / "pmir114.gds"))
+CLEAN_RESISTORS = Path(os.environ.get("IMPLANT_RESISTOR_GDS", ROOT / "build" / "rarray_xhigh_12_ab.gds"))
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from implant_check import LAYERS  # noqa: E402
@@ -50,6 +51,13 @@ PMOS_REMOVALS = (
     ("hvdifftap.19", "nwell", "MV n+ tap has no nwell"),
     ("n/psdm.5a", "psdm", "diff has neither nsdm nor psdm"),
     ("n/psdm.5b", "nsdm", "tap has neither nsdm nor psdm"),
+)
+
+# rule, layer whose top edge is pulled down towards the resistor poly, rule value in nm
+RESISTOR_PULLS = (
+    ("rpm.3", "urpm", 200),
+    ("rpm.4", "psdm", 110),
+    ("rpm.5", "npc", 95),
 )
 
 STRADDLE_NM = 100
@@ -93,6 +101,34 @@ def pull(layer, piece_layers, enclosure_nm):
     return edit
 
 
+def pull_top(layer, piece_layer, enclosure_nm):
+    def edit(layout, top):
+        outer = region(layout, top, layer)
+        box = outer.bbox()
+        margin = to_dbu(layout, 1000)
+        edge = region(layout, top, piece_layer).overlapping(outer).bbox().top + to_dbu(layout, enclosure_nm)
+        cut = db.Box(box.left - margin, edge, box.right + margin, box.top + margin)
+        replace(layout, top, layer, outer - db.Region(cut))
+    return edit
+
+
+def keep_only_around(layer, piece_layer, enclosure_nm):
+    def edit(layout, top):
+        around = region(layout, top, piece_layer).sized(to_dbu(layout, enclosure_nm))
+        replace(layout, top, layer, region(layout, top, layer) & around)
+    return edit
+
+
+def cut_over_middle(layer, piece_layer, side_nm):
+    def edit(layout, top):
+        pieces = sorted((p.bbox() for p in region(layout, top, piece_layer).each()), key=lambda b: b.left)
+        piece = pieces[len(pieces) // 2]
+        side = to_dbu(layout, side_nm)
+        cut = db.Box(piece.left - side, piece.bottom - side, piece.right + side, piece.top + side)
+        replace(layout, top, layer, region(layout, top, layer) - db.Region(cut))
+    return edit
+
+
 def remove(layer):
     def edit(layout, top):
         shapes(layout, top, layer).clear()
@@ -123,8 +159,9 @@ def add_plate(layout, top):
     top.shapes(layout.layer(89, 44)).insert(db.Box(0, 0, to_dbu(layout, 5000), to_dbu(layout, 5000)))
 
 
-class CellCases:
-    """Planted cases on one clean cell, which a subclass names along with its cases."""
+class CheckCase(unittest.TestCase):
+    clean = CLEAN
+    variable = "IMPLANT_CLEAN_GDS"
 
     def setUp(self):
         if not self.clean.is_file():
@@ -172,6 +209,10 @@ class CellCases:
         self.assertRegex(result.stderr, r"^implant check error: .+\n$")
         return result.stderr
 
+
+class MosCases:
+    """Planted cases on a MOS cell, which a subclass names along with its cases."""
+
     def test_clean_cell_passes(self):
         self.assert_passes(self.clean)
 
@@ -204,7 +245,7 @@ class CellCases:
         self.assert_fault(self.edited("poly_out", shrink), "hvpoly.14", "poly straddles the hvi edge")
 
 
-class ImplantCheckTest(CellCases, unittest.TestCase):
+class ImplantCheckTest(MosCases, CheckCase):
     clean = CLEAN
     variable = "IMPLANT_CLEAN_GDS"
     pulls = PULLS
@@ -289,7 +330,7 @@ class ImplantCheckTest(CellCases, unittest.TestCase):
         self.assertIn("hvntm.3", result.stdout)
 
 
-class PmosImplantCheckTest(CellCases, unittest.TestCase):
+class PmosImplantCheckTest(MosCases, CheckCase):
     clean = CLEAN_PMOS
     variable = "IMPLANT_CLEAN_PMOS_GDS"
     pulls = PMOS_PULLS
@@ -302,6 +343,38 @@ class PmosImplantCheckTest(CellCases, unittest.TestCase):
         layout.read(str(self.clean))
         self.assertTrue(region(layout, layout.top_cell(), "hvntm").is_empty())
         self.assert_passes(self.clean)
+
+
+class ResistorImplantTest(CheckCase):
+    clean = CLEAN_RESISTORS
+    variable = "IMPLANT_RESISTOR_GDS"
+
+    def test_clean_cell_passes(self):
+        self.assert_passes(self.clean)
+
+    def test_pulled_edges(self):
+        for rule, layer, value in RESISTOR_PULLS:
+            with self.subTest(rule=rule, at="limit"):
+                self.assert_passes(self.edited("limit", pull_top(layer, "poly", value)))
+            with self.subTest(rule=rule, at="short"):
+                path = self.edited("short", pull_top(layer, "poly", value - 5))
+                text = f"{layer} encloses resistor poly by {(value - 5) / 1000:.3f} um, needs {value / 1000:.3f}"
+                self.assert_fault(path, rule, text)
+
+    def test_psdm_left_on_the_tap_alone(self):
+        path = self.edited("tap_psdm", keep_only_around("psdm", "tap", 125))
+        self.assert_fault(path, "rpm.4", "resistor poly has no psdm")
+
+    def test_implant_missing_over_one_stripe(self):
+        # gaps as wide as the layers' own spacing rules, which the deck would otherwise flag
+        for rule, layer, side in (("rpm.4", "psdm", 15), ("rpm.5", "npc", 5)):
+            with self.subTest(rule=rule):
+                path = self.edited(f"gap_{layer}", cut_over_middle(layer, "poly", side))
+                self.assert_fault(path, rule, "resistor poly has no " + layer)
+
+    def test_poly_partly_outside_urpm(self):
+        path = self.edited("urpm_gap", cut_over_middle("urpm", "poly", -100))
+        self.assert_fault(path, "rpm.3", "part of resistor poly lies outside urpm")
 
 
 if __name__ == "__main__":
