@@ -3,6 +3,7 @@ pub mod device;
 pub mod error;
 pub mod geom;
 pub mod prim;
+pub mod read;
 pub mod route;
 pub mod tech;
 pub mod tile;

@@ -6,10 +6,11 @@ use clap::{Args, Parser, Subcommand};
 use wacstriptile::cell::Cell;
 use wacstriptile::geom::um;
 use wacstriptile::prim::mirror::{self, MirrorParams};
+use wacstriptile::prim::ring::{self, RingKind};
 use wacstriptile::tech::{MosKind, Rules};
 use wacstriptile::tile::Pattern;
 use wacstriptile::write::{self, gds, lef, spice};
-use wacstriptile::{value, Error, Result};
+use wacstriptile::{read, value, Error, Result};
 
 #[derive(Parser)]
 #[command(name = "wacstriptile", version, about = "SKY130 layout primitives and a cathode-strip readout front end")]
@@ -29,6 +30,20 @@ enum Command {
 enum Prim {
     /// A current mirror of thick-oxide MOS units in one row.
     Mirror(MirrorArgs),
+    /// A closed guard ring round a cell of ours, read from its GDS and SPICE.
+    Ring(RingArgs),
+}
+
+#[derive(Args)]
+struct RingArgs {
+    /// Kind of ring: ptap, ntap or dnwell.
+    #[arg(long)]
+    kind: String,
+    /// Prefix of the inner cell's files, which reads PREFIX.gds and PREFIX.spice.
+    #[arg(long)]
+    around: PathBuf,
+    #[command(flatten)]
+    output: Output,
 }
 
 #[derive(Args)]
@@ -122,7 +137,37 @@ fn run(cli: Cli) -> Result<String> {
             write::write_all(&files)?;
             Ok(summary(&built.cell, args.output.json))
         }
+        Command::Prim(Prim::Ring(args)) => {
+            let kind = RingKind::from_name(&args.kind).ok_or_else(|| {
+                let allowed: Vec<&str> = RingKind::ALL.iter().map(|k| k.name()).collect();
+                Error::argument("--kind", &args.kind, format!("unknown kind of ring; allowed {}", allowed.join(", ")))
+            })?;
+            let inner = read::cell(&args.around, "--around")?;
+            let (prefix, name) = output_prefix(args.output.prefix.as_deref(), &format!("{}_ring", inner.name))?;
+            if let Some(taken) = cell_names(&inner).into_iter().find(|n| *n == name) {
+                return Err(Error::argument("-o", &prefix.display().to_string(), format!("the inner cell already holds a cell named {taken}; give the ring another name")));
+            }
+            let around = args.around.display().to_string();
+            let mut cell = ring::draw(inner, kind, &rules).map_err(|e| match e {
+                Error::Argument { name, reason, .. } if name == "--around" => Error::argument(&name, &around, reason),
+                other => other,
+            })?;
+            cell.name = name;
+            let ground = ring::substrate_ports(&cell);
+            let ground: Vec<&str> = ground.iter().map(String::as_str).collect();
+            write::write_all(&views(&cell, &prefix, &ground)?)?;
+            Ok(summary(&cell, args.output.json))
+        }
     }
+}
+
+/// Names of the cell and every cell under it.
+fn cell_names(cell: &Cell) -> Vec<String> {
+    let mut names = vec![cell.name.clone()];
+    for inst in &cell.instances {
+        names.extend(cell_names(&inst.cell));
+    }
+    names
 }
 
 /// The prefix and the cell name, its last part, which must be a legal cell name.

@@ -92,6 +92,46 @@ pub struct Rules {
     pub hvntm_6a_to_ptap: Nm,
     /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well
     pub lu_2_tap_distance: Nm,
+    /// difftap.3: least spacing of diffusion and tap, thin or thick oxide
+    pub difftap_3_spacing: Nm,
+    /// difftap.9: least spacing of n+ diffusion to nwell
+    pub difftap_9_ndiff_to_nwell: Nm,
+    /// difftap.10: least enclosure of n+ tap by nwell
+    pub difftap_10_nwell_ntap_enclosure: Nm,
+    /// difftap.11: least spacing of p+ tap to nwell
+    pub difftap_11_ptap_to_nwell: Nm,
+    /// hvdifftap.18: least spacing of nwell inside hvi to n+ diffusion
+    pub hvdifftap_18_hv_nwell_to_ndiff: Nm,
+    /// hvdifftap.19: least enclosure of n+ tap by nwell inside hvi
+    pub hvdifftap_19_hv_nwell_ntap_enclosure: Nm,
+    /// hvdifftap.20: least spacing of nwell inside hvi to p+ tap
+    pub hvdifftap_20_hv_nwell_to_ptap: Nm,
+    /// hvdifftap.23: least spacing of hvi to diffusion or tap outside it
+    pub hvdifftap_23_hvi_to_difftap: Nm,
+    /// hvi.5: least spacing of hvi to nwell outside hvi
+    pub hvi_5_to_lv_nwell: Nm,
+    /// nsd.2: least nsdm and psdm spacing
+    pub nsd_2_spacing: Nm,
+    /// poly.9: least spacing of a poly resistor body to diffusion or tap
+    pub poly_9_resistor_to_difftap: Nm,
+    /// rpm.6: least spacing of a precision resistor marker to nsdm
+    pub rpm_6_to_nsdm: Nm,
+    /// nwell.1: least nwell width
+    pub nwell_1_width: Nm,
+    /// nwell.2a: least nwell spacing
+    pub nwell_2a_spacing: Nm,
+    /// nwell.5a: least extension of nwell past a deep nwell's edge, outside it
+    pub nwell_5a_dnwell_overlap_outside: Nm,
+    /// nwell.6: least extension of nwell past a deep nwell's edge, inside it
+    pub nwell_6_dnwell_overlap_inside: Nm,
+    /// nwell.7: least spacing of a deep nwell to an unrelated nwell
+    pub nwell_7_dnwell_to_nwell: Nm,
+    /// nwell.8: least spacing of nwell inside hvi to any other nwell
+    pub nwell_8_hv_spacing: Nm,
+    /// dnwell.2: least deep nwell width
+    pub dnwell_2_width: Nm,
+    /// licon.9: least spacing of a poly licon to psdm
+    pub licon_9_poly_licon_to_psdm: Nm,
 }
 
 impl Rules {
@@ -139,6 +179,26 @@ impl Rules {
         hvntm_3_enclosure: 185,
         hvntm_6a_to_ptap: 185,
         lu_2_tap_distance: 15_000,
+        difftap_3_spacing: 270,
+        difftap_9_ndiff_to_nwell: 340,
+        difftap_10_nwell_ntap_enclosure: 180,
+        difftap_11_ptap_to_nwell: 130,
+        hvdifftap_18_hv_nwell_to_ndiff: 430,
+        hvdifftap_19_hv_nwell_ntap_enclosure: 330,
+        hvdifftap_20_hv_nwell_to_ptap: 430,
+        hvdifftap_23_hvi_to_difftap: 180,
+        hvi_5_to_lv_nwell: 700,
+        nsd_2_spacing: 380,
+        poly_9_resistor_to_difftap: 480,
+        rpm_6_to_nsdm: 200,
+        nwell_1_width: 840,
+        nwell_2a_spacing: 1270,
+        nwell_5a_dnwell_overlap_outside: 400,
+        nwell_6_dnwell_overlap_inside: 1030,
+        nwell_7_dnwell_to_nwell: 4500,
+        nwell_8_hv_spacing: 2000,
+        dnwell_2_width: 3000,
+        licon_9_poly_licon_to_psdm: 110,
     };
 
     /// Round a length up to the manufacturing grid.
