@@ -25,6 +25,11 @@ prims: $(BIN)
 	$(BIN) prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/pmir114 --gradient-view build/pmir114_gradient.spice
 	$(BIN) prim rarray --dev res_xhigh_po --units 12 --interleave AB -o build/rarray_xhigh_12_ab
 	$(BIN) prim carray --dev cap_mim_m3_1 --units 4 -o build/carray_mim_4
+	$(BIN) prim ring --kind ptap --around build/mir114
+	$(BIN) prim ring --kind ntap --around build/mir114 -o build/mir114_nwring
+	$(BIN) prim ring --kind dnwell --around build/mir114 -o build/mir114_dnwring
+	$(BIN) prim ring --kind ptap --around build/rarray_xhigh_12_ab
+	$(BIN) prim ring --kind ptap --around build/carray_mim_4
 
 test: prims signoff-area
 	$(CARGO) test --release --locked

@@ -122,7 +122,7 @@ impl MirrorParams {
 /// Least spacing of the row's diffusion to its body tap.
 fn diffusion_to_tap(kind: MosKind, rules: &Rules) -> Nm {
     if kind.is_pmos() {
-        rules.difftap_3_mv_diff_to_tap
+        rules.difftap_3_spacing
     } else {
         rules.difftap_15b_mv_ndiff_to_ptap
     }

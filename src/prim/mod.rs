@@ -1,3 +1,4 @@
 pub mod carray;
 pub mod mirror;
 pub mod rarray;
+pub mod ring;

@@ -93,8 +93,6 @@ pub struct Rules {
     /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well
     pub lu_2_tap_distance: Nm,
 
-    /// difftap.3: least spacing of MV diffusion to MV tap, which sets MV p+ diffusion to its n+ tap
-    pub difftap_3_mv_diff_to_tap: Nm,
     /// nwell.1: least nwell width
     pub nwell_1_width: Nm,
     /// nwell.9: least enclosure of an HV nwell by hvi, which the well may not cross
@@ -173,8 +171,39 @@ pub struct Rules {
     /// licon.1c with li.5 in Magic's rules: least length of a resistor head past the body
     /// marker (Magic checks 2.16 um from 0.08 um inside the marker)
     pub licon_1c_head_length: Nm,
-    /// psd.2: least psdm spacing, which the implants of the array and its tap meet by merging
-    pub psd_2_spacing: Nm,
+
+    /// difftap.3: least spacing of diffusion to tap, thin or thick oxide
+    pub difftap_3_spacing: Nm,
+    /// difftap.9: least spacing of n+ diffusion to nwell
+    pub difftap_9_ndiff_to_nwell: Nm,
+    /// difftap.10: least enclosure of n+ tap by nwell
+    pub difftap_10_nwell_ntap_enclosure: Nm,
+    /// difftap.11: least spacing of p+ tap to nwell
+    pub difftap_11_ptap_to_nwell: Nm,
+    /// hvdifftap.18: least spacing of nwell inside hvi to n+ diffusion
+    pub hvdifftap_18_hv_nwell_to_ndiff: Nm,
+    /// hvdifftap.20: least spacing of nwell inside hvi to p+ tap
+    pub hvdifftap_20_hv_nwell_to_ptap: Nm,
+    /// hvdifftap.23: least spacing of hvi to diffusion or tap outside it
+    pub hvdifftap_23_hvi_to_difftap: Nm,
+    /// hvi.5: least spacing of hvi to nwell outside hvi
+    pub hvi_5_to_lv_nwell: Nm,
+    /// nsd.2, psd.2: least nsdm and psdm spacing, which the implants of an array and its tap meet by merging
+    pub nsd_2_spacing: Nm,
+    /// rpm.6: least spacing of a precision resistor marker to nsdm
+    pub rpm_6_to_nsdm: Nm,
+    /// nwell.2a: least nwell spacing
+    pub nwell_2a_spacing: Nm,
+    /// nwell.5a: least extension of nwell past a deep nwell's edge, outside it
+    pub nwell_5a_dnwell_overlap_outside: Nm,
+    /// nwell.6: least extension of nwell past a deep nwell's edge, inside it
+    pub nwell_6_dnwell_overlap_inside: Nm,
+    /// nwell.7: least spacing of a deep nwell to an unrelated nwell
+    pub nwell_7_dnwell_to_nwell: Nm,
+    /// nwell.8: least spacing of nwell inside hvi to any other nwell
+    pub nwell_8_hv_spacing: Nm,
+    /// dnwell.2: least deep nwell width
+    pub dnwell_2_width: Nm,
 }
 
 impl Rules {
@@ -223,7 +252,6 @@ impl Rules {
         hvntm_6a_to_ptap: 185,
         lu_2_tap_distance: 15_000,
 
-        difftap_3_mv_diff_to_tap: 270,
         nwell_1_width: 840,
         nwell_9_hvi_enclosure: 0,
         hvdifftap_17_nwell_p_diff_enclosure: 330,
@@ -262,7 +290,23 @@ impl Rules {
         licon_2b_slot_end_spacing: 350,
         licon_2c_slot_side_spacing: 510,
         licon_1c_head_length: 2080,
-        psd_2_spacing: 380,
+
+        difftap_3_spacing: 270,
+        difftap_9_ndiff_to_nwell: 340,
+        difftap_10_nwell_ntap_enclosure: 180,
+        difftap_11_ptap_to_nwell: 130,
+        hvdifftap_18_hv_nwell_to_ndiff: 430,
+        hvdifftap_20_hv_nwell_to_ptap: 430,
+        hvdifftap_23_hvi_to_difftap: 180,
+        hvi_5_to_lv_nwell: 700,
+        nsd_2_spacing: 380,
+        rpm_6_to_nsdm: 200,
+        nwell_2a_spacing: 1270,
+        nwell_5a_dnwell_overlap_outside: 400,
+        nwell_6_dnwell_overlap_inside: 1030,
+        nwell_7_dnwell_to_nwell: 4500,
+        nwell_8_hv_spacing: 2000,
+        dnwell_2_width: 3000,
     };
 
     /// Round a length up to the manufacturing grid.

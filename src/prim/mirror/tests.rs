@@ -309,7 +309,7 @@ fn pmos_table() -> Vec<RuleRow> {
     let mut rows: Vec<RuleRow> = table().into_iter().filter(|(name, ..)| !NMOS_ONLY.contains(name)).collect();
     let own: Vec<RuleRow> = vec![
         ("nsd.5a", |r| r.nsd_5a_enclosure, |r| &mut r.nsd_5a_enclosure, |c| enclosure(&rects(c, Layer::Psdm), &rects(c, Layer::Diff)).min(enclosure(&rects(c, Layer::Nsdm), &rects(c, Layer::Tap)))),
-        ("difftap.3", |r| r.difftap_3_mv_diff_to_tap, |r| &mut r.difftap_3_mv_diff_to_tap, |c| spacing(&rects(c, Layer::Diff), &rects(c, Layer::Tap))),
+        ("difftap.3", |r| r.difftap_3_spacing, |r| &mut r.difftap_3_spacing, |c| spacing(&rects(c, Layer::Diff), &rects(c, Layer::Tap))),
         ("licon.9", |r| r.licon_9_poly_licon_to_psdm, |r| &mut r.licon_9_poly_licon_to_psdm, |c| spacing(&poly_licons(c), &rects(c, Layer::Psdm))),
         ("hvdifftap.17", |r| r.hvdifftap_17_nwell_p_diff_enclosure, |r| &mut r.hvdifftap_17_nwell_p_diff_enclosure, |c| enclosure(&rects(c, Layer::Nwell), &rects(c, Layer::Diff))),
         ("hvdifftap.19", |r| r.hvdifftap_19_nwell_n_tap_enclosure, |r| &mut r.hvdifftap_19_nwell_n_tap_enclosure, |c| enclosure(&rects(c, Layer::Nwell), &rects(c, Layer::Tap))),
@@ -399,7 +399,7 @@ fn pmos_devices_follow_the_ratio_with_the_pmos_model() {
 fn pmos_fingers_stay_within_latch_up_reach_of_the_well_tap() {
     let rules = Rules::SKY130;
     let mut p = MirrorParams::pmir114();
-    p.width = 2 * (rules.lu_2_tap_distance - rules.difftap_3_mv_diff_to_tap);
+    p.width = 2 * (rules.lu_2_tap_distance - rules.difftap_3_spacing);
     assert!(draw(&p, &rules).is_ok());
     p.width += 2 * rules.x_1b_grid;
     let e = draw(&p, &rules).err().expect("a finger past LU.2 is refused");

@@ -117,7 +117,7 @@ fn table() -> Vec<RuleRow> {
         ("m1.4", |r| r.m1_4_enclosure, |r| &mut r.m1_4_enclosure, |c| enclosure(&rects(c, Layer::Met1), &rects(c, Layer::Mcon))),
         ("m1.5", |r| r.m1_5_enclosure_one_way, |r| &mut r.m1_5_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Met1), &rects(c, Layer::Mcon))),
         ("nsd.5a", |r| r.nsd_5a_enclosure, |r| &mut r.nsd_5a_enclosure, |c| enclosure(&rects(c, Layer::Psdm), &rects(c, Layer::Tap))),
-        ("psd.2", |r| r.psd_2_spacing, |r| &mut r.psd_2_spacing, |c| spacing(&rects(c, Layer::Psdm), &rects(c, Layer::Psdm))),
+        ("psd.2", |r| r.nsd_2_spacing, |r| &mut r.nsd_2_spacing, |c| spacing(&rects(c, Layer::Psdm), &rects(c, Layer::Psdm))),
         ("difftap.1", |r| r.difftap_1_tap_width, |r| &mut r.difftap_1_tap_width, |c| min_width(&rects(c, Layer::Tap))),
     ]
 }
