@@ -11,9 +11,20 @@ CORNERS ?= $(SPEC_CORNERS)
 MC ?= $(SPEC_MC)
 
 CONFIGS := prims
-CELLS := build/mir114.gds build/pmir114.gds build/rarray_xhigh_12_ab.gds build/carray_mim_4.gds
+CELLS := mir114 pmir114 rarray_xhigh_12_ab carray_mim_4 mir114_ring mir114_nwring mir114_dnwring rarray_xhigh_12_ab_ring carray_mim_4_ring
 
-.PHONY: all prims test implant-check signoff signoff-area spec-settings area clean
+# each cell with the ring and the dummies it was drawn with; carray_mim_4 has neither
+LAYOUT_CHECKS := \
+	build/mir114.gds --dummies 1 \
+	build/pmir114.gds --dummies 1 \
+	build/rarray_xhigh_12_ab.gds --dummies 1 \
+	build/mir114_ring.gds --ring ptap --dummies 1 \
+	build/mir114_nwring.gds --ring ntap --dummies 1 \
+	build/mir114_dnwring.gds --ring dnwell --dummies 1 \
+	build/rarray_xhigh_12_ab_ring.gds --ring ptap --dummies 1 \
+	build/carray_mim_4_ring.gds --ring ptap
+
+.PHONY: all prims test implant-check layout-check signoff signoff-area spec-settings area clean
 
 all: prims
 
@@ -34,9 +45,13 @@ prims: $(BIN)
 test: prims signoff-area
 	$(CARGO) test --release --locked
 	IMPLANT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/implant
+	LAYOUT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/layout
 
 implant-check: prims
-	$(PYTHON_EXE) scripts/implant_check.py $(CELLS)
+	$(PYTHON_EXE) scripts/implant_check.py $(CELLS:%=build/%.gds)
+
+layout-check: prims
+	$(PYTHON_EXE) scripts/layout_check.py $(LAYOUT_CHECKS)
 
 # the area figure that the command's own area is compared with
 signoff-area: prims
@@ -55,6 +70,7 @@ spec-settings:
 signoff: spec-settings prims
 	@for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || exit 1; done
 	$(MAKE) --no-print-directory implant-check
+	$(MAKE) --no-print-directory layout-check
 
 area:
 	$(CARGO) run --release --locked --quiet --example area_table > doc/area.md
