@@ -296,7 +296,9 @@ fn keeps(inner: &Inner, kind: RingKind, oxide: Oxide, rules: &Rules, apart: &Apa
     keep(Part::Tap, body, 0);
     keep(Part::Tap, difftap.clone(), rules.difftap_3_spacing);
     keep(Part::Tap, inner.on(Layer::Poly), rules.poly_5_to_tap);
-    keep(Part::Tap, inner.on(Layer::PolyRes), rules.poly_9_resistor_spacing);
+    // Magic holds poly.9 from the whole resistor poly under urpm, heads included, not from the body marker alone
+    let resistor_poly: Vec<Rect> = inner.on(Layer::Poly).into_iter().filter(|p| inner.under(p, Layer::Urpm)).collect();
+    keep(Part::Tap, resistor_poly, rules.poly_9_resistor_spacing);
     keep(Part::Licon, inner.on(Layer::Licon), rules.licon_2_spacing);
     keep(Part::Licon, inner.on(Layer::Npc), rules.licon_4_to_npc);
     keep(Part::Li, inner.on(Layer::Li), rules.li_3_spacing);

@@ -116,6 +116,13 @@ fn mv_ndiff(kind: RingKind) -> (Cell, RingKind, Oxide) {
     (cell_of("t", &[(Layer::Diff, diff), (Layer::Nsdm, diff.grow(125)), (Layer::Hvi, diff.grow(185))]), kind, Oxide::Thick)
 }
 
+/// Resistor poly whose heads reach past the body marker, all of it under urpm.
+fn resistor_poly() -> (Cell, RingKind, Oxide) {
+    let poly = Rect::new(0, 0, 350, 6000);
+    let shapes = [(Layer::Poly, poly), (Layer::PolyRes, Rect::new(0, 2000, 350, 4000)), (Layer::Urpm, poly.grow(200))];
+    (cell_of("t", &shapes), RingKind::Ptap, Oxide::Thin)
+}
+
 fn ring_spacing(part: Layer, of: Layer) -> impl Fn(&Cell) -> Nm {
     move |c| spacing(&own(c, part), &inner(c, of))
 }
@@ -126,7 +133,7 @@ fn table() -> Vec<RuleRow> {
     vec![
         ("difftap.3", || lv(Layer::Diff), |r| r.difftap_3_spacing, |r| &mut r.difftap_3_spacing, |c| ring_spacing(Layer::Tap, Layer::Diff)(c)),
         ("poly.5", || lv(Layer::Poly), |r| r.poly_5_to_tap, |r| &mut r.poly_5_to_tap, |c| ring_spacing(Layer::Tap, Layer::Poly)(c)),
-        ("poly.9", || lv(Layer::PolyRes), |r| r.poly_9_resistor_spacing, |r| &mut r.poly_9_resistor_spacing, |c| ring_spacing(Layer::Tap, Layer::PolyRes)(c)),
+        ("poly.9", resistor_poly, |r| r.poly_9_resistor_spacing, |r| &mut r.poly_9_resistor_spacing, |c| ring_spacing(Layer::Tap, Layer::Poly)(c)),
         ("licon.2", || lv(Layer::Licon), |r| r.licon_2_spacing, |r| &mut r.licon_2_spacing, |c| ring_spacing(Layer::Licon, Layer::Licon)(c)),
         ("licon.4", || lv(Layer::Npc), |r| r.licon_4_to_npc, |r| &mut r.licon_4_to_npc, |c| ring_spacing(Layer::Licon, Layer::Npc)(c)),
         ("li.3", || lv(Layer::Li), |r| r.li_3_spacing, |r| &mut r.li_3_spacing, |c| ring_spacing(Layer::Li, Layer::Li)(c)),
