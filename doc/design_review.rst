@@ -26,8 +26,8 @@ Findings of the first review
      - Magic joins every ptap outside a deep n-well into one substrate net, so a ptap ring's own port extracts on the inner cell's substrate net and LVS fails on every ringed cell.
      - high
      - A ptap ring takes the inner cell's substrate port and adds one only where the inner cell has no substrate tap. A second ring of the same kind is refused.
-     - lvs on mir114_ring, on a ring around the resistor array and on the channel, and a command-line test of the second ring.
-     - open, the ring is not built
+     - lvs of mir114_ring (14 devices and 5 ports, B the one substrate port) and of rarray_xhigh_12_ab_ring (SUB) in ``signoff run signoff/prims.toml``, with carray_mim_4_ring adding VSUB where the inner cell has no substrate tap, and ``a_second_ring_of_the_same_kind_is_refused_and_writes_nothing`` in tests/ring.rs. lvs of the channel's ring is still to run.
+     - covered for the primitives, open for the channel
    * - 3
      - An NMOS follower from 3.3 V stops near 2.1 V, so the 360 fC peak clips about 0.3 V low, 17 % of full scale against the 1 % linearity row.
      - high
@@ -80,8 +80,8 @@ Findings of the first review
      - The MIM model adds 0.15 um to each side of a plate, so a 5 um unit is 6 % above its drawn area and the carray row was ambiguous.
      - medium
      - The carray row compares with the kit model's value for the drawn unit.
-     - The carray bench at tt.
-     - open, the capacitor array is not built
+     - The carray bench at tt in ``signoff run signoff/prims.toml``: the array reads 2.58 % above four times the model's 53.045 fF for a drawn 5 um plate, against the 5 % row, while the drawn area alone reads 5.74 % below the model.
+     - covered
 
 Cases of the second review
 --------------------------

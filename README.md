@@ -2,19 +2,19 @@
 
 wacstriptile is a Rust library of SKY130 layout primitives and the cathode-strip readout front end that is to be built from them. Every cell is drawn, netlisted and written to GDS and LEF by the project's own code, and signed off by `signoff`.
 
-The first primitive is the current mirror. `mir114` is a 1:1:4 mirror of thick-oxide NMOS units of W = 4 um and L = 1 um in one common-centroid row, with a dummy finger at each end and a substrate tap along the row.
+The primitives are a current mirror, a guard ring, a resistor array and a capacitor array. `make all` draws these cells.
 
-    wacstriptile prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/mir114
+| cell | call | contents |
+|---|---|---|
+| mir114 | `prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/mir114` | a 1:1:4 mirror of thick-oxide NMOS units of W = 4 um and L = 1 um in one common-centroid row, a dummy finger at each end, a substrate tap along the row |
+| pmir114 | `prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/pmir114` | the same mirror of thick-oxide PMOS units in an nwell with its tap |
+| rarray_xhigh_12_ab | `prim rarray --dev res_xhigh_po --units 12 --interleave AB` | two resistors of six xhigh_po stripes each, interleaved, a dummy stripe at each end |
+| carray_mim_4 | `prim carray --dev cap_mim_m3_1 --units 4` | four MIM plates of 5 um by 5 um in parallel |
+| mir114_ring | `prim ring --kind ptap --around build/mir114` | mir114 in a closed ring of substrate tap |
+| mir114_nwring, mir114_dnwring | `prim ring --kind ntap` or `--kind dnwell --around build/mir114 -o ...` | mir114 in an nwell ring, or over a deep nwell closed by its nwell ring |
+| rarray_xhigh_12_ab_ring, carray_mim_4_ring | `prim ring --kind ptap --around build/...` | the arrays in a ring of substrate tap |
 
-The call writes `build/mir114.spice`, `build/mir114.gds` and `build/mir114.lef` and prints the cell's name, width, height, area and device count on one line (`--json` prints the same as one object).
-
-| port | use |
-|---|---|
-| D0 | reference input, drain and gate of the diode-connected first device |
-| D1 | output of one unit |
-| D2 | output of four units |
-| S | common source |
-| B | substrate tap |
+Each call writes `PREFIX.spice`, `PREFIX.gds` and `PREFIX.lef` and prints the cell's name, width, height, area and device count on one line (`--json` prints the same as one object). Without `-o` the prefix is `build/` and a name that carries the parameters. Bad input is refused with exit code 2 and one line that names the argument and what is allowed, and nothing is written. doc/mirror.md, doc/ring.md, doc/rarray.md and doc/carray.md describe the cells and their results, and doc/area.md their areas.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ The project needs Rust (cargo), GNU make, the SKY130 PDK in `$PDK_ROOT`, KLayout
     make all     # builds every cell into build/ and prints its area
     make test    # runs the tests
 
-`make signoff` runs `signoff` on every configuration in `signoff/` and then the implant check. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each open item with its reason.
+`make signoff` runs `signoff` on every configuration in `signoff/` and then the project's own checks of the GDS, `make implant-check` (implant and marker enclosures, which the kit's deck does not hold) and `make layout-check` (closed guard rings and tied-off dummies, which extraction can't see). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each open item with its reason.
 
 ## Layout
 

@@ -60,3 +60,21 @@ The unit is fixed by the specification, so the only free quantity is the overdri
 | 320 uA | 2.18 V | 1.19 /V | 0.46 % | 0.87 % | 0.61 % |
 
 The sigma falls in proportion to gm/Id, as the threshold-only model predicts. Only the 320 uA point meets 0.5 %, and it leaves the specification. Six units then carry 1.92 mA, against the 0.1 mA that the channel's budget gives all its bias diodes and mirrors, which would take a channel near 4.2 mA against its 3 mA supply row. The diode also takes 2.18 V of the 3.3 V supply. At 10 uA the same W/L would need about 33 times the gate area for 0.5 %, near 800 um2 for the six units, against the 150 um2 area row. The row therefore stays on the pending list with its best figure at the design current, 2.93 %. The model has no current-factor mismatch, so silicon would spread more than these figures at high overdrive.
+
+## PMOS mirror pmir114
+
+pmir114 is the same 1:1:4 row of sky130_fd_pr__pfet_g5v0d10v5 units of W = 4 um and L = 1 um, drawn by `wacstriptile prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/pmir114`. The fingers, their order, the dummies and the met1 tracks are those of mir114. The diffusion is p+ under psdm with no hvntm, and an n+ tap strip under nsdm replaces the substrate tap and carries B. One nwell encloses the diffusion and the tap by 0.33 um (hvdifftap.17 and .19), and hvi covers the well. A poly contact keeps 0.235 um from p+ diffusion (licon.9 with psdm.5a in Magic's rules), so the gate contacts sit higher above the diffusion than in mir114, and the tap sits 0.27 um from the diffusion (difftap.3) against mir114's 0.37 um. The cell is 18.87 um by 3.355 um, 63.31 um2. Its ports are those of mir114, with S as the source at the supply and B as the well.
+
+The testbench tb/pmirror.sp puts S and B at the corner's supply, draws 10 uA out of D0 into a sink as the bias block draws IBIAS, and holds D1 and D2 at V(D0). It prints the same figures as tb/mirror.sp, with the gradient view written by `--gradient-view build/pmir114_gradient.spice`. The project holds `ratio_err_pct` to the same 1 % as mir114 in its own row, pmirror_ratio.
+
+The figures come from `make signoff`, which runs `signoff run signoff/prims.toml` on the extracted layout.
+
+| corner | V(S) - V(D0) | gm/Id | ratio error | limit | gradient ratio error |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.293 V | 5.51 /V | 2.6e-5 % | 1 % | 0.018 % |
+| ss, 70 C | 1.293 V | 5.00 /V | 2.6e-5 % | 1 % | 0.014 % |
+| ff, 0 C | 1.273 V | 5.93 /V | 2.5e-5 % | 1 % | 0.021 % |
+
+The gradient error is a quarter of mir114's because the PMOS runs at a lower gm/Id. The square-law estimate of the NMOS section gives 0.023 % for D1 at tt, 30 % above the simulated 0.018 %, because this device has less curvature than the square law. Its measured curvature, I''/I = (gm/Id)² + d(gm/Id)/dVsg, was found from two further runs at 8 uA and 12 uA (`signoff sim signoff/prims.toml pmirror --corner tt --at iref=8u`, and `iref=12u`), which give d(gm/Id)/dVsg = -18.1 /V² and I''/I = 12.25 /V². That predicts 0.0184 % for D1 and 0.0061 % for D2, against 0.0176 % and 0.0059 % simulated.
+
+`signoff sim signoff/prims.toml pmirror --corner tt --samples 40` gives a sigma of 3.08 % for the ratio error, and signed sigmas of 5.82 % for D1 and 4.40 % for D2, whose ratio of 1.32 is near the 1.26 that the finger counts predict. The kit's PMOS model has no threshold term in its mismatch (its mismatch is in toxe, voff and nfactor), so the square-law estimate of the NMOS section does not apply. No row of the specification holds the PMOS mirror's mismatch. The reasons of the NMOS section for its miss of the 0.5 % stretch row hold here too.
