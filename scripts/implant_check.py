@@ -1,9 +1,10 @@
 import sys
 import traceback
 from collections import namedtuple
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_input import CheckError, flattened, load
 
 LAYERS = {
     "diff": (65, 20),
@@ -39,50 +40,14 @@ RULES = (
     Rule("rpm.5", 95),  # npc encloses precision resistor poly (L)
 )
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 Fault = namedtuple("Fault", "rule x y text")
-
-
-class CheckError(Exception):
-    pass
-
-
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        head = stream.read(len(GDS_HEADER))
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS stream (no HEADER record at the start)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "read failed"
-        raise CheckError(f"{path}: unreadable GDS: {reason}") from None
-    tops = list(layout.top_cells())
-    if not tops:
-        raise CheckError(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
-
-
-def flattened(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 class Cell:
     def __init__(self, layout, top):
         self.name = top.name
         self.dbu_um = layout.dbu
-        self.layers = {name: flattened(layout, top, name) for name in LAYERS}
+        self.layers = {name: flattened(layout, top, LAYERS[name]) for name in LAYERS}
         diff = self.layers["diff"]
         tap = self.layers["tap"]
         hvi = self.layers["hvi"]

@@ -1,9 +1,10 @@
 import sys
 import traceback
 from collections import namedtuple
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_input import CheckError, flattened, load
 
 LAYERS = {
     "diff": (65, 20),
@@ -37,8 +38,6 @@ CONNECTIONS = (
     ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
 )
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 RING_OPEN = "ring is not closed"
 DUMMY_MISSING = "dummy missing"
 
@@ -47,42 +46,6 @@ Request = namedtuple("Request", "path rings dummies")
 Finger = namedtuple("Finger", "box gate sides")
 Stripe = namedtuple("Stripe", "box heads")
 Row = namedtuple("Row", "items ends fault")
-
-
-class CheckError(Exception):
-    pass
-
-
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        head = stream.read(len(GDS_HEADER))
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS stream (no HEADER record at the start)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "read failed"
-        raise CheckError(f"{path}: unreadable GDS: {reason}") from None
-    tops = list(layout.top_cells())
-    if not tops:
-        raise CheckError(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}), expected one")
-    top = tops[0]
-    top.flatten(True)
-    return layout, top
-
-
-def flattened(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def inner_point(polygon):
@@ -119,7 +82,7 @@ class Cell:
         self.top = top
         self.name = top.name
         self.dbu_um = layout.dbu
-        self.layers = {name: flattened(layout, top, name) for name in LAYERS}
+        self.layers = {name: flattened(layout, top, LAYERS[name]) for name in LAYERS}
         # devices
         poly = self.layers["poly"]
         self.gates = poly & self.layers["diff"]
@@ -390,6 +353,7 @@ def check_dummies(cell, count):
 
 def check_file(request):
     layout, top = load(request.path)
+    top.flatten(True)
     cell = Cell(request.path, layout, top)
     if cell.devices.is_empty():
         raise CheckError(f"{request.path}: no gate, resistor body or MIM plate in {cell.name}")
