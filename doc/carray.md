@@ -30,6 +30,6 @@ The figures come from `signoff run signoff/prims.toml` (run by `make signoff`) o
 
 The 2.58 % is wiring. The extracted netlist of that run holds 5.47 fF between C0 and C1, from the met4 straps and pads over the met3 sheet, and the bench counts it, while C0's 0.92 fF to the substrate is outside the sensed path. On the schematic, `signoff sim signoff/prims.toml carray --corner tt --schematic` gives 212.18 fF and 0 %.
 
-The unit's value was compared with the model by hand. The combined models that signoff loads give sw_cap_mim_ca (w + sw_cap_mim_dw)(l + sw_cap_mim_dw), with 2.0 fF/um2 and 0.15 um at tt, so 2.0 x 5.15 x 5.15 = 53.045 fF, equal to the simulated unit. The drawn 25 um2 alone gives 50 fF, 5.74 % low, which is the ambiguity of the design review's finding 11. The row therefore compares with the model's value for the drawn unit.
+A hand calculation from the model gives the unit's value. The combined models that signoff loads give sw_cap_mim_ca (w + sw_cap_mim_dw)(l + sw_cap_mim_dw), with 2.0 fF/um2 and 0.15 um at tt, so 2.0 x 5.15 x 5.15 = 53.045 fF, equal to the simulated unit. The drawn 25 um2 alone gives 50 fF, 5.74 % low, which is the ambiguity of the design review's finding 11. The row therefore compares with the model's value for the drawn unit.
 
 A met4 cover over the whole plate would be wider than 3 um, and met4.5a of Magic's rules would then hold the larger spacing between the joined pieces of met4. The pad over the middle half of each plate avoids that, keeps 36 via3 a plate, and lowers the wiring between the plates.

@@ -30,7 +30,7 @@ The corner figures come from `signoff run signoff/prims.toml` (run by `make sign
 
 The ratio error is zero to the simulator's precision because the two resistors are drawn alike and extraction with `parasitics = "c"` adds no wire resistance. The met1 of a link is a few squares at about 0.125 Ohm per square, under 1 Ohm against 441 kOhm, which would move the ratio by less than 1e-6 %.
 
-The resistance per stripe was compared with the kit model by hand. signoff loads the kit's combined models, in which a 0.35 um stripe conducts over 0.271 um and its body length is l - 0.059 um, so 2000 Ohm/sq gives 73.32 kOhm of body and each head adds 111.9 Ohm, 73.55 kOhm a stripe and 441.28 kOhm for six, against the simulated 441.10 kOhm. The 0.04 % between them is the voltage coefficient of the body.
+A hand calculation from the kit model gives the resistance per stripe. signoff loads the kit's combined models, in which a 0.35 um stripe conducts over 0.271 um and its body length is l - 0.059 um, so 2000 Ohm/sq gives 73.32 kOhm of body and each head adds 111.9 Ohm, 73.55 kOhm a stripe and 441.28 kOhm for six, against the simulated 441.10 kOhm. The 0.04 % between them is the voltage coefficient of the body.
 
 ## Mismatch
 
