@@ -14,7 +14,7 @@ The primitives are a current mirror, a guard ring, a resistor array and a capaci
 | mir114_nwring, mir114_dnwring | `prim ring --kind ntap` or `--kind dnwell --around build/mir114 -o ...` | mir114 in an nwell ring, or over a deep nwell closed by its nwell ring |
 | rarray_xhigh_12_ab_ring, carray_mim_4_ring | `prim ring --kind ptap --around build/...` | the arrays in a ring of substrate tap |
 
-Each call writes `PREFIX.spice`, `PREFIX.gds` and `PREFIX.lef` and prints the cell's name, width, height, area and device count on one line (`--json` prints the same as one object). Without `-o` the prefix is `build/` and a name that carries the parameters. Bad input is refused with exit code 2 and one line that names the argument and what is allowed, and nothing is written. doc/mirror.md, doc/ring.md, doc/rarray.md and doc/carray.md describe the cells and their results, and doc/area.md their areas.
+Each call writes `PREFIX.spice`, `PREFIX.gds` and `PREFIX.lef` and prints the cell's name, width, height, area and device count on one line (`--json` prints the same as one object). Without `-o` the prefix is `build/` and a name that carries the parameters. Bad input is refused with exit code 2 and one line that names the argument and what is allowed, and nothing is written. The reports in doc/ (Current mirror mir114, Guard ring, Resistor array rarray_xhigh_12_ab and Capacitor array carray_mim_4) describe the cells and their results, and Primitive areas gives their areas.
 
 ## Set-up
 
