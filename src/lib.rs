@@ -6,6 +6,8 @@ pub mod prim;
 pub mod read;
 pub mod route;
 pub mod tech;
+#[cfg(test)]
+mod test_support;
 pub mod tile;
 pub mod value;
 pub mod write;

@@ -167,10 +167,7 @@ fn run(cli: Cli) -> Result<String> {
     match cli.command {
         Command::Prim(Prim::Mirror(args)) => {
             let ratio = value::ratio("--ratio", &args.ratio)?;
-            let kind = MosKind::from_name(&args.dev).ok_or_else(|| {
-                let allowed: Vec<&str> = MosKind::ALL.iter().map(|k| k.short_name()).collect();
-                Error::argument("--dev", &args.dev, format!("unknown device; allowed {}", allowed.join(", ")))
-            })?;
+            let kind = device_kind(&args.dev, MosKind::from_name, &MosKind::ALL, MosKind::short_name)?;
             let width = value::length_nm("--w", &args.w)?;
             let length = value::length_nm("--l", &args.l)?;
             let pattern = Pattern::parse(&args.pattern).ok_or_else(|| {
@@ -191,10 +188,7 @@ fn run(cli: Cli) -> Result<String> {
             Ok(summary(&built.cell, args.output.json))
         }
         Command::Prim(Prim::Carray(args)) => {
-            let kind = CapKind::from_name(&args.dev).ok_or_else(|| {
-                let allowed: Vec<&str> = CapKind::ALL.iter().map(|k| k.short_name()).collect();
-                Error::argument("--dev", &args.dev, format!("unknown device; allowed {}", allowed.join(", ")))
-            })?;
+            let kind = device_kind(&args.dev, CapKind::from_name, &CapKind::ALL, CapKind::short_name)?;
             let units = value::count("--units", &args.units)?;
             let width = value::length_nm("--w", &args.w)?;
             let length = value::length_nm("--l", &args.l)?;
@@ -206,10 +200,7 @@ fn run(cli: Cli) -> Result<String> {
             Ok(summary(&built.cell, args.output.json))
         }
         Command::Prim(Prim::Rarray(args)) => {
-            let kind = ResKind::from_name(&args.dev).ok_or_else(|| {
-                let allowed: Vec<&str> = ResKind::ALL.iter().map(|k| k.short_name()).collect();
-                Error::argument("--dev", &args.dev, format!("unknown device; allowed {}", allowed.join(", ")))
-            })?;
+            let kind = device_kind(&args.dev, ResKind::from_name, &ResKind::ALL, ResKind::short_name)?;
             let width = value::length_nm("--w", &args.w)?;
             let length = value::length_nm("--l", &args.l)?;
             let units = value::count("--units", &args.units)?;
@@ -244,6 +235,14 @@ fn run(cli: Cli) -> Result<String> {
             Ok(summary(&cell, args.output.json))
         }
     }
+}
+
+/// The device kind that `--dev` names; the refusal lists the kinds allowed.
+fn device_kind<K: Copy>(given: &str, from_name: fn(&str) -> Option<K>, all: &[K], short_name: fn(K) -> &'static str) -> Result<K> {
+    from_name(given).ok_or_else(|| {
+        let allowed: Vec<&str> = all.iter().map(|k| short_name(*k)).collect();
+        Error::argument("--dev", given, format!("unknown device; allowed {}", allowed.join(", ")))
+    })
 }
 
 /// Names of the cell and every cell under it.

@@ -1,95 +1,16 @@
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Output;
 
 use serde_json::Value;
 
+#[allow(dead_code)]
 mod common;
-use common::{Scratch, MIR114};
-
-/// Values changed from mir114's, with the argument the refusal must name and what it must allow.
-type BadCase = (&'static [(&'static str, &'static str)], &'static str, &'static str);
-
-fn text(path: &Path) -> String {
-    path.display().to_string()
-}
+use common::{entries, json_object, number, parse_summary, prim, refused, stderr, stdout, succeeded, summary_of, text, BadCase, Scratch, MIR114};
 
 /// The mir114 call with some values changed or added, then the given switches.
 fn mirror(changes: &[(&str, &str)], switches: &[&str]) -> Output {
-    let mut args: Vec<String> = vec!["prim".into(), "mirror".into()];
-    for (flag, value) in MIR114 {
-        let value = changes.iter().find(|(f, _)| *f == flag).map_or(value, |(_, v)| *v);
-        args.extend([flag.to_string(), value.to_string()]);
-    }
-    for (flag, value) in changes.iter().filter(|(f, _)| !MIR114.iter().any(|(m, _)| m == f)) {
-        args.extend([flag.to_string(), value.to_string()]);
-    }
-    args.extend(switches.iter().map(|s| s.to_string()));
-    Command::new(env!("CARGO_BIN_EXE_wacstriptile")).args(&args).output().expect("the command starts")
-}
-
-fn stdout(output: &Output) -> String {
-    String::from_utf8(output.stdout.clone()).expect("stdout is UTF-8")
-}
-
-fn stderr(output: &Output) -> String {
-    String::from_utf8(output.stderr.clone()).expect("stderr is UTF-8")
-}
-
-/// Names in a folder, sorted; none where the folder is absent.
-fn entries(dir: &Path) -> Vec<String> {
-    let Ok(read) = fs::read_dir(dir) else { return Vec::new() };
-    let mut names: Vec<String> = read.map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
-    names.sort();
-    names
-}
-
-fn succeeded(output: &Output) -> String {
-    assert!(output.status.success(), "exit {:?}, stderr {}", output.status.code(), stderr(output));
-    let out = stdout(output);
-    assert_eq!(out.lines().count(), 1, "one line on stdout: {out:?}");
-    out.trim_end().to_string()
-}
-
-#[derive(Debug)]
-struct Summary {
-    cell: String,
-    width: String,
-    height: String,
-    area: String,
-    devices: usize,
-}
-
-fn decimals(number: &str) -> Option<usize> {
-    number.parse::<f64>().ok()?;
-    number.split_once('.').map(|(_, fraction)| fraction.len())
-}
-
-/// The printed line `NAME width W um height H um area A um2 devices N`; anything else is None.
-fn parse_summary(line: &str) -> Option<Summary> {
-    let tokens: Vec<&str> = line.split(' ').collect();
-    let [cell, "width", width, "um", "height", height, "um", "area", area, "um2", "devices", devices] = tokens.as_slice() else {
-        return None;
-    };
-    if decimals(width)? != 3 || decimals(height)? != 3 || decimals(area)? != 2 {
-        return None;
-    }
-    Some(Summary {
-        cell: cell.to_string(),
-        width: width.to_string(),
-        height: height.to_string(),
-        area: area.to_string(),
-        devices: devices.parse().ok()?,
-    })
-}
-
-fn summary_of(output: &Output) -> Summary {
-    let line = succeeded(output);
-    parse_summary(&line).unwrap_or_else(|| panic!("summary line not understood: {line:?}"))
-}
-
-fn number(text: &str) -> f64 {
-    text.parse().unwrap_or_else(|_| panic!("not a number: {text:?}"))
+    prim("mirror", &MIR114, changes, switches, None)
 }
 
 fn spice_lines(path: &Path) -> Vec<Vec<String>> {
@@ -150,23 +71,9 @@ fn bad_input_is_refused_before_anything_is_written() {
         changes.push(("-o", &prefix));
         changes.push(("--gradient-view", &view));
         let output = mirror(&changes, &[]);
-        let message = stderr(&output);
-        let line = message.lines().next().unwrap_or_default();
         let case = format!("{changes:?}");
-        if output.status.code() != Some(2) {
-            failures.push(format!("{case}: exit {:?}, want 2", output.status.code()));
-        }
-        if message.lines().count() != 1 {
-            failures.push(format!("{case}: stderr has {} lines: {message:?}", message.lines().count()));
-        }
-        if !line.starts_with(&format!("error: {argument} ")) {
-            failures.push(format!("{case}: stderr does not name {argument}: {line:?}"));
-        }
-        if !line.contains(allowed) {
-            failures.push(format!("{case}: stderr does not say {allowed:?}: {line:?}"));
-        }
-        if !output.stdout.is_empty() {
-            failures.push(format!("{case}: stdout {:?}", stdout(&output)));
+        if let Err(why) = refused(&output, argument, allowed) {
+            failures.push(format!("{case}: {why}"));
         }
         if !entries(&out).is_empty() || entries(&scratch.0) != ["out"] {
             failures.push(format!("{case}: left {:?} in the output folder", entries(&out)));
@@ -222,11 +129,7 @@ fn json_summary_matches_the_line() {
     let json_prefix = text(&scratch.join("json").join("mir114"));
     let summary = summary_of(&mirror(&[("-o", &line_prefix)], &[]));
     let printed = succeeded(&mirror(&[("-o", &json_prefix)], &["--json"]));
-    let value: Value = serde_json::from_str(&printed).unwrap_or_else(|e| panic!("not JSON: {e}: {printed:?}"));
-    let object = value.as_object().unwrap_or_else(|| panic!("not one object: {printed}"));
-    let mut keys: Vec<&str> = object.keys().map(String::as_str).collect();
-    keys.sort();
-    assert_eq!(keys, ["area_um2", "cell", "devices", "height_um", "width_um"]);
+    let object = json_object(&printed);
     let figure = |key: &str| object[key].as_f64().unwrap_or_else(|| panic!("{key} is not a number: {printed}"));
     assert_eq!(object["cell"].as_str(), Some(summary.cell.as_str()));
     assert_eq!(object["devices"].as_u64(), Some(summary.devices as u64));
@@ -317,11 +220,7 @@ fn prefix_ending_in_a_slash_writes_no_hidden_views() {
     let out = scratch.join("out");
     let prefix = format!("{}/", text(&out.join("mir114")));
     let output = mirror(&[("-o", &prefix)], &[]);
-    let mut found = Vec::new();
-    for name in entries(&out) {
-        found.push(name.clone());
-        found.extend(entries(&out.join(&name)).into_iter().map(|inner| format!("{name}/{inner}")));
-    }
+    let found = entries(&out);
     if output.status.success() {
         assert_eq!(found, ["mir114.gds", "mir114.lef", "mir114.spice"], "written for -o {prefix}");
     } else {
@@ -366,13 +265,17 @@ fn report_reader_refuses_missing_or_garbled_reports() {
     assert_eq!(area_from_report(r#"{"figures": {"mir114.area_um2": 60.6637}}"#, "mir114"), Ok(60.6637));
 }
 
-#[test]
-fn area_matches_signoff_report() {
+/// The printed area of `cell`, drawn with mir114's settings and the given changes, is within 1 %
+/// of the sign-off report's.
+fn assert_area_matches_signoff_report(cell: &str, changes: &[(&str, &str)]) {
     let path = report_path();
-    let expected = area_from_report_file(&path, "mir114")
+    let expected = area_from_report_file(&path, cell)
         .unwrap_or_else(|why| panic!("{why}; run `make signoff-area` or `make signoff` first, which writes {}", path.display()));
-    let scratch = Scratch::new("cli-area");
-    let summary = summary_of(&mirror(&[("-o", &text(&scratch.join("mir114")))], &[]));
+    let scratch = Scratch::new(&format!("cli-area-{cell}"));
+    let prefix = text(&scratch.join(cell));
+    let mut changes = changes.to_vec();
+    changes.push(("-o", &prefix));
+    let summary = summary_of(&mirror(&changes, &[]));
     let printed = number(&summary.area);
     assert!(
         (printed - expected).abs() <= 0.01 * expected,
@@ -382,18 +285,13 @@ fn area_matches_signoff_report() {
 }
 
 #[test]
+fn area_matches_signoff_report() {
+    assert_area_matches_signoff_report("mir114", &[]);
+}
+
+#[test]
 fn pmos_area_matches_signoff_report() {
-    let path = report_path();
-    let expected = area_from_report_file(&path, "pmir114")
-        .unwrap_or_else(|why| panic!("{why}; run `make signoff-area` or `make signoff` first, which writes {}", path.display()));
-    let scratch = Scratch::new("cli-pmos-area");
-    let summary = summary_of(&mirror(&[("-o", &text(&scratch.join("pmir114"))), ("--dev", "pfet_g5v0d10v5")], &[]));
-    let printed = number(&summary.area);
-    assert!(
-        (printed - expected).abs() <= 0.01 * expected,
-        "printed area {printed} um2 against {expected} um2 in {}",
-        path.display()
-    );
+    assert_area_matches_signoff_report("pmir114", &[("--dev", "pfet_g5v0d10v5")]);
 }
 
 /// FNV-1a over a GDS stream's records, leaving out the write times of BGNLIB and BGNSTR, so

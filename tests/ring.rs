@@ -1,69 +1,30 @@
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Output;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct};
-use lef21::{LefGeometry, LefLibrary, LefShape};
 
 use wacstriptile::prim::mirror::{self, MirrorParams};
 use wacstriptile::read;
 use wacstriptile::tech::{Layer, Rules};
 
+#[allow(dead_code)]
 mod common;
-use common::{Scratch, MIR114};
-
-fn wacstriptile(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_wacstriptile")).args(args).output().expect("the command starts")
-}
-
-fn text(path: &Path) -> String {
-    path.display().to_string()
-}
-
-fn with_extension(prefix: &Path, extension: &str) -> PathBuf {
-    let mut name = prefix.as_os_str().to_owned();
-    name.push(".");
-    name.push(extension);
-    PathBuf::from(name)
-}
-
-fn stderr(output: &Output) -> String {
-    String::from_utf8_lossy(&output.stderr).to_string()
-}
-
-fn succeeded(output: &Output) -> String {
-    assert!(output.status.success(), "exit {:?}, stderr {}", output.status.code(), stderr(output));
-    let out = String::from_utf8(output.stdout.clone()).expect("stdout is UTF-8");
-    assert_eq!(out.lines().count(), 1, "one line on stdout: {out:?}");
-    out.trim_end().to_string()
-}
-
-/// Names in a folder, sorted.
-fn entries(dir: &Path) -> Vec<String> {
-    let Ok(read) = fs::read_dir(dir) else { return Vec::new() };
-    let mut names: Vec<String> = read.map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
-    names.sort();
-    names
-}
+use common::{
+    entries, gds_of, json_object, labels_on, layer_rects, lef_macro, mirror_into, pin_layers, referenced, refused, run, stderr, structure, succeeded, summary,
+    text, top_names, with_extension, Scratch,
+};
 
 /// The prefix of mir114's files, drawn by the command into `dir`.
 fn mirror_files(dir: &Path) -> PathBuf {
-    let prefix = dir.join("mir114");
-    let mut args: Vec<String> = vec!["prim".into(), "mirror".into()];
-    for (flag, value) in MIR114 {
-        args.extend([flag.to_string(), value.to_string()]);
-    }
-    args.extend(["-o".to_string(), text(&prefix)]);
-    let args: Vec<&str> = args.iter().map(String::as_str).collect();
-    succeeded(&wacstriptile(&args));
-    prefix
+    mirror_into(dir, "mir114", &[], &[]).0
 }
 
 fn ring(kind: &str, around: &Path, output: &Path, switches: &[&str]) -> Output {
     let (around, output) = (text(around), text(output));
     let mut args = vec!["prim", "ring", "--kind", kind, "--around", &around, "-o", &output];
     args.extend(switches);
-    wacstriptile(&args)
+    run(&args, None)
 }
 
 fn subckt_line(path: &Path, name: &str) -> Vec<String> {
@@ -72,35 +33,12 @@ fn subckt_line(path: &Path, name: &str) -> Vec<String> {
     line.split_whitespace().skip(2).map(str::to_string).collect()
 }
 
-/// A refusal exits with 2, prints one line on stderr that names the argument and nothing on stdout.
-fn refused(output: &Output, argument: &str, says: &str) -> Result<(), String> {
-    let message = stderr(output);
-    let line = message.lines().next().unwrap_or_default();
-    if output.status.code() != Some(2) {
-        return Err(format!("exit {:?}, want 2: {message}", output.status.code()));
-    }
-    if message.lines().count() != 1 {
-        return Err(format!("stderr has {} lines: {message:?}", message.lines().count()));
-    }
-    if !line.starts_with(&format!("error: {argument} ")) || !line.contains(says) {
-        return Err(format!("stderr does not name {argument} and say {says:?}: {line:?}"));
-    }
-    if !output.stdout.is_empty() {
-        return Err(format!("stdout {:?}", String::from_utf8_lossy(&output.stdout)));
-    }
-    Ok(())
-}
-
 #[test]
 fn a_ptap_ring_round_mir114_writes_three_views_and_takes_b() {
     // without -o the ring is written under build/ of the folder the command runs in
     let scratch = Scratch::new("ring-ptap");
     let inner = mirror_files(&scratch.join("build"));
-    let output = Command::new(env!("CARGO_BIN_EXE_wacstriptile"))
-        .args(["prim", "ring", "--kind", "ptap", "--around", "build/mir114"])
-        .current_dir(&scratch.0)
-        .output()
-        .expect("the command starts");
+    let output = run(&["prim", "ring", "--kind", "ptap", "--around", "build/mir114"], Some(&scratch.0));
     let line = succeeded(&output);
     let tokens: Vec<&str> = line.split(' ').collect();
     assert!(matches!(tokens.as_slice(), ["mir114_ring", "width", _, "um", "height", _, "um", "area", _, "um2", "devices", "14"]), "{line}");
@@ -129,7 +67,7 @@ fn json_summary_names_the_ring() {
     let scratch = Scratch::new("ring-json");
     let inner = mirror_files(&scratch.0);
     let printed = succeeded(&ring("ptap", &inner, &scratch.join("out").join("mir114_ring"), &["--json"]));
-    let value: serde_json::Value = serde_json::from_str(&printed).unwrap_or_else(|e| panic!("not JSON: {e}: {printed}"));
+    let value = json_object(&printed);
     assert_eq!(value["cell"].as_str(), Some("mir114_ring"));
     assert_eq!(value["devices"].as_u64(), Some(14));
     let (w, h, a) = (value["width_um"].as_f64().unwrap(), value["height_um"].as_f64().unwrap(), value["area_um2"].as_f64().unwrap());
@@ -156,10 +94,6 @@ fn a_second_ring_of_the_same_kind_is_refused_and_writes_nothing() {
     let output = ring("ptap", &twice, &out.join("thrice"), &[]);
     refused(&output, "--around", "already has a ptap ring (in mir114_ring)").unwrap();
     assert_eq!(entries(&out), ["mir114_ring_nw.gds", "mir114_ring_nw.lef", "mir114_ring_nw.spice"]);
-}
-
-fn gds_of(prefix: &Path) -> GdsLibrary {
-    GdsLibrary::load(with_extension(prefix, "gds")).expect("the GDS reads")
 }
 
 fn save(lib: &GdsLibrary, prefix: &Path) {
@@ -352,42 +286,18 @@ fn the_ring_gds_labels_every_port_on_a_pin_in_the_top_cell() {
         let prefix = scratch.join(&format!("ring_{kind}"));
         succeeded(&ring(kind, &inner, &prefix, &[]));
         let lib = gds_of(&prefix);
-        let referenced: Vec<String> = lib
-            .structs
-            .iter()
-            .flat_map(|s| s.elems.iter())
-            .filter_map(|e| match e {
-                GdsElement::GdsStructRef(r) => Some(r.name.clone()),
-                _ => None,
-            })
-            .collect();
-        let tops: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).filter(|n| !referenced.iter().any(|r| r == n)).collect();
         let name = format!("ring_{kind}");
-        assert_eq!(tops, [name.as_str()]);
-        assert_eq!(referenced, ["mir114"]);
-        let top = lib.structs.iter().find(|s| s.name == name).unwrap();
-        let mut pins = Vec::new();
-        let mut labels = Vec::new();
-        for elem in &top.elems {
-            match elem {
-                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (68, 16) => {
-                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
-                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
-                    pins.push((*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()));
-                }
-                GdsElement::GdsTextElem(t) => {
-                    assert_eq!((t.layer, t.texttype), (68, 5), "label {} off met1's label datatype", t.string);
-                    labels.push((t.string.clone(), t.xy.x, t.xy.y));
-                }
-                _ => {}
-            }
-        }
+        assert_eq!(top_names(&lib), [name.as_str()]);
+        assert_eq!(referenced(&lib), ["mir114"]);
+        let top = structure(&lib, &name);
+        let pins = layer_rects(top, 68, 16);
+        let labels = labels_on(top, 68);
         for port in ports {
             assert!(labels.iter().any(|(n, _, _)| n == port), "{kind}: port {port} has no label in the top cell");
         }
         for (label, x, y) in &labels {
             assert!(ports.contains(&label.as_str()), "{kind}: label {label} names no port");
-            assert!(pins.iter().any(|&(x0, y0, x1, y1)| x0 <= *x && *x <= x1 && y0 <= *y && *y <= y1), "{kind}: label {label} on no pin");
+            assert!(pins.iter().any(|p| p.contains_point(*x, *y)), "{kind}: label {label} on no pin");
         }
     }
 }
@@ -398,28 +308,16 @@ fn the_ring_lef_reads_back_with_a_pin_for_every_port() {
     let inner = mirror_files(&scratch.0);
     let prefix = scratch.join("mir114_ring");
     let line = succeeded(&ring("ptap", &inner, &prefix, &[]));
-    let tokens: Vec<&str> = line.split(' ').collect();
-    let um = |t: &str| (t.parse::<f64>().unwrap() * 1000.0).round() as i64;
-    let (width, height) = (um(tokens[2]), um(tokens[5]));
-    let path = with_extension(&prefix, "lef");
-    let raw = fs::read_to_string(&path).unwrap();
-    assert_eq!(raw.lines().map(str::trim).filter(|l| l.starts_with("MACRO")).collect::<Vec<_>>(), ["MACRO mir114_ring"]);
-    let lib = LefLibrary::open(&path).unwrap_or_else(|e| panic!("{}: {e:?}", path.display()));
-    assert_eq!(lib.macros.len(), 1);
-    let cell = &lib.macros[0];
-    let (w, h) = cell.size.expect("SIZE is given");
-    assert_eq!((um(&w.to_string()), um(&h.to_string())), (width, height));
+    let printed = summary(&line);
+    let cell = lef_macro(&with_extension(&prefix, "lef"), "mir114_ring", printed.width_nm(), printed.height_nm());
     let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(names, ["D0", "D1", "D2", "S", "B"]);
     let ring_pin = cell.pins.iter().find(|p| p.name == "B").unwrap();
-    let rects: usize = ring_pin.ports.iter().flat_map(|p| &p.layers).map(|l| l.geometries.len()).sum();
+    let rects: usize = pin_layers(ring_pin).iter().map(|(_, rects)| rects.len()).sum();
     assert_eq!(rects, 5, "B is the mirror's tap strip and the ring's four arms");
     for pin in &cell.pins {
-        for layer in pin.ports.iter().flat_map(|p| &p.layers) {
-            assert_eq!(layer.layer_name, "met1", "pin {}", pin.name);
-            for geometry in &layer.geometries {
-                assert!(matches!(geometry, LefGeometry::Shape(LefShape::Rect(..))), "pin {}: {geometry:?}", pin.name);
-            }
+        for (layer, _) in pin_layers(pin) {
+            assert_eq!(layer, "met1", "pin {}", pin.name);
         }
     }
 }

@@ -1,147 +1,41 @@
 use std::collections::HashMap;
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 
-use gds21::{GdsElement, GdsLibrary};
-use lef21::{LefGeometry, LefLibrary, LefShape};
+use gds21::GdsElement;
+use lef21::LefLibrary;
 
+#[allow(dead_code)]
 mod common;
-use common::{Scratch, MIR114};
+use common::{assert_within, gds_of, labels_on, layer_rects, lef_macro, mirror_into, nm, pin_layers, pin_under, structure, top_names, with_extension, Scratch};
 
 const MODEL: &str = "sky130_fd_pr__nfet_g5v0d10v5";
-
-/// Width and height as printed, in nm.
-struct Size {
-    width: i64,
-    height: i64,
-}
-
-fn nm(text: &str) -> i64 {
-    let um: f64 = text.parse().unwrap_or_else(|_| panic!("not a number: {text:?}"));
-    (um * 1000.0).round() as i64
-}
-
-/// Draw a mirror with mir114's settings and some changed, into `dir/name`; the printed size.
-fn draw(dir: &Path, name: &str, changes: &[&str]) -> (PathBuf, Size) {
-    let mut settings = MIR114.to_vec();
-    let mut switches = Vec::new();
-    let mut given = changes.iter();
-    while let Some(&flag) = given.next() {
-        match settings.iter_mut().find(|(f, _)| *f == flag) {
-            Some(setting) => setting.1 = *given.next().expect("a value follows the flag"),
-            None => switches.push(flag),
-        }
-    }
-    let prefix = dir.join(name);
-    let mut command = Command::new(env!("CARGO_BIN_EXE_wacstriptile"));
-    command.args(["prim", "mirror"]);
-    for (flag, value) in &settings {
-        command.args([flag, value]);
-    }
-    command.args(&switches).arg("-o").arg(&prefix);
-    let output = command.output().expect("the command starts");
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "exit {:?}: {stderr}", output.status.code());
-    let line = String::from_utf8(output.stdout).expect("stdout is UTF-8");
-    let tokens: Vec<&str> = line.split_whitespace().collect();
-    let [cell, "width", width, "um", "height", height, "um", "area", _, "um2", "devices", _] = tokens.as_slice() else {
-        panic!("summary line not understood: {line:?}");
-    };
-    assert_eq!(*cell, name);
-    (prefix, Size { width: nm(width), height: nm(height) })
-}
-
-fn with_extension(prefix: &Path, extension: &str) -> PathBuf {
-    let mut name = prefix.as_os_str().to_owned();
-    name.push(".");
-    name.push(extension);
-    PathBuf::from(name)
-}
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-struct Rect {
-    x0: i64,
-    y0: i64,
-    x1: i64,
-    y1: i64,
-}
-
-impl Rect {
-    fn contains_point(&self, x: i64, y: i64) -> bool {
-        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
-    }
-
-    fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && other.x1 <= self.x1 && self.y0 <= other.y0 && other.y1 <= self.y1
-    }
-}
-
-/// A closed boundary of four corners on axis-parallel edges; anything else fails.
-fn gds_rect(points: &[gds21::GdsPoint]) -> Rect {
-    assert_eq!(points.len(), 5, "a rectangle closes on its fifth point: {points:?}");
-    assert_eq!(points[0], points[4], "{points:?}");
-    for pair in points.windows(2) {
-        assert!(pair[0].x == pair[1].x || pair[0].y == pair[1].y, "an edge is not axis-parallel: {points:?}");
-    }
-    let xs = points.iter().map(|p| p.x as i64);
-    let ys = points.iter().map(|p| p.y as i64);
-    let rect = Rect { x0: xs.clone().min().unwrap(), y0: ys.clone().min().unwrap(), x1: xs.max().unwrap(), y1: ys.max().unwrap() };
-    assert!(rect.x0 < rect.x1 && rect.y0 < rect.y1, "an empty rectangle: {points:?}");
-    rect
-}
 
 #[test]
 fn gds_has_one_top_cell_with_a_labelled_pin_for_every_port() {
     let scratch = Scratch::new("views-gds");
     for (switches, ports) in [(&[][..], &["D0", "D1", "D2", "S", "B"][..]), (&["--no-diode"][..], &["D0", "D1", "D2", "S", "G", "B"][..])] {
         let dir = scratch.join(if switches.is_empty() { "diode" } else { "nodiode" });
-        let (prefix, _) = draw(&dir, "mir114", switches);
-        let lib = GdsLibrary::load(with_extension(&prefix, "gds")).expect("the GDS reads back");
+        let (prefix, _) = mirror_into(&dir, "mir114", &[], switches);
+        let lib = gds_of(&prefix);
 
         // units: 1 nm database unit, 1000 of them a user unit
         assert!((lib.units.0 - 1e-3).abs() < 1e-15, "{:?}", lib.units);
         assert!((lib.units.1 - 1e-9).abs() < 1e-21, "{:?}", lib.units);
 
         // top structure
-        let mut referenced = Vec::new();
-        for s in &lib.structs {
-            for elem in &s.elems {
-                match elem {
-                    GdsElement::GdsStructRef(r) => referenced.push(r.name.clone()),
-                    GdsElement::GdsArrayRef(r) => referenced.push(r.name.clone()),
-                    _ => {}
-                }
-            }
-        }
-        let tops: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).filter(|n| !referenced.iter().any(|r| r == n)).collect();
-        assert_eq!(tops, ["mir114"]);
-        let top = lib.structs.iter().find(|s| s.name == "mir114").unwrap();
+        assert_eq!(top_names(&lib), ["mir114"]);
+        let top = structure(&lib, "mir114");
 
         // pins, drawn metal and labels on met1
-        let mut pins = Vec::new();
-        let mut drawn = Vec::new();
-        let mut labels = Vec::new();
-        for elem in &top.elems {
-            match elem {
-                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (68, 16) => pins.push(gds_rect(&b.xy)),
-                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (68, 20) => drawn.push(gds_rect(&b.xy)),
-                GdsElement::GdsTextElem(t) if t.layer == 68 => {
-                    assert_eq!(t.texttype, 5, "label {} is not on met1's label datatype", t.string);
-                    labels.push((t.string.clone(), t.xy.x as i64, t.xy.y as i64));
-                }
-                GdsElement::GdsTextElem(t) => panic!("label {} on layer {}", t.string, t.layer),
-                _ => {}
-            }
-        }
+        let labels = labels_on(top, 68);
         for port in ports {
             let found = labels.iter().filter(|(name, _, _)| name == port).count();
             assert!(found >= 1, "port {port} has no label on 68/5: {labels:?}");
         }
         for (name, x, y) in &labels {
             assert!(ports.contains(&name.as_str()), "label {name} names no port");
-            let pin = pins.iter().find(|p| p.contains_point(*x, *y)).unwrap_or_else(|| panic!("label {name} at ({x}, {y}) is in no 68/16 pin"));
-            assert!(drawn.iter().any(|d| d.contains(pin)), "pin of {name} {pin:?} is not drawn on 68/20");
+            pin_under(top, 68, name, *x, *y);
         }
     }
 }
@@ -149,36 +43,20 @@ fn gds_has_one_top_cell_with_a_labelled_pin_for_every_port() {
 #[test]
 fn lef_has_one_macro_of_the_printed_size_with_a_met1_pin_per_port() {
     let scratch = Scratch::new("views-lef");
-    let (prefix, size) = draw(&scratch.0, "mir114", &[]);
-    let path = with_extension(&prefix, "lef");
-
-    // lef21 writes `MACRO name ;`, which the writer mends
-    let raw = fs::read_to_string(&path).unwrap();
-    let macro_lines: Vec<&str> = raw.lines().map(str::trim).filter(|l| l.starts_with("MACRO")).collect();
-    assert_eq!(macro_lines, ["MACRO mir114"]);
-
-    let lib = LefLibrary::open(&path).unwrap_or_else(|e| panic!("{}: {e:?}", path.display()));
-    assert_eq!(lib.macros.len(), 1);
-    let cell = &lib.macros[0];
-    assert_eq!(cell.name, "mir114");
-    let (width, height) = cell.size.expect("SIZE is given");
-    assert_eq!((nm(&width.to_string()), nm(&height.to_string())), (size.width, size.height));
+    let (prefix, printed) = mirror_into(&scratch.0, "mir114", &[], &[]);
+    let (width, height) = (printed.width_nm(), printed.height_nm());
+    let cell = lef_macro(&with_extension(&prefix, "lef"), "mir114", width, height);
 
     let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(names, ["D0", "D1", "D2", "S", "B"]);
     for pin in &cell.pins {
-        let layers: Vec<_> = pin.ports.iter().flat_map(|p| &p.layers).collect();
+        let layers = pin_layers(pin);
         assert!(!layers.is_empty(), "pin {} has no shape", pin.name);
-        for layer in layers {
-            assert_eq!(layer.layer_name, "met1", "pin {}", pin.name);
-            assert!(!layer.geometries.is_empty(), "pin {} has an empty layer", pin.name);
-            for geometry in &layer.geometries {
-                let LefGeometry::Shape(LefShape::Rect(a, b)) = geometry else {
-                    panic!("pin {} has a shape other than a rectangle: {geometry:?}", pin.name);
-                };
-                let (x0, y0, x1, y1) = (nm(&a.x.to_string()), nm(&a.y.to_string()), nm(&b.x.to_string()), nm(&b.y.to_string()));
-                assert!(0 <= x0 && x0 < x1 && x1 <= size.width, "pin {} x {x0}..{x1}", pin.name);
-                assert!(0 <= y0 && y0 < y1 && y1 <= size.height, "pin {} y {y0}..{y1}", pin.name);
+        for (layer, rects) in &layers {
+            assert_eq!(layer, "met1", "pin {}", pin.name);
+            assert!(!rects.is_empty(), "pin {} has an empty layer", pin.name);
+            for rect in rects {
+                assert_within(&pin.name, rect, width, height);
             }
         }
     }
@@ -238,7 +116,7 @@ fn read_netlist(path: &Path) -> Netlist {
 #[test]
 fn netlist_has_one_kit_device_line_per_finger() {
     let scratch = Scratch::new("views-spice");
-    let (prefix, _) = draw(&scratch.0, "mir114", &[]);
+    let (prefix, _) = mirror_into(&scratch.0, "mir114", &[], &[]);
     let netlist = read_netlist(&with_extension(&prefix, "spice"));
     assert_eq!(netlist.subckt, [".subckt", "mir114", "D0", "D1", "D2", "S", "B"]);
     let ports = &netlist.subckt[2..];
@@ -266,7 +144,7 @@ fn netlist_width_follows_the_split() {
     let scratch = Scratch::new("views-split");
     for (ratio, units) in [("1:2", 3), ("2:4", 6)] {
         let name = format!("mir{}", ratio.replace(':', ""));
-        let (prefix, _) = draw(&scratch.0, &name, &["--ratio", ratio, "--w", "4"]);
+        let (prefix, _) = mirror_into(&scratch.0, &name, &[("--ratio", ratio), ("--w", "4")], &[]);
         let netlist = read_netlist(&with_extension(&prefix, "spice"));
         assert_eq!(netlist.subckt[2..], ["D0", "D1", "S", "B"]);
         let active: Vec<&DeviceLine> = netlist.devices.iter().filter(|d| d.nets[1] == "D0").collect();
@@ -296,7 +174,7 @@ fn gradient_view_shifts_active_gates_symmetrically() {
     let scratch = Scratch::new("views-gradient");
     let view = scratch.join("mir114_gradient.spice");
     let view_text = view.display().to_string();
-    let (prefix, _) = draw(&scratch.join("out"), "mir114", &["--gradient-view", &view_text]);
+    let (prefix, _) = mirror_into(&scratch.join("out"), "mir114", &[("--gradient-view", &view_text)], &[]);
     let cell = read_netlist(&with_extension(&prefix, "spice"));
     let bench = read_netlist(&view);
     assert_eq!(bench.subckt, [".subckt", "mir114_gradient", "D0", "D1", "D2", "S", "B", "step=1m"]);
@@ -347,7 +225,7 @@ const PMOS_MODEL: &str = "sky130_fd_pr__pfet_g5v0d10v5";
 #[test]
 fn pmos_netlist_names_the_pmos_model() {
     let scratch = Scratch::new("views-pmos-spice");
-    let (prefix, _) = draw(&scratch.0, "pmir114", &["--dev", "pfet_g5v0d10v5"]);
+    let (prefix, _) = mirror_into(&scratch.0, "pmir114", &[("--dev", "pfet_g5v0d10v5")], &[]);
     let netlist = read_netlist(&with_extension(&prefix, "spice"));
     assert_eq!(netlist.subckt, [".subckt", "pmir114", "D0", "D1", "D2", "S", "B"]);
     assert_eq!(netlist.devices.len(), 14);
@@ -358,28 +236,13 @@ fn pmos_netlist_names_the_pmos_model() {
     }
 }
 
-/// Rectangles of one layer and datatype in the top structure.
-fn layer_rects(lib: &GdsLibrary, top: &str, layer: i16, datatype: i16) -> Vec<Rect> {
-    let top = lib.structs.iter().find(|s| s.name == top).unwrap_or_else(|| panic!("no structure {top}"));
-    top.elems
-        .iter()
-        .filter_map(|e| match e {
-            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (layer, datatype) => Some(gds_rect(&b.xy)),
-            _ => None,
-        })
-        .collect()
-}
-
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
-}
-
 #[test]
 fn pmos_gds_has_a_well_round_its_diffusion_and_an_n_tap_for_b() {
     let scratch = Scratch::new("views-pmos-gds");
-    let (prefix, _) = draw(&scratch.0, "pmir114", &["--dev", "pfet_g5v0d10v5"]);
-    let lib = GdsLibrary::load(with_extension(&prefix, "gds")).expect("the GDS reads back");
-    let rects = |layer, datatype| layer_rects(&lib, "pmir114", layer, datatype);
+    let (prefix, _) = mirror_into(&scratch.0, "pmir114", &[("--dev", "pfet_g5v0d10v5")], &[]);
+    let lib = gds_of(&prefix);
+    let top = structure(&lib, "pmir114");
+    let rects = |layer, datatype| layer_rects(top, layer, datatype);
     let (nwell, diff, tap, nsdm, psdm, hvi, hvntm) = (rects(64, 20), rects(65, 20), rects(65, 44), rects(93, 44), rects(94, 20), rects(75, 20), rects(125, 20));
 
     // well, marker and implants
@@ -390,12 +253,11 @@ fn pmos_gds_has_a_well_round_its_diffusion_and_an_n_tap_for_b() {
         assert!(nwell[0].contains(piece), "{piece:?} is outside the n-well");
     }
     assert!(hvi.iter().any(|h| h.contains(&nwell[0])), "the n-well is not inside hvi");
-    assert!(diff.iter().all(|d| psdm.iter().any(|p| p.contains(d)) && !nsdm.iter().any(|n| overlaps(n, d))));
-    assert!(nsdm.iter().any(|n| n.contains(&tap[0])) && !psdm.iter().any(|p| overlaps(p, &tap[0])));
+    assert!(diff.iter().all(|d| psdm.iter().any(|p| p.contains(d)) && !nsdm.iter().any(|n| n.overlaps(d))));
+    assert!(nsdm.iter().any(|n| n.contains(&tap[0])) && !psdm.iter().any(|p| p.overlaps(&tap[0])));
     assert!(diff.iter().all(|d| d.y0 > tap[0].y1), "the tap runs under the row");
 
     // B labelled on the tap's met1
-    let top = lib.structs.iter().find(|s| s.name == "pmir114").unwrap();
     let label = top
         .elems
         .iter()
@@ -405,14 +267,14 @@ fn pmos_gds_has_a_well_round_its_diffusion_and_an_n_tap_for_b() {
         })
         .expect("a label B");
     let pin = rects(68, 16).into_iter().find(|p| p.contains_point(label.0, label.1)).expect("B's label is in a met1 pin");
-    assert!(overlaps(&pin, &tap[0]), "B's pin {pin:?} is not over the tap {:?}", tap[0]);
+    assert!(pin.overlaps(&tap[0]), "B's pin {pin:?} is not over the tap {:?}", tap[0]);
 }
 
 #[test]
 fn pmos_lef_marks_no_ground_pin() {
     let scratch = Scratch::new("views-pmos-lef");
-    let (prefix, _) = draw(&scratch.0, "pmir114", &["--dev", "pfet_g5v0d10v5"]);
-    let (nmos, _) = draw(&scratch.0, "mir114", &[]);
+    let (prefix, _) = mirror_into(&scratch.0, "pmir114", &[("--dev", "pfet_g5v0d10v5")], &[]);
+    let (nmos, _) = mirror_into(&scratch.0, "mir114", &[], &[]);
     let uses = |prefix: &Path| {
         let lib = LefLibrary::open(with_extension(prefix, "lef")).expect("the LEF reads back");
         lib.macros[0].pins.iter().map(|p| (p.name.clone(), format!("{:?}", p.use_))).collect::<Vec<_>>()

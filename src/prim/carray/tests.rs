@@ -1,31 +1,6 @@
 use super::*;
+use crate::test_support::{assert_meets_every_rule, assert_on_grid, assert_rules_set_the_drawing, enclosure, min_width, rects, same_layer_spacing, RuleRow};
 use crate::write::spice::netlist;
-
-fn rects(cell: &Cell, layer: Layer) -> Vec<Rect> {
-    cell.rects_on(layer)
-}
-
-fn min_width(rs: &[Rect]) -> Nm {
-    rs.iter().map(|r| r.width().min(r.height())).min().unwrap_or(Nm::MAX)
-}
-
-/// Least spacing between shapes of one layer that do not touch.
-fn same_layer_spacing(rs: &[Rect]) -> Nm {
-    let mut least = Nm::MAX;
-    for (i, x) in rs.iter().enumerate() {
-        for y in &rs[i + 1..] {
-            if !x.touches(y) {
-                least = least.min(x.spacing_to(y));
-            }
-        }
-    }
-    least
-}
-
-/// Least enclosure of each inner shape by the outer shape that encloses it best.
-fn enclosure(outer: &[Rect], inner: &[Rect]) -> Nm {
-    inner.iter().map(|i| outer.iter().map(|o| o.enclosure_of(i)).max().unwrap_or(Nm::MIN)).min().unwrap_or(Nm::MAX)
-}
 
 /// Pieces of met3 that touch, joined, each as its outline. The array's sheet is cut into
 /// abutting rectangles, so each outline must be filled by its pieces, which is checked.
@@ -73,9 +48,6 @@ fn spacing_apart(a: &[Rect], b: &[Rect]) -> Nm {
     least
 }
 
-type Measure = fn(&Cell) -> Nm;
-type RuleRow = (&'static str, fn(&Rules) -> Nm, fn(&mut Rules) -> &mut Nm, Measure);
-
 /// The rules the plate and the array draw against: the kit's value and the drawn figure.
 fn table() -> Vec<RuleRow> {
     vec![
@@ -122,11 +94,7 @@ fn drawn(params: &CarrayParams, rules: &Rules) -> Cell {
 fn every_case_meets_every_rule_it_draws_against() {
     let kit = Rules::SKY130;
     for case in cases() {
-        let cell = drawn(&case, &kit);
-        for (name, value, _, measure) in table() {
-            let figure = measure(&cell);
-            assert!(figure >= value(&kit), "{name} in {case:?}: drawn {figure} nm, the rule needs {} nm", value(&kit));
-        }
+        assert_meets_every_rule(&table(), &drawn(&case, &kit), &kit, &format!("{case:?}"));
     }
 }
 
@@ -134,23 +102,8 @@ fn every_case_meets_every_rule_it_draws_against() {
 /// the figure follows and falls one grid step past the kit's limit; elsewhere it stays legal.
 #[test]
 fn a_rule_moved_just_past_its_limit_moves_the_drawing() {
-    let kit = Rules::SKY130;
-    let mut binding = Vec::new();
-    for (name, value, field, measure) in table() {
-        let mut moved = kit.clone();
-        *field(&mut moved) -= kit.x_1b_grid;
-        for case in cases() {
-            let figure = measure(&drawn(&case, &moved));
-            if figure == value(&kit) - kit.x_1b_grid {
-                binding.push(name);
-            } else {
-                assert!(figure >= value(&kit), "{name} in {case:?}: a smaller rule value broke the kit's rule ({figure} nm)");
-            }
-        }
-    }
-    for expected in ["capm.2a", "capm.3", "via3.1", "via3.2", "m3.1", "m4.1", "m4.3"] {
-        assert!(binding.contains(&expected), "{expected} was expected to set the drawing; binding {binding:?}");
-    }
+    let expected = ["capm.2a", "capm.3", "via3.1", "via3.2", "m3.1", "m4.1", "m4.3"];
+    assert_rules_set_the_drawing(&table(), &cases(), drawn, &expected);
 }
 
 /// The via3 block covers the plate's middle half, which keeps it clear of capm.4 and met4.5a
@@ -296,11 +249,7 @@ fn ports_have_one_pin_each_with_the_bottom_plate_off_the_capm() {
 fn every_drawn_coordinate_is_on_the_grid() {
     let rules = Rules::SKY130;
     for case in cases() {
-        let cell = drawn(&case, &rules);
-        for s in &cell.shapes {
-            let r = s.rect;
-            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| rules.on_grid(*v)), "{:?} {:?} in {case:?}", s.layer, r);
-        }
+        assert_on_grid(&drawn(&case, &rules), &rules, &format!("{case:?}"));
     }
 }
 

@@ -1,10 +1,9 @@
 use super::*;
 use crate::geom::Rect;
+use crate::test_support::{
+    assert_meets_every_rule, assert_on_grid, assert_rules_set_the_drawing, enclosure, enclosure_one_way, min_width, rects, same_layer_spacing, spacing, RuleRow,
+};
 use crate::tile::Pattern;
-
-fn rects(cell: &Cell, layer: Layer) -> Vec<Rect> {
-    cell.rects_on(layer)
-}
 
 fn inside_any(r: &Rect, outer: &[Rect]) -> bool {
     outer.iter().any(|o| o.contains(r))
@@ -12,59 +11,6 @@ fn inside_any(r: &Rect, outer: &[Rect]) -> bool {
 
 fn overlapping_any(r: &Rect, others: &[Rect]) -> bool {
     others.iter().any(|o| o.overlaps(r))
-}
-
-/// Least spacing between shapes of the two sets that do not touch.
-fn spacing(a: &[Rect], b: &[Rect]) -> Nm {
-    let mut least = Nm::MAX;
-    for x in a {
-        for y in b {
-            if x.touches(y) {
-                continue;
-            }
-            least = least.min(x.spacing_to(y));
-        }
-    }
-    least
-}
-
-/// Least spacing between shapes of one layer that do not touch; a notch inside one piece
-/// counts as DRC counts it.
-fn same_layer_spacing(rs: &[Rect]) -> Nm {
-    let mut least = Nm::MAX;
-    for (i, x) in rs.iter().enumerate() {
-        for y in &rs[i + 1..] {
-            if !x.touches(y) {
-                least = least.min(x.spacing_to(y));
-            }
-        }
-    }
-    least
-}
-
-/// Least enclosure of each inner shape by the outer shape that encloses it best.
-fn enclosure(outer: &[Rect], inner: &[Rect]) -> Nm {
-    inner.iter().map(|i| outer.iter().map(|o| o.enclosure_of(i)).max().unwrap_or(Nm::MIN)).min().unwrap_or(Nm::MAX)
-}
-
-/// Least enclosure on the better pair of opposite sides.
-fn enclosure_one_way(outer: &[Rect], inner: &[Rect]) -> Nm {
-    inner
-        .iter()
-        .map(|i| {
-            outer
-                .iter()
-                .filter(|o| o.contains(i))
-                .map(|o| ((i.x0 - o.x0).min(o.x1 - i.x1)).max((i.y0 - o.y0).min(o.y1 - i.y1)))
-                .max()
-                .unwrap_or(Nm::MIN)
-        })
-        .min()
-        .unwrap_or(Nm::MAX)
-}
-
-fn min_width(rs: &[Rect]) -> Nm {
-    rs.iter().map(|r| r.width().min(r.height())).min().unwrap_or(Nm::MAX)
 }
 
 fn gates(cell: &Cell) -> Vec<Rect> {
@@ -94,9 +40,6 @@ fn poly_licons(cell: &Cell) -> Vec<Rect> {
     let poly = rects(cell, Layer::Poly);
     rects(cell, Layer::Licon).into_iter().filter(|l| overlapping_any(l, &poly)).collect()
 }
-
-type Measure = fn(&Cell) -> Nm;
-type RuleRow = (&'static str, fn(&Rules) -> Nm, fn(&mut Rules) -> &mut Nm, Measure);
 
 /// The rules the mirror draws against: the kit's value and the drawn figure.
 fn table() -> Vec<RuleRow> {
@@ -155,11 +98,7 @@ fn drawn(params: &MirrorParams, rules: &Rules) -> Cell {
 #[test]
 fn mir114_meets_every_rule_it_draws_against() {
     let kit = Rules::SKY130;
-    let cell = drawn(&MirrorParams::mir114(), &kit);
-    for (name, value, _, measure) in table() {
-        let figure = measure(&cell);
-        assert!(figure >= value(&kit), "{name}: drawn {figure} nm, the rule needs {} nm", value(&kit));
-    }
+    assert_meets_every_rule(&table(), &drawn(&MirrorParams::mir114(), &kit), &kit, "mir114");
 }
 
 /// Move each rule 5 nm under the kit's value. Where the rule sets the drawing, the drawing
@@ -167,21 +106,8 @@ fn mir114_meets_every_rule_it_draws_against() {
 /// sees such a miss. Where another rule or the routing sets the figure, it stays legal.
 #[test]
 fn a_rule_moved_just_past_its_limit_moves_the_drawing() {
-    let kit = Rules::SKY130;
-    let mut binding = Vec::new();
-    for (name, value, field, measure) in table() {
-        let mut moved = kit.clone();
-        *field(&mut moved) -= kit.x_1b_grid;
-        let figure = measure(&drawn(&MirrorParams::mir114(), &moved));
-        if figure == value(&kit) - kit.x_1b_grid {
-            binding.push(name);
-        } else {
-            assert!(figure >= value(&kit), "{name}: a smaller rule value broke the kit's rule ({figure} nm)");
-        }
-    }
-    for expected in ["licon.1", "licon.11", "licon.14", "licon.15", "li.5", "ct.1", "m1.2", "m1.4", "hvntm.3", "nsd.5a", "poly.8"] {
-        assert!(binding.contains(&expected), "{expected} was expected to set the drawing; binding {binding:?}");
-    }
+    let expected = ["licon.1", "licon.11", "licon.14", "licon.15", "li.5", "ct.1", "m1.2", "m1.4", "hvntm.3", "nsd.5a", "poly.8"];
+    assert_rules_set_the_drawing(&table(), &[MirrorParams::mir114()], drawn, &expected);
 }
 
 #[test]
@@ -239,11 +165,7 @@ fn every_drawn_coordinate_is_on_the_grid() {
     for pattern in [Pattern::CommonCentroid, Pattern::Interdigitated] {
         let mut p = MirrorParams::mir114();
         p.pattern = pattern;
-        let cell = drawn(&p, &rules);
-        for s in &cell.shapes {
-            let r = s.rect;
-            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| rules.on_grid(*v)), "{:?} {:?}", s.layer, r);
-        }
+        assert_on_grid(&drawn(&p, &rules), &rules, &format!("{:?}", p.pattern));
     }
 }
 
@@ -255,9 +177,7 @@ fn rows_with_breaks_keep_diffusion_spacing() {
     let m = draw(&p, &rules).unwrap();
     assert!(m.plan.breaks() > 0);
     assert!(same_layer_spacing(&rects(&m.cell, Layer::Diff)) >= rules.difftap_15a_mv_diff_spacing);
-    for (name, value, _, measure) in table() {
-        assert!(measure(&m.cell) >= value(&rules), "{name} in a row with breaks");
-    }
+    assert_meets_every_rule(&table(), &m.cell, &rules, "a row with breaks");
 }
 
 #[test]
@@ -323,32 +243,15 @@ fn pmos_table() -> Vec<RuleRow> {
 #[test]
 fn pmir114_meets_every_rule_it_draws_against() {
     let kit = Rules::SKY130;
-    let cell = drawn(&MirrorParams::pmir114(), &kit);
-    for (name, value, _, measure) in pmos_table() {
-        let figure = measure(&cell);
-        assert!(figure >= value(&kit), "{name}: drawn {figure} nm, the rule needs {} nm", value(&kit));
-    }
+    assert_meets_every_rule(&pmos_table(), &drawn(&MirrorParams::pmir114(), &kit), &kit, "pmir114");
 }
 
 /// As for the NMOS row: each rule 5 nm under the kit's value either moves the drawing one grid
 /// step past the kit's limit or leaves it legal.
 #[test]
 fn a_pmos_rule_moved_just_past_its_limit_moves_the_drawing() {
-    let kit = Rules::SKY130;
-    let mut binding = Vec::new();
-    for (name, value, field, measure) in pmos_table() {
-        let mut moved = kit.clone();
-        *field(&mut moved) -= kit.x_1b_grid;
-        let figure = measure(&drawn(&MirrorParams::pmir114(), &moved));
-        if figure == value(&kit) - kit.x_1b_grid {
-            binding.push(name);
-        } else {
-            assert!(figure >= value(&kit), "{name}: a smaller rule value broke the kit's rule ({figure} nm)");
-        }
-    }
-    for expected in ["nsd.5a", "difftap.3", "licon.9", "hvdifftap.17", "hvdifftap.19", "nwell.9", "licon.15", "m1.4"] {
-        assert!(binding.contains(&expected), "{expected} was expected to set the drawing; binding {binding:?}");
-    }
+    let expected = ["nsd.5a", "difftap.3", "licon.9", "hvdifftap.17", "hvdifftap.19", "nwell.9", "licon.15", "m1.4"];
+    assert_rules_set_the_drawing(&pmos_table(), &[MirrorParams::pmir114()], drawn, &expected);
 }
 
 #[test]
@@ -360,9 +263,7 @@ fn a_well_narrower_than_nwell_1_is_widened() {
     rules.nwell_1_width = well[0].height() + rules.x_1b_grid;
     let cell = drawn(&MirrorParams::pmir114(), &rules);
     assert_eq!(min_width(&rects(&cell, Layer::Nwell)), rules.nwell_1_width);
-    for (name, value, _, measure) in pmos_table() {
-        assert!(measure(&cell) >= value(&rules), "{name} with a widened well");
-    }
+    assert_meets_every_rule(&pmos_table(), &cell, &rules, "a widened well");
 }
 
 #[test]
@@ -426,12 +327,8 @@ fn pmos_rows_with_breaks_or_interdigitated_keep_every_rule() {
     interdigitated.pattern = Pattern::Interdigitated;
     for p in [broken, interdigitated] {
         let m = draw(&p, &rules).unwrap();
-        for s in &m.cell.shapes {
-            let r = s.rect;
-            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| rules.on_grid(*v)), "{:?} {:?}", s.layer, r);
-        }
-        for (name, value, _, measure) in pmos_table() {
-            assert!(measure(&m.cell) >= value(&rules), "{name} in {:?} with {} breaks", p.pattern, m.plan.breaks());
-        }
+        let context = format!("{:?} with {} breaks", p.pattern, m.plan.breaks());
+        assert_on_grid(&m.cell, &rules, &context);
+        assert_meets_every_rule(&pmos_table(), &m.cell, &rules, &context);
     }
 }

@@ -1,47 +1,8 @@
 use super::*;
+use crate::test_support::{
+    assert_meets_every_rule, assert_on_grid, assert_rules_set_the_drawing, enclosure, enclosure_one_way, min_width, rects, spacing, RuleRow,
+};
 use crate::write::spice;
-
-fn rects(cell: &Cell, layer: Layer) -> Vec<Rect> {
-    cell.rects_on(layer)
-}
-
-/// Least spacing between shapes of the two sets that do not touch.
-fn spacing(a: &[Rect], b: &[Rect]) -> Nm {
-    let mut least = Nm::MAX;
-    for x in a {
-        for y in b {
-            if !x.touches(y) {
-                least = least.min(x.spacing_to(y));
-            }
-        }
-    }
-    least
-}
-
-/// Least enclosure of each inner shape by the outer shape that encloses it best.
-fn enclosure(outer: &[Rect], inner: &[Rect]) -> Nm {
-    inner.iter().map(|i| outer.iter().map(|o| o.enclosure_of(i)).max().unwrap_or(Nm::MIN)).min().unwrap_or(Nm::MAX)
-}
-
-/// Least enclosure on the better pair of opposite sides.
-fn enclosure_one_way(outer: &[Rect], inner: &[Rect]) -> Nm {
-    inner
-        .iter()
-        .map(|i| {
-            outer
-                .iter()
-                .filter(|o| o.contains(i))
-                .map(|o| ((i.x0 - o.x0).min(o.x1 - i.x1)).max((i.y0 - o.y0).min(o.y1 - i.y1)))
-                .max()
-                .unwrap_or(Nm::MIN)
-        })
-        .min()
-        .unwrap_or(Nm::MAX)
-}
-
-fn min_width(rs: &[Rect]) -> Nm {
-    rs.iter().map(|r| r.width().min(r.height())).min().unwrap_or(Nm::MAX)
-}
 
 fn slots(cell: &Cell) -> Vec<Rect> {
     let poly = rects(cell, Layer::Poly);
@@ -79,9 +40,6 @@ fn head_past_body(cell: &Cell) -> Nm {
         .min()
         .unwrap_or(Nm::MAX)
 }
-
-type Measure = fn(&Cell) -> Nm;
-type RuleRow = (&'static str, fn(&Rules) -> Nm, fn(&mut Rules) -> &mut Nm, Measure);
 
 /// The rules the array draws against: the kit's value and the drawn figure.
 fn table() -> Vec<RuleRow> {
@@ -135,10 +93,7 @@ fn every_width_meets_every_rule_it_draws_against() {
     let kit = Rules::SKY130;
     for width in ResKind::XhighPo.widths() {
         let cell = drawn(&with_width(width), &kit);
-        for (name, value, _, measure) in table() {
-            let figure = measure(&cell);
-            assert!(figure >= value(&kit), "{name} at w = {width} nm: drawn {figure} nm, the rule needs {} nm", value(&kit));
-        }
+        assert_meets_every_rule(&table(), &cell, &kit, &format!("w = {width} nm"));
         for met1 in rects(&cell, Layer::Met1) {
             assert!(met1.area() >= kit.m1_6_area, "m1.6 at w = {width} nm: {met1:?}");
         }
@@ -160,10 +115,7 @@ fn splits_dummies_and_patterns_meet_every_rule() {
     }
     for params in cases {
         let cell = drawn(&params, &kit);
-        for (name, value, _, measure) in table() {
-            let figure = measure(&cell);
-            assert!(figure >= value(&kit), "{name} for {:?}, {} dummies: drawn {figure} nm", params.order, params.dummies);
-        }
+        assert_meets_every_rule(&table(), &cell, &kit, &format!("{:?}, {} dummies", params.order, params.dummies));
         assert_no_short(&cell);
     }
 }
@@ -173,25 +125,11 @@ fn splits_dummies_and_patterns_meet_every_rule() {
 /// sees such a miss. Where another rule or the routing sets the figure, it stays legal.
 #[test]
 fn a_rule_moved_just_past_its_limit_moves_the_drawing() {
-    let kit = Rules::SKY130;
     for (width, expected) in [
         (350, &["poly.9", "rpm.3", "rpm.4", "rpm.5", "licon.1b", "licon.1c", "licon.1c head", "ct.1", "ct.2", "m1.4", "m1.5", "licon.1", "licon.2", "li.5", "nsd.5a"][..]),
         (1410, &["licon.2c", "rpm.3", "rpm.4", "rpm.5"][..]),
     ] {
-        let mut binding = Vec::new();
-        for (name, value, field, measure) in table() {
-            let mut moved = kit.clone();
-            *field(&mut moved) -= kit.x_1b_grid;
-            let figure = measure(&drawn(&with_width(width), &moved));
-            if figure == value(&kit) - kit.x_1b_grid {
-                binding.push(name);
-            } else {
-                assert!(figure >= value(&kit), "{name} at w = {width} nm: a smaller rule value broke the kit's rule ({figure} nm)");
-            }
-        }
-        for name in expected {
-            assert!(binding.contains(name), "{name} was expected to set the drawing at w = {width} nm; binding {binding:?}");
-        }
+        assert_rules_set_the_drawing(&table(), &[with_width(width)], drawn, expected);
     }
 }
 
@@ -303,11 +241,7 @@ fn every_port_has_one_pin_on_met1() {
 fn every_drawn_coordinate_is_on_the_grid() {
     let rules = Rules::SKY130;
     for width in ResKind::XhighPo.widths() {
-        let cell = drawn(&with_width(width), &rules);
-        for s in &cell.shapes {
-            let r = s.rect;
-            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| rules.on_grid(*v)), "{:?} {:?}", s.layer, r);
-        }
+        assert_on_grid(&drawn(&with_width(width), &rules), &rules, &format!("w = {width} nm"));
     }
 }
 

@@ -2,6 +2,7 @@ use super::*;
 use crate::cell::{Device, Pin};
 use crate::device::tap::ptap_strip;
 use crate::prim::mirror::{self, MirrorParams};
+use crate::test_support::min_width;
 
 fn mir114() -> Cell {
     mirror::draw(&MirrorParams::mir114(), &Rules::SKY130).expect("mir114 draws").cell
@@ -72,10 +73,6 @@ fn enclosure_one_way(outer: &[Rect], cuts: &[Rect]) -> Nm {
         })
         .min()
         .unwrap_or(Nm::MAX)
-}
-
-fn min_width(rects: &[Rect]) -> Nm {
-    rects.iter().map(|r| r.width().min(r.height())).min().unwrap_or(Nm::MAX)
 }
 
 /// Gaps between neighbouring cuts, taken in order round the rectangle they sit on.
