@@ -1,3 +1,5 @@
+import sys
+import traceback
 from pathlib import Path
 
 import klayout.db as db
@@ -37,3 +39,19 @@ def flattened(layout, cell, numbers):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def check_each(title, items, check, path_of=str):
+    """Run check on every item; the worst status wins, and an error or a crash is 2."""
+    status = 0
+    for item in items:
+        try:
+            status = max(status, check(item))
+        except CheckError as error:
+            print(f"{title} error: {error}", file=sys.stderr)
+            status = 2
+        except Exception:
+            traceback.print_exc()
+            print(f"{title} error: {path_of(item)}: the check crashed", file=sys.stderr)
+            status = 2
+    return status

@@ -1,10 +1,9 @@
 import sys
-import traceback
 from collections import namedtuple
 
 import klayout.db as db
 
-from gds_input import CheckError, flattened, load
+from gds_input import CheckError, check_each, flattened, load
 
 LAYERS = {
     "diff": (65, 20),
@@ -264,18 +263,7 @@ def main(arguments):
     if not arguments:
         print("usage: implant_check.py CELL.gds [more.gds ...]", file=sys.stderr)
         return 2
-    status = 0
-    for path in arguments:
-        try:
-            status = max(status, check_file(path))
-        except CheckError as error:
-            print(f"implant check error: {error}", file=sys.stderr)
-            status = 2
-        except Exception:
-            traceback.print_exc()
-            print(f"implant check error: {path}: the check crashed", file=sys.stderr)
-            status = 2
-    return status
+    return check_each("implant check", arguments, check_file)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 import sys
-import traceback
 from collections import namedtuple
 
 import klayout.db as db
 
-from gds_input import CheckError, flattened, load
+from gds_input import CheckError, check_each, flattened, load
 
 LAYERS = {
     "diff": (65, 20),
@@ -416,18 +415,7 @@ def main(arguments):
     except CheckError as error:
         print(f"layout check error: {error}", file=sys.stderr)
         return 2
-    status = 0
-    for request in requests:
-        try:
-            status = max(status, check_file(request))
-        except CheckError as error:
-            print(f"layout check error: {error}", file=sys.stderr)
-            status = 2
-        except Exception:
-            traceback.print_exc()
-            print(f"layout check error: {request.path}: the check crashed", file=sys.stderr)
-            status = 2
-    return status
+    return check_each("layout check", requests, check_file, lambda request: request.path)
 
 
 if __name__ == "__main__":
