@@ -41,6 +41,13 @@ def flattened(layout, cell, numbers):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def to_dbu(nm, dbu_um, where, what):
+    units = nm / (dbu_um * 1000.0)
+    if abs(units - round(units)) > 1e-6:
+        raise CheckError(f"{where}: database unit {dbu_um} um does not divide {what}")
+    return int(round(units))
+
+
 def check_each(title, items, check, path_of=str):
     """Run check on every item; the worst status wins, and an error or a crash is 2."""
     status = 0

@@ -3,7 +3,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from gds_input import CheckError, check_each, flattened, load
+from gds_input import CheckError, check_each, flattened, load, to_dbu
 
 LAYERS = {
     "diff": (65, 20),
@@ -59,13 +59,7 @@ class Cell:
         self.resistor_poly = poly.interacting(self.layers["poly_rs"]).overlapping(self.layers["urpm"])
 
     def to_dbu(self, rule):
-        units = rule.value_nm / (self.dbu_um * 1000.0)
-        if abs(units - round(units)) > 1e-6:
-            raise CheckError(
-                f"{self.name}: database unit {self.dbu_um} um does not divide "
-                f"{rule.name} ({rule.value_nm} nm)"
-            )
-        return int(round(units))
+        return to_dbu(rule.value_nm, self.dbu_um, self.name, f"{rule.name} ({rule.value_nm} nm)")
 
     def um(self, value):
         return value * self.dbu_um

@@ -3,7 +3,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from gds_input import CheckError, check_each, flattened, load
+from gds_input import CheckError, check_each, flattened, load, to_dbu
 
 LAYERS = {
     "diff": (65, 20),
@@ -103,13 +103,7 @@ class Cell:
         return self._nets
 
     def half_spacing(self, rule):
-        units = rule.value_nm / 2 / (self.dbu_um * 1000.0)
-        if abs(units - round(units)) > 1e-6:
-            raise CheckError(
-                f"{self.path}: database unit {self.dbu_um} um does not divide "
-                f"half of {rule.name} ({rule.value_nm} nm)"
-            )
-        return int(round(units))
+        return to_dbu(rule.value_nm / 2, self.dbu_um, self.path, f"half of {rule.name} ({rule.value_nm} nm)")
 
     def um(self, value):
         return value * self.dbu_um
