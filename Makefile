@@ -2,6 +2,8 @@ CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 BIN := target/release/wacstriptile
+
+include tb/corners.mk
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
 # the specification's corners and mismatch samples, read from the locked limits
