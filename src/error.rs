@@ -10,6 +10,8 @@ pub enum Error {
     Lef { cell: String, message: String },
     /// The generator could not draw what was asked, a fault of the generator.
     Layout { cell: String, message: String },
+    /// A data file that can't be read as its format says, with the line where it failed.
+    Data { path: PathBuf, line: Option<usize>, message: String },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -23,9 +25,13 @@ impl Error {
         Error::Layout { cell: cell.to_string(), message: message.into() }
     }
 
+    pub fn data(path: &std::path::Path, line: Option<usize>, message: impl Into<String>) -> Error {
+        Error::Data { path: path.to_path_buf(), line, message: message.into() }
+    }
+
     pub fn exit_code(&self) -> i32 {
         match self {
-            Error::Argument { .. } => 2,
+            Error::Argument { .. } | Error::Data { .. } => 2,
             _ => 1,
         }
     }
@@ -39,6 +45,8 @@ impl fmt::Display for Error {
             Error::Gds { cell, message } => write!(f, "GDS of {cell}: {message}"),
             Error::Lef { cell, message } => write!(f, "LEF of {cell}: {message}"),
             Error::Layout { cell, message } => write!(f, "layout of {cell}: {message}"),
+            Error::Data { path, line: Some(line), message } => write!(f, "{}:{line}: {message}", path.display()),
+            Error::Data { path, line: None, message } => write!(f, "{}: {message}", path.display()),
         }
     }
 }
