@@ -5,6 +5,7 @@ pub mod geom;
 pub mod prim;
 pub mod read;
 pub mod route;
+pub mod sizing;
 pub mod tables;
 pub mod tech;
 #[cfg(test)]

@@ -12,6 +12,7 @@ use wacstriptile::prim::ring::{self, RingKind};
 use wacstriptile::tech::{CapKind, MosKind, ResKind, Rules};
 use wacstriptile::tile::Pattern;
 use wacstriptile::write::{self, gds, lef, spice};
+use wacstriptile::sizing::{self, CsaArguments};
 use wacstriptile::{read, value, Error, Result};
 
 #[derive(Parser)]
@@ -26,6 +27,43 @@ enum Command {
     /// Draw a primitive and write its SPICE, GDS and LEF.
     #[command(subcommand)]
     Prim(Prim),
+    /// Size a block of the channel from the device tables.
+    #[command(subcommand)]
+    Size(Size),
+}
+
+#[derive(Subcommand)]
+enum Size {
+    /// The charge amplifier, pole-zero and CR-RC shaper, with the ENC estimate.
+    Csa(CsaArgs),
+}
+
+#[derive(Args)]
+struct CsaArgs {
+    /// Detector capacitance in F (SPICE suffixes allowed), such as 50p.
+    #[arg(long, allow_hyphen_values = true)]
+    cdet: String,
+    /// Peaking time in s, the centre of the window 0.75 tp to 1.25 tp, such as 100n.
+    #[arg(long, allow_hyphen_values = true)]
+    tp: String,
+    /// Drain current of the input device in A, such as 2m.
+    #[arg(long, allow_hyphen_values = true)]
+    ibias: String,
+    /// Input device: pfet_g5v0d10v5 or nfet_g5v0d10v5.
+    #[arg(long, default_value = sizing::DEFAULT_DEVICE)]
+    dev: String,
+    /// Gate length of the input device in um (SPICE suffixes allowed).
+    #[arg(long, default_value = sizing::DEFAULT_L, allow_hyphen_values = true)]
+    l: String,
+    /// Corner at which the width is chosen and the ENC estimated: tt, ss or ff.
+    #[arg(long, default_value = sizing::DEFAULT_CORNER)]
+    corner: String,
+    /// Folder of the device tables and passives.csv.
+    #[arg(long, default_value = sizing::DEFAULT_TABLES)]
+    tables: PathBuf,
+    /// Print the figures as one JSON object.
+    #[arg(long)]
+    json: bool,
 }
 
 #[derive(Subcommand)]
@@ -165,6 +203,18 @@ fn main() -> ExitCode {
 fn run(cli: Cli) -> Result<String> {
     let rules = Rules::SKY130;
     match cli.command {
+        Command::Size(Size::Csa(args)) => {
+            let arguments = CsaArguments {
+                cdet: &args.cdet,
+                tp: &args.tp,
+                ibias: &args.ibias,
+                dev: &args.dev,
+                l: &args.l,
+                corner: &args.corner,
+                tables: &args.tables,
+            };
+            Ok(sizing::size_csa(&arguments)?.report(args.json))
+        }
         Command::Prim(Prim::Mirror(args)) => {
             let ratio = value::ratio("--ratio", &args.ratio)?;
             let kind = device_kind(&args.dev, MosKind::from_name, &MosKind::ALL, MosKind::short_name)?;

@@ -37,6 +37,18 @@ pub fn length_nm(name: &str, text: &str) -> Result<Nm> {
     Ok(nm.round() as Nm)
 }
 
+/// A positive quantity in SI units, with an optional SPICE suffix (`50p` is 50e-12).
+pub fn positive(name: &str, text: &str, what: &str, example: &str) -> Result<f64> {
+    let (number, scale) = parse_spice(text).ok_or_else(|| {
+        Error::argument(name, text, format!("not a number; give {what}, such as {example} (suffixes f p n u m k meg)"))
+    })?;
+    let value = number * scale.unwrap_or(1.0);
+    if value <= 0.0 {
+        return Err(Error::argument(name, text, format!("give a positive {what}, such as {example}")));
+    }
+    Ok(value)
+}
+
 /// A whole count such as a ratio term or a number of dummies.
 pub fn count(name: &str, text: &str) -> Result<u32> {
     text.trim().parse::<u32>().map_err(|_| Error::argument(name, text, "not a whole number; give a count such as 1"))
@@ -74,6 +86,18 @@ mod tests {
         }
         assert!(length_nm("--w", "-4").is_err());
         assert!(length_nm("--w", "4.0001").is_err());
+    }
+
+    #[test]
+    fn positive_quantities_in_si_units() {
+        assert_eq!(positive("--cdet", "50p", "capacitance in F", "50p").unwrap(), 50e-12);
+        assert_eq!(positive("--ibias", "0.002", "current in A", "2m").unwrap(), 0.002);
+        assert!((positive("--tp", "100n", "time in s", "100n").unwrap() - 1e-7).abs() < 1e-20);
+        for bad in ["0", "-1n", "2x", "", "0p"] {
+            let e = positive("--tp", bad, "time in s", "100n").unwrap_err();
+            assert_eq!(e.exit_code(), 2, "{bad}");
+            assert!(e.to_string().starts_with("--tp "), "{e}");
+        }
     }
 
     #[test]

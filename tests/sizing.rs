@@ -1,0 +1,194 @@
+use std::f64::consts::{E, PI};
+use std::process::Output;
+
+use serde_json::{Map, Value};
+
+#[allow(dead_code)]
+mod common;
+use common::{refused, run, stderr, stdout, BadCase};
+
+const ROUND: &str = "tests/cases/sizing/round";
+const CALL: [(&str, &str); 4] = [("--cdet", "50p"), ("--tp", "100n"), ("--ibias", "2m"), ("--tables", ROUND)];
+
+/// `size csa` with the call's values, some changed or added, then the given switches.
+fn size(changes: &[(&str, &str)], switches: &[&str]) -> Output {
+    let mut args: Vec<String> = vec!["size".into(), "csa".into()];
+    for (flag, value) in CALL {
+        let value = changes.iter().find(|(f, _)| *f == flag).map_or(value, |(_, v)| *v);
+        args.extend([flag.to_string(), value.to_string()]);
+    }
+    for (flag, value) in changes.iter().filter(|(f, _)| !CALL.iter().any(|(c, _)| c == f)) {
+        args.extend([flag.to_string(), value.to_string()]);
+    }
+    args.extend(switches.iter().map(|s| s.to_string()));
+    run(&args, Some(env!("CARGO_MANIFEST_DIR").as_ref()))
+}
+
+fn figures(changes: &[(&str, &str)]) -> Map<String, Value> {
+    let output = size(changes, &["--json"]);
+    assert!(output.status.success(), "exit {:?}: {}", output.status.code(), stderr(&output));
+    let printed = stdout(&output);
+    assert_eq!(printed.lines().count(), 1, "one line of JSON: {printed}");
+    match serde_json::from_str(&printed) {
+        Ok(Value::Object(object)) => object,
+        other => panic!("not one JSON object: {other:?}"),
+    }
+}
+
+fn figure(object: &Map<String, Value>, key: &str) -> f64 {
+    object.get(key).and_then(Value::as_f64).unwrap_or_else(|| panic!("no number {key} in {object:?}"))
+}
+
+/// `got` within `fraction` of `want`.
+fn near(name: &str, got: f64, want: f64, fraction: f64) {
+    assert!((got - want).abs() <= fraction * want.abs(), "{name}: got {got}, hand calculation {want}");
+}
+
+#[test]
+fn enc_matches_a_hand_calculation() {
+    let object = figures(&[]);
+    let q = 1.602176634e-19;
+    let kt4 = 4.0 * 1.380649e-23 * 300.15;
+
+    // input: 200 fingers of 10 um at 1 uA/um, gm/Id 10, 20 mS, Cgg 2 fF/um
+    assert_eq!(figure(&object, "fingers"), 200.0);
+    near("gm", figure(&object, "gm_ma_per_v"), 20.0, 1e-9);
+    near("cgg", figure(&object, "cgg_pf"), 4.0, 1e-9);
+    let gm1 = 20e-3;
+    let ctot = (50.0 + 4.0 + 1.0 + 1.0) * 1e-12;
+    near("ctot", figure(&object, "ctot_pf") * 1e-12, ctot, 1e-9);
+
+    // Cpz / Cs = 4.7 mV/fC x e x Cf / k with Cs = 0.25 pF; k comes from the pulse model
+    let k = figure(&object, "peak_fraction");
+    assert!(k > 0.85 && k < 1.0, "{k}");
+    let cpz = 4.7e12 * E * 1e-12 * 0.25e-12 / k;
+    near("cpz", figure(&object, "cpz_pf") * 1e-12, cpz, 1e-6);
+    near("rpz", figure(&object, "rpz_megohm") * 1e6, 5e-6 / cpz, 1e-6);
+
+    // delays: the CSA with Cin = 50 pF + Cgg + 1 pF and Cout = Cpz + 1 pF, the shaper amplifier at
+    // 150 MHz with beta = Cs / (Cs + Cpz + 0.3 pF), the output stage 1 ns; MIM x1.1 at ss, x0.9 at ff
+    let delay = |gm: f64, cgg: f64, cap: f64| {
+        let (cin, cout, cf) = (50e-12 + cgg + 1e-12, cpz * cap + 1e-12, 1e-12 * cap);
+        let beta = 0.25e-12 * cap / (0.25e-12 * cap + cpz * cap + 0.3e-12);
+        (cin * cout + cf * (cin + cout)) / (gm * cf) + 1.0 / (2.0 * PI * 150e6 * beta) + 1e-9
+    };
+    let d_ss = delay(16e-3, 4.4e-12, 1.1);
+    let d_ff = delay(24e-3, 3.8e-12, 0.9);
+    let (rc_ss, rc_ff) = (1.05 * 1.1, 0.95 * 0.9);
+    // 125 ns - (rc_ss tau + d_ss) = (rc_ff tau + d_ff) - 75 ns
+    let tau = (200e-9 - d_ss - d_ff) / (rc_ss + rc_ff);
+    near("tau", figure(&object, "tau_ns") * 1e-9, tau, 1e-6);
+    near("tp_ss", figure(&object, "tp_ss_ns") * 1e-9, rc_ss * tau + d_ss, 1e-6);
+    near("tp_ff", figure(&object, "tp_ff_ns") * 1e-9, rc_ff * tau + d_ff, 1e-6);
+    near("rs", figure(&object, "rs_megohm") * 1e6, tau / 0.25e-12, 1e-6);
+    let fc = 1.0 / (2.0 * PI * tau);
+
+    // series white: Sid = 1.6e-25 x 2000 = 3.2e-22 A2/Hz, Sv = 3.2e-22 / (20 mS)^2 = 8e-19 V2/Hz
+    let white = (E * E / 8.0 * ctot * ctot * 8e-19 / tau).sqrt() / q;
+    near("series white", figure(&object, "enc_series_white_e"), white, 0.01);
+    // series 1/f: 2e-25 x 2000 = 4e-22 A2/Hz at 1 MHz, slope 1, Af = 4e-22 x 1e6 / (20 mS)^2 = 1e-12 V2,
+    // (e^2/2) (56 pF)^2 1e-12 = 1.1586e-32 C2, 671.8 e-
+    let flicker = (E * E / 2.0 * ctot * ctot * 1e-12).sqrt() / q;
+    near("series 1/f by hand", flicker, 671.8, 1e-3);
+    near("series 1/f", figure(&object, "enc_series_flicker_e"), flicker, 0.01);
+    // Rf = 5 us / 1 pF = 5 MOhm
+    let rf = (E * E / 8.0 * kt4 / 5e6 * tau).sqrt() / q;
+    near("Rf", figure(&object, "enc_rf_e"), rf, 0.01);
+    // load: 1000 um of nfet at 2 uA/um, 12 mS; Sid 1e-22 A2/Hz white and 1e-21 A2/Hz at 1 MHz with
+    // slope 0.8, so Af = 1e-21 (1 MHz / fc)^0.8 fc / gm1^2 at fc = 1 / (2 pi tau)
+    let load_af = 1e-21 * (1e6 / fc).powf(0.8) * fc / (gm1 * gm1);
+    let drain = (E * E / 8.0 * ctot * ctot * (1e-22 / (gm1 * gm1)) / tau + E * E / 2.0 * ctot * ctot * load_af).sqrt() / q;
+    near("load drain", figure(&object, "enc_load_drain_e"), drain, 0.01);
+    // load gate: the diode is 20 um of pfet at 0.5 uA/um, 80 uS, Sid 8e-25 A2/Hz white and 2e-24 A2/Hz
+    // at 1 MHz; with 4kT x 12 MOhm it is filtered above fb = 1 / (2 pi 12 MOhm 12 pF) = 1105 Hz
+    let gate = (8e-25 + 2e-24 * 1e6 / fc) / (80e-6 * 80e-6) + kt4 * 12e6;
+    let fb = 1.0 / (2.0 * PI * 12e6 * 12e-12);
+    near("fb", fb, 1105.2, 1e-3);
+    let a2 = gate * fb * fb * (12e-3 / gm1).powi(2);
+    let load_gate = (E * E / 8.0 * a2 * (2.0 * PI * ctot).powi(2) * tau).sqrt() / q;
+    near("load gate", figure(&object, "enc_load_gate_e"), load_gate, 0.01);
+    near("load", figure(&object, "enc_load_e"), drain.hypot(load_gate), 0.01);
+    // shaper input: 4kT (1/Rpz + 1/Rs) at the virtual ground, referred to the input by Cf / Cpz
+    let shaper = (E * E / 8.0 * kt4 * (cpz / 5e-6 + 0.25e-12 / tau) * (1e-12 / cpz).powi(2) * tau).sqrt() / q;
+    near("shaper", figure(&object, "enc_shaper_e"), shaper, 0.01);
+    let total = [white, flicker, rf, drain, load_gate, shaper].iter().map(|e| e * e).sum::<f64>().sqrt();
+    near("total", figure(&object, "enc_total_e"), total, 0.01);
+
+    // open-loop gain: 20 mS over 20 uS x 20 uS / 20 mS + 10 uS x 40 uS / 20 mS + 1/Rf + 1/Rpz
+    let gout = 20e-6 * 20e-6 / 20e-3 + 10e-6 * 40e-6 / 20e-3 + 1.0 / 5e6 + cpz / 5e-6;
+    let gain = gm1 / gout;
+    near("open-loop gain", figure(&object, "open_loop_gain"), gain, 0.01);
+    assert_eq!(object.get("open_loop_gain_ok"), Some(&Value::Bool(true)));
+    for (key, cdet) in [("charge_fraction_20pf_pct", 20e-12), ("charge_fraction_50pf_pct", 50e-12)] {
+        let ctot = cdet + 4e-12 + 2e-12;
+        near(key, figure(&object, key), 100.0 * gain * 1e-12 / (ctot + gain * 1e-12), 1e-6);
+    }
+}
+
+#[test]
+fn margins_are_equal_at_ss_and_ff() {
+    for tp in ["100n", "150n"] {
+        let object = figures(&[("--tp", tp)]);
+        let (ss, ff) = (figure(&object, "margin_ss_ns"), figure(&object, "margin_ff_ns"));
+        assert!(ss > 0.0 && (ss - ff).abs() < 1e-6, "{tp}: margin at ss {ss} ns, at ff {ff} ns");
+        let centre = figure(&object, "tp_min_ns") / 0.75;
+        near("window", figure(&object, "tp_max_ns"), 1.25 * centre, 1e-12);
+    }
+}
+
+#[test]
+fn prints_one_line_per_figure() {
+    let output = size(&[], &[]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let printed = stdout(&output);
+    let object = figures(&[]);
+    assert_eq!(printed.lines().count(), object.len());
+    for line in printed.lines() {
+        let (name, value) = line.split_once(" = ").unwrap_or_else(|| panic!("not name = value: {line}"));
+        assert!(name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_'), "{line}");
+        assert!(!value.is_empty() && value.split(' ').count() <= 2, "{line}");
+    }
+    for term in ["series_white", "series_flicker", "rf", "load_drain", "load_gate", "load", "shaper", "total"] {
+        assert!(printed.lines().any(|l| l.starts_with(&format!("enc_{term} = ")) && l.ends_with(" e-")), "enc_{term}");
+        figure(&object, &format!("enc_{term}_e"));
+    }
+}
+
+#[test]
+fn bad_input_is_refused() {
+    let cases: [BadCase; 12] = [
+        (&[("--cdet", "0")], "--cdet", "positive capacitance"),
+        (&[("--tp", "-1n")], "--tp", "positive time"),
+        (&[("--ibias", "2x")], "--ibias", "not a number"),
+        (&[("--dev", "nokit_fet")], "--dev", "allowed nfet_g5v0d10v5, pfet_g5v0d10v5"),
+        (&[("--l", "0.7")], "--l", "has L = 0.5, 1 um at corner tt"),
+        (&[("--l", "x")], "--l", "give a length in um"),
+        (&[("--corner", "hot")], "--corner", "allowed tt, ss, ff"),
+        (&[("--tables", "tests/cases/sizing/absent")], "--tables", "can't read"),
+        // the round table holds 0.998 to 1.002 uA/um, which only 200 fingers reach near 2 mA
+        (&[("--ibias", "2.005m")], "--ibias", "no input width of 100 to 300 fingers"),
+        (&[("--ibias", "1.995m")], "--ibias", "no input width of 100 to 300 fingers"),
+        (&[("--tp", "30n")], "--tp", "too short for the amplifiers' delays"),
+        (&[("--cdet", "")], "--cdet", "not a number"),
+    ];
+    let mut failures = Vec::new();
+    for (changes, argument, allowed) in cases {
+        if let Err(why) = refused(&size(changes, &[]), argument, allowed) {
+            failures.push(format!("{changes:?}: {why}"));
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+    for ibias in ["2.003m", "1.997m"] {
+        assert_eq!(figure(&figures(&[("--ibias", ibias)]), "fingers"), 200.0, "{ibias}");
+    }
+}
+
+#[test]
+fn garbled_table_is_refused_with_its_line() {
+    let output = size(&[("--tables", "tests/cases/sizing/garbled")], &[]);
+    assert_eq!(output.status.code(), Some(2));
+    let message = stderr(&output);
+    assert_eq!(message.lines().count(), 1, "{message}");
+    assert!(message.contains("garbled/pfet_g5v0d10v5.csv:5: gm_s_um is not a number"), "{message}");
+    assert!(output.stdout.is_empty());
+}
