@@ -568,6 +568,7 @@ fn noise(context: &Context, input: &Transistor, cpz: f64, tau: f64) -> Enc {
 
 /// One printed figure.
 enum Figure {
+    Count(&'static str, u32),
     Number(&'static str, f64, &'static str),
     Text(&'static str, String),
     Flag(&'static str, bool),
@@ -602,6 +603,11 @@ fn significant(value: f64) -> String {
     }
 }
 
+/// A number to nine significant digits, which drops the last bits of arithmetic from the JSON.
+fn nine_digits(value: f64) -> f64 {
+    format!("{value:.8e}").parse().unwrap_or(value)
+}
+
 impl Sizing {
     pub fn chosen_input(&self) -> &Transistor {
         &self.design.input[CORNERS.iter().position(|c| *c == self.request.corner).expect("a corner of the specification")]
@@ -630,7 +636,7 @@ impl Sizing {
     }
 
     fn figures(&self) -> Vec<Figure> {
-        use Figure::{Flag, Number, Text};
+        use Figure::{Count, Flag, Number, Text};
         let request = &self.request;
         let design = &self.design;
         let input = self.chosen_input();
@@ -645,7 +651,7 @@ impl Sizing {
             Text("device", input.device.to_string()),
             Text("corner", request.corner.to_string()),
             Number("temperature", input.temp_c, "C"),
-            Number("fingers", design.fingers as f64, ""),
+            Count("fingers", design.fingers),
             Number("w", input.w_um, "um"),
             Number("l", input.l_um, "um"),
             Number("id", input.id * 1e3, "mA"),
@@ -726,7 +732,8 @@ impl Sizing {
             let mut object = Map::new();
             for figure in figures {
                 let (key, value) = match figure {
-                    Figure::Number(name, value, unit) => (json_key(name, unit), Value::from(value)),
+                    Figure::Count(name, count) => (name.to_string(), Value::from(count)),
+                    Figure::Number(name, value, unit) => (json_key(name, unit), Value::from(nine_digits(value))),
                     Figure::Text(name, text) => (name.to_string(), Value::from(text)),
                     Figure::Flag(name, flag) => (name.to_string(), Value::from(flag)),
                 };
@@ -737,6 +744,7 @@ impl Sizing {
             let lines: Vec<String> = figures
                 .into_iter()
                 .map(|figure| match figure {
+                    Figure::Count(name, count) => format!("{name} = {count}"),
                     Figure::Number(name, value, "") => format!("{name} = {}", significant(value)),
                     Figure::Number(name, value, unit) => format!("{name} = {} {unit}", significant(value)),
                     Figure::Text(name, text) => format!("{name} = {text}"),
