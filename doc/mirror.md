@@ -22,7 +22,7 @@ A second circuit in the same deck drives the gradient view, a netlist of the sam
 
 ## Results
 
-The figures come from `make signoff`, which runs `signoff run signoff/prims.toml` on the extracted layout at the specification's corners.
+The figures come from `make signoff`, which runs `signoff run signoff/prims.toml` at the specification's corners. V(D0), gm/Id and the ratio error are those of the extracted layout. The gradient ratio error is that of the generator's gradient view, which is a schematic of the same fingers with no extracted parasitics.
 
 | corner | V(D0) | gm/Id | ratio error | limit | gradient ratio error | limit |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures come from `make signoff`, which runs `signoff run signoff/prims.toml
 | area, bounding box | 60.66 um2 | 150 um2 (stretch) |
 | ratio error, sigma of 40 samples at tt | 2.93 % | 0.5 % (stretch), missed |
 
-The crossings that the ranges allow were run once outside CI on the extracted layout with `signoff sim signoff/prims.toml mirror --corner C --at temp=T`. The bench takes no supply, so the 3.135 V crossing does not apply to it.
+The crossings that the ranges allow were run once outside CI with `signoff sim signoff/prims.toml mirror --corner C --at temp=T`, the ratio error on the extracted layout and the gradient error on the gradient view. The bench takes no supply, so the 3.135 V crossing does not apply to it.
 
 | crossing | V(D0) | ratio error | gradient ratio error |
 |---|---|---|---|
@@ -67,7 +67,7 @@ pmir114 is the same 1:1:4 row of sky130_fd_pr__pfet_g5v0d10v5 units of W = 4 um 
 
 The testbench tb/pmirror.sp puts S and B at the corner's supply, draws 10 uA out of D0 into a sink as the bias block draws IBIAS, and holds D1 and D2 at V(D0). It prints the same figures as tb/mirror.sp, with the gradient view written by `--gradient-view build/pmir114_gradient.spice`. The project holds `ratio_err_pct` to the same 1 % as mir114 in its own row, pmirror_ratio.
 
-The figures come from `make signoff`, which runs `signoff run signoff/prims.toml` on the extracted layout.
+The figures come from `make signoff`, which runs `signoff run signoff/prims.toml`, with the ratio error from the extracted layout and the gradient ratio error from the gradient view, a schematic.
 
 | corner | V(S) - V(D0) | gm/Id | ratio error | limit | gradient ratio error |
 |---|---|---|---|---|---|
