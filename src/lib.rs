@@ -2,6 +2,7 @@ pub mod cell;
 pub mod device;
 pub mod error;
 pub mod geom;
+pub mod measure;
 pub mod prim;
 pub mod read;
 pub mod route;

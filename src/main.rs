@@ -12,7 +12,7 @@ use wacstriptile::prim::ring::{self, RingKind};
 use wacstriptile::tech::{CapKind, MosKind, ResKind, Rules};
 use wacstriptile::tile::Pattern;
 use wacstriptile::write::{self, gds, lef, spice};
-use wacstriptile::{read, value, Error, Result};
+use wacstriptile::{measure, read, value, Error, Result};
 
 #[derive(Parser)]
 #[command(name = "wacstriptile", version, about = "SKY130 layout primitives and a cathode-strip readout front end")]
@@ -26,6 +26,58 @@ enum Command {
     /// Draw a primitive and write its SPICE, GDS and LEF.
     #[command(subcommand)]
     Prim(Prim),
+    /// Read an ngspice raw file and print pulse figures as name = value lines.
+    #[command(subcommand)]
+    Measure(Measure),
+}
+
+#[derive(Subcommand)]
+enum Measure {
+    /// Baseline, peak, gain, peaking time, FW1%M and excursion of one pulse.
+    #[command(long_about = measure::PULSE_HELP)]
+    Pulse(PulseArgs),
+    /// Gain and integral nonlinearity over the charges 0, 36 ... 360 fC.
+    #[command(long_about = measure::LIN_HELP)]
+    Lin(LinArgs),
+}
+
+#[derive(Args)]
+struct PulseArgs {
+    /// The ngspice raw file, binary or ascii.
+    raw: PathBuf,
+    /// The node as the raw file names it, such as out or v(out).
+    #[arg(long)]
+    node: String,
+    /// The injected charge in fC, or with a suffix in coulombs (144 or 144f); its sign is kept.
+    #[arg(long, allow_hyphen_values = true)]
+    charge: String,
+    /// Injection time, the test step's midpoint, in us or with a suffix in seconds (1 or 1u).
+    #[arg(long, default_value = "0", allow_hyphen_values = true)]
+    t0: String,
+    /// Rise time of the test step; the baseline is read before the step begins.
+    #[arg(long, default_value = "1n", allow_hyphen_values = true)]
+    rise: String,
+}
+
+#[derive(Args)]
+struct LinArgs {
+    /// The ngspice raw file, binary or ascii.
+    raw: PathBuf,
+    /// The node as the raw file names it, such as out or v(out).
+    #[arg(long)]
+    node: String,
+    /// Time between injections in one record, in us or with a suffix in seconds (25 or 25u).
+    #[arg(long, requires = "first", allow_hyphen_values = true)]
+    spacing: Option<String>,
+    /// Time of the 0 fC injection in one record, in us or with a suffix in seconds.
+    #[arg(long, requires = "spacing", allow_hyphen_values = true)]
+    first: Option<String>,
+    /// Injection time in each of eleven plots, in us or with a suffix in seconds.
+    #[arg(long, default_value = "0", conflicts_with = "spacing", allow_hyphen_values = true)]
+    t0: String,
+    /// Rise time of the test step; each baseline is read before its step begins.
+    #[arg(long, default_value = "1n", allow_hyphen_values = true)]
+    rise: String,
 }
 
 #[derive(Subcommand)]
@@ -233,6 +285,22 @@ fn run(cli: Cli) -> Result<String> {
             let ground: Vec<&str> = ground.iter().map(String::as_str).collect();
             write::write_all(&views(&cell, &prefix, &ground)?)?;
             Ok(summary(&cell, args.output.json))
+        }
+        Command::Measure(Measure::Pulse(args)) => figures(measure::pulse(&args.raw, &args.node, &args.charge, &args.t0, &args.rise)?),
+        Command::Measure(Measure::Lin(args)) => {
+            figures(measure::lin(&args.raw, &args.node, args.spacing.as_deref(), args.first.as_deref(), &args.t0, &args.rise)?)
+        }
+    }
+}
+
+/// The figures as lines; where one is missing, the others are printed here and the run fails.
+fn figures(report: measure::Report) -> Result<String> {
+    let text = report.text();
+    match report.failure {
+        None => Ok(text),
+        Some(failure) => {
+            println!("{text}");
+            Err(failure)
         }
     }
 }
