@@ -6,6 +6,7 @@ pub mod measure;
 pub mod prim;
 pub mod read;
 pub mod route;
+pub mod sizing;
 pub mod tables;
 pub mod tech;
 #[cfg(test)]
