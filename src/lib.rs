@@ -2,9 +2,12 @@ pub mod cell;
 pub mod device;
 pub mod error;
 pub mod geom;
+pub mod measure;
 pub mod prim;
 pub mod read;
 pub mod route;
+pub mod sizing;
+pub mod tables;
 pub mod tech;
 #[cfg(test)]
 mod test_support;

@@ -9,10 +9,11 @@ use wacstriptile::prim::carray::{self, CarrayParams};
 use wacstriptile::prim::mirror::{self, MirrorParams};
 use wacstriptile::prim::rarray::{self, RarrayParams};
 use wacstriptile::prim::ring::{self, RingKind};
+use wacstriptile::sizing::{self, CsaArguments};
 use wacstriptile::tech::{CapKind, MosKind, ResKind, Rules};
 use wacstriptile::tile::Pattern;
 use wacstriptile::write::{self, gds, lef, spice};
-use wacstriptile::{read, value, Error, Result};
+use wacstriptile::{measure, read, value, Error, Result};
 
 #[derive(Parser)]
 #[command(name = "wacstriptile", version, about = "SKY130 layout primitives and a cathode-strip readout front end")]
@@ -26,6 +27,95 @@ enum Command {
     /// Draw a primitive and write its SPICE, GDS and LEF.
     #[command(subcommand)]
     Prim(Prim),
+    /// Read an ngspice raw file and print pulse figures as name = value lines.
+    #[command(subcommand)]
+    Measure(Measure),
+    /// Size a block of the channel from the device tables.
+    #[command(subcommand)]
+    Size(Size),
+}
+
+#[derive(Subcommand)]
+enum Measure {
+    /// Baseline, peak, gain, peaking time, FW1%M and excursion of one pulse.
+    #[command(long_about = measure::PULSE_HELP)]
+    Pulse(PulseArgs),
+    /// Gain and integral nonlinearity over the charges 0, 36 ... 360 fC.
+    #[command(long_about = measure::LIN_HELP)]
+    Lin(LinArgs),
+}
+
+#[derive(Args)]
+struct PulseArgs {
+    /// The ngspice raw file, binary or ascii.
+    raw: PathBuf,
+    /// The node as the raw file names it, such as out or v(out).
+    #[arg(long)]
+    node: String,
+    /// The injected charge in fC, or with a suffix in coulombs (144 or 144f); its sign is kept.
+    #[arg(long, allow_hyphen_values = true)]
+    charge: String,
+    /// Injection time, the test step's midpoint, in us or with a suffix in seconds (1 or 1u).
+    #[arg(long, default_value = "0", allow_hyphen_values = true)]
+    t0: String,
+    /// Rise time of the test step; the baseline is read before the step begins.
+    #[arg(long, default_value = "1n", allow_hyphen_values = true)]
+    rise: String,
+}
+
+#[derive(Args)]
+struct LinArgs {
+    /// The ngspice raw file, binary or ascii.
+    raw: PathBuf,
+    /// The node as the raw file names it, such as out or v(out).
+    #[arg(long)]
+    node: String,
+    /// Time between injections in one record, in us or with a suffix in seconds (25 or 25u).
+    #[arg(long, requires = "first", allow_hyphen_values = true)]
+    spacing: Option<String>,
+    /// Time of the 0 fC injection in one record, in us or with a suffix in seconds.
+    #[arg(long, requires = "spacing", allow_hyphen_values = true)]
+    first: Option<String>,
+    /// Injection time in each of eleven plots, in us or with a suffix in seconds.
+    #[arg(long, default_value = "0", conflicts_with = "spacing", allow_hyphen_values = true)]
+    t0: String,
+    /// Rise time of the test step; each baseline is read before its step begins.
+    #[arg(long, default_value = "1n", allow_hyphen_values = true)]
+    rise: String,
+}
+
+#[derive(Subcommand)]
+enum Size {
+    /// The charge amplifier, pole-zero and CR-RC shaper, with the ENC estimate.
+    Csa(CsaArgs),
+}
+
+#[derive(Args)]
+struct CsaArgs {
+    /// Detector capacitance in F (SPICE suffixes allowed), such as 50p.
+    #[arg(long, allow_hyphen_values = true)]
+    cdet: String,
+    /// Peaking time in s, the centre of the window 0.75 tp to 1.25 tp, such as 100n.
+    #[arg(long, allow_hyphen_values = true)]
+    tp: String,
+    /// Drain current of the input device in A, such as 2m.
+    #[arg(long, allow_hyphen_values = true)]
+    ibias: String,
+    /// Input device: pfet_g5v0d10v5 or nfet_g5v0d10v5.
+    #[arg(long, default_value = sizing::DEFAULT_DEVICE)]
+    dev: String,
+    /// Gate length of the input device in um (SPICE suffixes allowed).
+    #[arg(long, default_value = sizing::DEFAULT_L, allow_hyphen_values = true)]
+    l: String,
+    /// Corner at which the width is chosen and the ENC estimated: tt, ss or ff.
+    #[arg(long, default_value = sizing::DEFAULT_CORNER)]
+    corner: String,
+    /// Folder of the device tables and passives.csv.
+    #[arg(long, default_value = sizing::DEFAULT_TABLES)]
+    tables: PathBuf,
+    /// Print the figures as one JSON object.
+    #[arg(long)]
+    json: bool,
 }
 
 #[derive(Subcommand)]
@@ -165,6 +255,18 @@ fn main() -> ExitCode {
 fn run(cli: Cli) -> Result<String> {
     let rules = Rules::SKY130;
     match cli.command {
+        Command::Size(Size::Csa(args)) => {
+            let arguments = CsaArguments {
+                cdet: &args.cdet,
+                tp: &args.tp,
+                ibias: &args.ibias,
+                dev: &args.dev,
+                l: &args.l,
+                corner: &args.corner,
+                tables: &args.tables,
+            };
+            Ok(sizing::size_csa(&arguments)?.report(args.json))
+        }
         Command::Prim(Prim::Mirror(args)) => {
             let ratio = value::ratio("--ratio", &args.ratio)?;
             let kind = device_kind(&args.dev, MosKind::from_name, &MosKind::ALL, MosKind::short_name)?;
@@ -233,6 +335,22 @@ fn run(cli: Cli) -> Result<String> {
             let ground: Vec<&str> = ground.iter().map(String::as_str).collect();
             write::write_all(&views(&cell, &prefix, &ground)?)?;
             Ok(summary(&cell, args.output.json))
+        }
+        Command::Measure(Measure::Pulse(args)) => figures(measure::pulse(&args.raw, &args.node, &args.charge, &args.t0, &args.rise)?),
+        Command::Measure(Measure::Lin(args)) => {
+            figures(measure::lin(&args.raw, &args.node, args.spacing.as_deref(), args.first.as_deref(), &args.t0, &args.rise)?)
+        }
+    }
+}
+
+/// The figures as lines; where one is missing, the others are printed here and the run fails.
+fn figures(report: measure::Report) -> Result<String> {
+    let text = report.text();
+    match report.failure {
+        None => Ok(text),
+        Some(failure) => {
+            println!("{text}");
+            Err(failure)
         }
     }
 }
