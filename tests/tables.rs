@@ -1,6 +1,9 @@
+use std::collections::HashMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+
+use wacstriptile::tables::Table;
 
 #[allow(dead_code)]
 mod common;
@@ -42,14 +45,7 @@ fn fet_table(log: &[&str], rows: Option<&[String]>) -> Output {
     if let Some(rows) = rows {
         write_lines(&rows_path, rows);
     }
-    Command::new("awk")
-        .arg("-f")
-        .arg(root().join("tb/char/fet_table.awk"))
-        .arg("corner=tt")
-        .arg(&log_path)
-        .arg(&rows_path)
-        .output()
-        .expect("awk starts")
+    Command::new("awk").arg("-f").arg(root().join("tb/char/fet_table.awk")).arg("corner=tt").arg(&log_path).arg(&rows_path).output().expect("awk starts")
 }
 
 fn passes(output: &Output) -> String {
@@ -185,4 +181,110 @@ fn passives_need_tt_and_one_clean_row_a_corner() {
     for (figures, why) in cases {
         fails(&passives_table(&[("tt", "27.000000", figures)]), why);
     }
+}
+
+/// The corner include of tt that the Makefile writes; a missing make, kit or rule fails.
+fn tt_models() -> PathBuf {
+    let output = Command::new("make").args(["--no-print-directory", "build/corners/tt.spice"]).current_dir(root()).output().expect("make starts");
+    assert!(output.status.success(), "make build/corners/tt.spice failed: {}{}", stdout(&output), stderr(&output));
+    root().join("build/corners/tt.spice")
+}
+
+const FINGERS: usize = 200;
+const FINGER_W_UM: f64 = 10.0;
+
+/// The deck of FINGERS fingers of nfet_g5v0d10v5, L = 0.5 um, fed `current` by an ideal source.
+/// It prints `measured NAME VALUE` lines.
+fn direct_deck(models: &Path, current: f64) -> String {
+    let mut deck = format!("{FINGERS} fingers of nfet_g5v0d10v5 against the device table\n\n.include {}\n\n", models.display());
+    deck += "* bias: an ideal current source into the drains, the gate servoed to hold VDS at 1 V\n";
+    deck += &format!("ibias 0 db {current:.9e}\nvtarget target 0 1\neservo gb 0 db target 1e4\n");
+    for finger in 1..=FINGERS {
+        deck += &format!("xb{finger} db gb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={FINGER_W_UM} l=0.5\n");
+    }
+    deck += "\n* measurement: the same fingers at the servo's gate voltage, the drain held at 1 V\n";
+    deck += "vd dm 0 1\nvg gm 0 0 ac 1\nhsense out 0 vd 1\n";
+    for finger in 1..=FINGERS {
+        deck += &format!("xm{finger} dm gm 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={FINGER_W_UM} l=0.5\n");
+    }
+    deck += r#"
+.control
+set num_threads=1
+set sqrnoise
+op
+let vgs = v(gb)
+let vds = v(db)
+echo measured vgs $&vgs
+echo measured vds $&vds
+alter vg dc = $&vgs
+alter ibias dc = 0
+op
+let id = abs(i(vd))
+echo measured id $&id
+ac lin 1 1k 1k
+let gm = abs(real(i(vd)))
+echo measured gm $&gm
+
+* The flicker term falls as a power of f and the white one is flat, so three decades give both.
+noise v(out) vg dec 1 10meg 1g
+setplot previous
+let s = onoise_spectrum
+let slope = ln((s[0] - s[1])/(s[1] - s[2]))/ln(10)
+let white = s[2] - (s[1] - s[2])/(10^slope - 1)
+echo measured slope $&slope
+echo measured white $&white
+quit 0
+.endc
+
+.end
+"#;
+    deck
+}
+
+fn near(name: &str, got: f64, want: f64, fraction: f64) {
+    assert!((got / want - 1.0).abs() <= fraction, "{name}: measured {got:e}, expected {want:e} within {} %", fraction * 100.0);
+}
+
+#[test]
+fn two_hundred_fingers_match_the_table_row_nearest_12_per_volt() {
+    let table = Table::load(&root().join("data/nfet_g5v0d10v5.csv")).unwrap();
+    let row = table
+        .rows
+        .iter()
+        .filter(|r| r.corner == "tt" && (r.l_um - 0.5).abs() < 1e-9)
+        .min_by(|a, b| (a.gm_id - 12.0).abs().total_cmp(&(b.gm_id - 12.0).abs()))
+        .expect("rows at tt and L = 0.5 um");
+    assert!((row.gm_id - 12.0).abs() < 0.5, "the row nearest 12 /V is at {} /V", row.gm_id);
+
+    // the reader gives the row itself at its own gm/Id
+    let point = table.at("tt", 0.5, row.gm_id).unwrap();
+    for (name, got, want) in
+        [("id", point.id_a_um, row.id_a_um), ("gm", point.gm_s_um, row.gm_s_um), ("white", point.sid_white_a2_hz_um, row.sid_white_a2_hz_um)]
+    {
+        near(name, got, want, 1e-12);
+    }
+
+    let width = FINGERS as f64 * FINGER_W_UM;
+    let current = row.id_a_um * width;
+    let scratch = Scratch::new("tables-direct");
+    let deck = scratch.join("direct.sp");
+    fs::write(&deck, direct_deck(&tt_models(), current)).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&deck).current_dir(&scratch.0).output().expect("ngspice starts");
+    let printed = stdout(&output);
+    assert!(output.status.success(), "ngspice exit {:?}: {printed}{}", output.status.code(), stderr(&output));
+
+    let mut measured = HashMap::new();
+    for line in printed.lines().filter(|l| l.starts_with("measured ")) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let value: f64 = fields.get(2).and_then(|v| v.parse().ok()).unwrap_or_else(|| panic!("not understood: {line:?}"));
+        measured.insert(fields[1].to_string(), value);
+    }
+    let get = |name: &str| *measured.get(name).unwrap_or_else(|| panic!("ngspice printed no {name}: {printed}"));
+
+    assert!((get("vds") - 1.0).abs() < 1e-3, "the servo left VDS at {} V", get("vds"));
+    near("gate voltage", get("vgs"), row.vgs_v, 1e-3);
+    near("drain current", get("id"), current, 1e-3);
+    near("flicker slope", get("slope"), row.flicker_slope, 0.01);
+    near("gm", get("gm"), row.gm_s_um * width, 0.02);
+    near("white drain noise", get("white"), row.sid_white_a2_hz_um * width, 0.02);
 }
