@@ -3,7 +3,6 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 BIN := target/release/wacstriptile
 
-include tb/corners.mk
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
 # the specification's corners and mismatch samples, read from the locked limits
@@ -26,9 +25,12 @@ LAYOUT_CHECKS := \
 	build/rarray_xhigh_12_ab_ring.gds --ring ptap --dummies 1 \
 	build/carray_mim_4_ring.gds --ring ptap
 
-.PHONY: all prims test implant-check layout-check signoff signoff-area spec-settings area clean
+.PHONY: all prims tables tables-check test implant-check layout-check signoff signoff-area spec-settings area clean
 
 all: prims
+
+include tb/corners.mk
+include tb/char/tables.mk
 
 $(BIN): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -48,6 +50,12 @@ test: prims signoff-area
 	$(CARGO) test --release --locked
 	IMPLANT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/implant
 	LAYOUT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/layout
+
+# the committed tables are rewritten from their decks and must come out unchanged
+tables-check:
+	rm -rf build/char
+	$(MAKE) --no-print-directory tables
+	git diff --exit-code --stat -- data || { echo "make tables changed data/; commit the tables with their decks"; exit 1; }
 
 implant-check: prims
 	$(PYTHON_EXE) scripts/implant_check.py $(CELLS:%=build/%.gds)

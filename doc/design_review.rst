@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of wacstriptile had one review before design work began, in three passes over the plan and the requirements, and a second review that read the plan and the specification. This table keeps each finding with the test or run that covers it. A finding whose part is not built yet stays open, and its case is on the pending list, ``signoff/pending``.
+The plan of wacstriptile had one review before design work began, in three passes over the plan and the requirements, a second review that read the plan and the specification, and a third that read the plan of the channel with short runs of single devices and small circuits. The findings are numbered on from one review to the next. This table keeps each finding with the test or run that covers it. A finding whose part is not built yet stays open, and its case is on the pending list, ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -83,8 +83,8 @@ Findings of the first review
      - The carray bench at tt in ``signoff run signoff/prims.toml``: the array reads 2.58 % above four times the model's 53.045 fF for a drawn 5 um plate, against the 5 % row, while the drawn area alone reads 5.74 % below the model.
      - covered
 
-Cases of the second review
---------------------------
+Findings of the second review
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -96,15 +96,15 @@ Cases of the second review
      - Fix
      - Covering test or run
      - Status
-   * - 1
+   * - 12
      - Every channel bench uses 50 pF, the top of the 20 to 50 pF strip range. With Cf = 1 pF the feedback factor rises from 1/53.6 at 50 pF to 1/23.6 at 20 pF, so the loop gain is 2.3 times higher on a short strip, and a CSA that is stable at 50 pF can ring or oscillate at 20 pF while every row passes.
      - high
-     - The pulse and linearity benches run at 20 pF as well as 50 pF on the extracted view at every corner and report the worse result, and a CSA loop-gain check at 20 pF is added.
-     - The channel's pulse and lin benches at 20 pF, and its loop-gain bench.
+     - The rows gain_20pf, tp_20pf and linearity_20pf run the pulse and linearity benches at 20 pF, and phase_margin holds the CSA loop to 45 degrees at 20 pF and 50 pF.
+     - Those four rows at every corner in the channel's sign-off run.
      - open, the channel is not built
-   * - 2
-     - The crosstalk rows compare peaks above baseline, but the CSA inverts, so coupling into a neighbour's input gives a negative pulse. 10 fF from channel 2's CSA output to channel 1's input moves channel 1's output by about 17 mV at 360 fC, 1.0 % of full scale, while the positive excursion reads about 0.05 %.
+   * - 13
+     - The crosstalk rows compared peaks above baseline, but the CSA inverts, so coupling into a neighbour's input gives a negative pulse. 10 fF from channel 2's CSA output to channel 1's input moves channel 1's output by about 17 mV at 360 fC, 1.0 % of full scale, while the positive excursion reads about 0.05 %.
      - medium
-     - Crosstalk is the largest absolute deviation from baseline on the neighbour over the whole transient, over channel 2's peak.
-     - The quad's crosstalk bench with a planted coupling capacitor of each sign.
+     - Crosstalk is the largest absolute deviation from the neighbour's baseline over the whole transient, over channel 2's peak. ``measure pulse`` prints it as ``excursion_mv`` with its sign.
+     - The quad's crosstalk bench with a 10 fF coupling capacitor planted once from channel 2's CSA output and once from its shaper output, which give pulses of opposite sign. The measure's own tests pick the larger of a dip and a bump in both orders.
      - open, the four-channel block is not built

@@ -16,6 +16,19 @@ The primitives are a current mirror, a guard ring, a resistor array and a capaci
 
 Each call writes `PREFIX.spice`, `PREFIX.gds` and `PREFIX.lef` and prints the cell's name, width, height, area and device count on one line (`--json` prints the same as one object). Without `-o` the prefix is `build/` and a name that carries the parameters. Bad input is refused with exit code 2 and one line that names the argument and what is allowed, and nothing is written. The reports in doc/ (Current mirror mir114, Guard ring, Resistor array rarray_xhigh_12_ab and Capacitor array carray_mim_4) describe the cells and their results, and Primitive areas gives their areas.
 
+## Sizing and measurement
+
+The channel is sized before it is drawn, from tables of the kit's 5 V FETs at each corner of the specification in data/. `make tables` writes them with the ngspice decks in tb/char, and each file says so on its first line.
+
+    wacstriptile size csa --cdet 50p --tp 100n --ibias 2m
+
+prints the input device, the feedback and pole-zero values, the shaper's R and C, the CSA's open-loop gain with the charge fraction at 20 pF and 50 pF, the predicted peaking time at each corner, and the ENC split into its terms. `--dev`, `--l`, `--corner` and `--json` choose the device, its length, the corner and the output form.
+
+    wacstriptile measure pulse RAW --node out --charge 144f --t0 1u
+    wacstriptile measure lin RAW --node out --first 1u --spacing 25u
+
+read an ngspice raw file, binary or ascii, and print `name = value` lines. `pulse` gives the baseline, peak, charge gain, peaking time, FW1%M and the largest deviation from the baseline with its sign. `lin` gives the gain and the worst deviation from the best-fit line over eleven charges from 0 to 360 fC. The noise study (Noise study of the channel, in doc/) chooses the input device and its values with these tables and with `.noise` runs of the benches in tb/study.
+
 ## Set-up
 
 The project needs Rust (cargo), GNU make, the SKY130 PDK in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, ngspice, Magic and Netgen, and the sign-off command `signoff`. Two commands set up and check a checkout.
