@@ -1,5 +1,6 @@
 CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
+STUDY_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 BIN := target/release/wacstriptile
 
@@ -31,6 +32,8 @@ all: prims
 
 include tb/corners.mk
 include tb/char/tables.mk
+include tb/study/study.mk
+include tb/study/stages.mk
 
 $(BIN): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -50,6 +53,7 @@ test: prims signoff-area
 	$(CARGO) test --release --locked
 	IMPLANT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/implant
 	LAYOUT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/layout
+	$(PYTHON_EXE) -m unittest discover -s tests/study
 
 # the committed tables are rewritten from their decks and must come out unchanged
 tables-check:
