@@ -20,10 +20,10 @@ pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 const TT: usize = 0;
 const SS: usize = 1;
 const FF: usize = 2;
-const DELAY_NAMES: [(&str, &str); 3] = [
-    ("delay_csa_tt", "delay_shaper_amplifier_tt"),
-    ("delay_csa_ss", "delay_shaper_amplifier_ss"),
-    ("delay_csa_ff", "delay_shaper_amplifier_ff"),
+const DELAY_NAMES: [[&str; 3]; 3] = [
+    ["delay_csa_tt", "delay_shaper_amplifier_tt", "delay_output_stage_tt"],
+    ["delay_csa_ss", "delay_shaper_amplifier_ss", "delay_output_stage_ss"],
+    ["delay_csa_ff", "delay_shaper_amplifier_ff", "delay_output_stage_ff"],
 ];
 
 const FINGER_WIDTH_UM: f64 = 10.0;
@@ -34,16 +34,38 @@ const FEEDBACK_RC: f64 = 5e-6;
 const TEST_C: f64 = 1e-12;
 /// Charge gain at the output, 4.7 mV/fC in V/C.
 const CHARGE_GAIN: f64 = 4.7e12;
-/// Shaper capacitor, Cs = C2; Cpz follows from the gain.
+/// Feedback capacitor of the shaper amplifier; Cpz follows from the gain.
 const SHAPER_C: f64 = 0.25e-12;
 
+// source follower between the CSA and the pole-zero network
+const FOLLOWER: MosKind = MosKind::Nfet5v;
+const FOLLOWER_CURRENT: f64 = 55e-6;
+const FOLLOWER_L_UM: f64 = 1.0;
+const FOLLOWER_GM_ID: f64 = 10.0;
+/// Body transconductance over gm of the follower, whose bulk sits on ground; an estimate.
+const FOLLOWER_GMB_OVER_GM: f64 = 0.2;
+
 // amplifier delays in the peaking time
-/// Drain junctions of the two cascodes at the CSA output, an estimate until extraction.
+/// Cascode drains and the follower's gate at the CSA output, an estimate until extraction.
 const CSA_OUTPUT_PARASITIC_C: f64 = 1e-12;
-const SHAPER_AMPLIFIER_GBW: f64 = 150e6;
-/// Input capacitance of the shaper amplifier at its virtual ground, an estimate.
-const SHAPER_AMPLIFIER_INPUT_C: f64 = 0.3e-12;
-const OUTPUT_STAGE_DELAY: f64 = 1e-9;
+/// A1's delay after the RC at tt, ss and ff, the midpoint of the 10 mV and 150 mV steps of the
+/// shaper_amp_pulse bench in "Stages after the preamplifier and the channel's current budget",
+/// section Shaper amplifier A1.
+const SHAPER_AMPLIFIER_DELAY: [f64; 3] = [11.05e-9, 14.35e-9, 8.9e-9];
+/// A1's RC peak over an ideal amplifier's at tt, ss and ff, from the same bench.
+const SHAPER_AMPLIFIER_PEAK_GAIN: [f64; 3] = [1.068, 1.082, 1.057];
+/// A1's noise referred to the preamplifier output at 1 MHz at tt, ss and ff, from the
+/// shaper_amp_loop bench of the same study. That bench drives the pole-zero network from an
+/// ideal source where sf_out now is, so the figure is the density at sf_out. It is taken as white
+/// near the shaper's band. The study's other point, 68 nV/rtHz at 100 kHz at tt, is 11.6 times
+/// the power of the 1 MHz point, more than 1/f alone, because the bench's network refers it with
+/// a gain that changes over the decade, so it gives no 1/f coefficient.
+const SHAPER_AMPLIFIER_NOISE: [f64; 3] = [20.1e-9, 21.7e-9, 19.2e-9];
+/// Output stage's delay on a 1.0 V pulse at tt, ss and ff, from the output_stage_pulse bench of
+/// the same study, section Output stage. The peaking time row is read at 144 fC, about 0.7 V at
+/// the output, which is nearer the 1.0 V pulse than the 2.12 V one. The stage keeps the pulse's
+/// peak within 0.2 %, so its delay enters the peaking time and not the peak.
+const OUTPUT_STAGE_DELAY: [f64; 3] = [7.0e-9, 8.0e-9, 6.7e-9];
 
 // cascodes and load, each carrying the input current
 const CASCODE_L_UM: f64 = 0.5;
@@ -273,7 +295,9 @@ pub struct Enc {
     pub rf: f64,
     pub load_drain: f64,
     pub load_gate: f64,
-    pub shaper: f64,
+    /// Rin, Rpz and Rs.
+    pub shaper_resistor: f64,
+    pub shaper_amplifier: f64,
 }
 
 impl Enc {
@@ -282,7 +306,7 @@ impl Enc {
     }
 
     pub fn total(&self) -> f64 {
-        [self.series_white, self.series_flicker, self.rf, self.load_drain, self.load_gate, self.shaper]
+        [self.series_white, self.series_flicker, self.rf, self.load_drain, self.load_gate, self.shaper_resistor, self.shaper_amplifier]
             .iter()
             .map(|e| e * e)
             .sum::<f64>()
@@ -297,6 +321,22 @@ pub struct Branch {
     pub load: Transistor,
     pub load_cascode: Transistor,
     pub diode: Transistor,
+    pub follower: Follower,
+}
+
+/// The source follower with its body effect.
+#[derive(Clone, Debug)]
+pub struct Follower {
+    pub device: Transistor,
+    pub gain: f64,
+    pub resistance: f64,
+}
+
+impl Follower {
+    fn new(device: Transistor) -> Follower {
+        let conductance = device.gm * (1.0 + FOLLOWER_GMB_OVER_GM) + device.gds;
+        Follower { gain: device.gm / conductance, resistance: 1.0 / conductance, device }
+    }
 }
 
 /// One input width with its shaper, peaking time and noise.
@@ -306,6 +346,7 @@ pub struct Design {
     /// The input device at tt, ss and ff, in the order of CORNERS.
     pub input: Vec<Transistor>,
     pub cpz: f64,
+    pub rin: f64,
     pub peak_fraction: f64,
     pub tau: f64,
     pub delays: Vec<Delays>,
@@ -335,6 +376,18 @@ pub fn size_csa(args: &CsaArguments) -> Result<Sizing> {
     let request = Request::parse(args)?;
     let kit = Kit::load(args.tables)?;
     let (scales, branch) = setup(&kit, &request, args)?;
+    // the CR-RC needs tau under Rf Cf, since Rpz / (Rpz + Rin + r_sf) = 1 - tau / (Rf Cf)
+    let longest_tau = (TP_WINDOW.0 + TP_WINDOW.1) * request.tp / (scales[SS].rc() + scales[FF].rc());
+    if longest_tau >= FEEDBACK_RC {
+        return Err(Error::argument(
+            "--tp",
+            args.tp,
+            format!(
+                "too long for the pole-zero network; the CR-RC's time constant before the amplifiers' delays, {:.4e} s, must stay under Rf Cf = {FEEDBACK_RC:e} s",
+                longest_tau
+            ),
+        ));
+    }
     let chosen = CORNERS.iter().position(|c| *c == request.corner).expect("a corner of the specification");
     let context = Context { request: &request, kit: &kit, branch: &branch, scales: scales.clone(), chosen };
     let (tabulated, designs) = designs(&context)?;
@@ -353,7 +406,11 @@ pub fn size_csa(args: &CsaArguments) -> Result<Sizing> {
         ));
     }
     let design = least_enc(designs, |d| d.enc.total()).ok_or_else(|| {
-        Error::argument("--tp", args.tp, "too short for the amplifiers' delays at every input width; give a longer peaking time")
+        Error::argument(
+            "--tp",
+            args.tp,
+            "too short for the amplifiers' delays at every input width (tau or Rin comes out negative); give a longer peaking time",
+        )
     })?;
     let rc = scales.iter().map(|s| s.rc()).collect();
     Ok(Sizing { request, branch, design, rc, scale: scales[chosen] })
@@ -431,6 +488,7 @@ fn branch(kit: &Kit, request: &Request) -> Result<Branch> {
         load: Transistor::at_gm_id(load_table, load_kind, corner, LOAD_L_UM, LOAD_GM_ID, request.ibias)?,
         load_cascode: Transistor::at_gm_id(load_table, load_kind, corner, CASCODE_L_UM, CASCODE_GM_ID, request.ibias)?,
         diode: Transistor::at_gm_id(kit.table(BIAS_DIODE), BIAS_DIODE, corner, BIAS_DIODE_L_UM, BIAS_DIODE_GM_ID, BIAS_DIODE_CURRENT)?,
+        follower: Follower::new(Transistor::at_gm_id(kit.table(FOLLOWER), FOLLOWER, corner, FOLLOWER_L_UM, FOLLOWER_GM_ID, FOLLOWER_CURRENT)?),
     })
 }
 
@@ -450,56 +508,52 @@ fn input_at(context: &Context, fingers: u32) -> Result<Option<Vec<Transistor>>> 
     Ok(Some(input))
 }
 
-/// Cpz for the charge gain with a share k of the CR-RC peak left after the delays.
-fn pole_zero_c(peak_fraction: f64) -> f64 {
-    CHARGE_GAIN * E * FEEDBACK_C * SHAPER_C / peak_fraction
+/// Cpz for the charge gain, G = (g_sf / Cf) (Cpz / Cs) (Rpz / (Rpz + Rin + r_sf)) (k / e), with
+/// a share k of the CR-RC peak left after the amplifiers. Since Rpz Cpz = Rf Cf = T and
+/// tau = Cpz ((Rin + r_sf) || Rpz), the divider Rpz / (Rpz + Rin + r_sf) is 1 - tau / T.
+fn pole_zero_c(follower_gain: f64, peak_fraction: f64, tau: f64) -> f64 {
+    CHARGE_GAIN * E * FEEDBACK_C * SHAPER_C / (follower_gain * peak_fraction * (1.0 - tau / FEEDBACK_RC))
 }
 
-fn delays(request: &Request, input: &Transistor, cpz: f64, scale: Scale) -> Delays {
+/// Rin that sets tau = Cpz ((Rin + r_sf) || Rpz).
+fn input_resistor(cpz: f64, tau: f64, follower_resistance: f64) -> f64 {
+    let rpz = FEEDBACK_RC / cpz;
+    tau * rpz / (FEEDBACK_RC - tau) - follower_resistance
+}
+
+fn delays(request: &Request, input: &Transistor, corner: usize, scale: Scale) -> Delays {
     let cf = FEEDBACK_C * scale.cap;
     let cin = request.cdet + input.cgg + TEST_C;
-    let cout = cpz * scale.cap + CSA_OUTPUT_PARASITIC_C;
-    let cs = SHAPER_C * scale.cap;
-    let beta = cs / (cs + cpz * scale.cap + SHAPER_AMPLIFIER_INPUT_C);
+    let cout = CSA_OUTPUT_PARASITIC_C;
     Delays {
         csa: (cin * cout + cf * (cin + cout)) / (input.gm * cf),
-        shaper_amplifier: 1.0 / (2.0 * PI * SHAPER_AMPLIFIER_GBW * beta),
-        output_stage: OUTPUT_STAGE_DELAY,
+        shaper_amplifier: SHAPER_AMPLIFIER_DELAY[corner],
+        output_stage: OUTPUT_STAGE_DELAY[corner],
     }
 }
 
-/// The shaper for one input width: Cpz, tau with equal tp margins at ss and ff, and the share of
-/// the peak that the delays leave, which sets Cpz in turn. None where tau comes out negative.
+/// The shaper for one input width: tau with equal tp margins at ss and ff, the share of the peak
+/// that the CSA's rise and A1 leave, and Cpz and Rin from them. None where tau or Rin comes out
+/// negative.
 fn design(context: &Context, fingers: u32, input: Vec<Transistor>) -> Option<Design> {
     let request = context.request;
-    let shaper = |peak_fraction: f64| {
-        let cpz = pole_zero_c(peak_fraction);
-        let delays: Vec<Delays> = input.iter().zip(&context.scales).map(|(device, &scale)| self::delays(request, device, cpz, scale)).collect();
-        let tau = ((TP_WINDOW.0 + TP_WINDOW.1) * request.tp - delays[SS].sum() - delays[FF].sum())
-            / (context.scales[SS].rc() + context.scales[FF].rc());
-        (cpz, delays, tau)
-    };
-    let mut peak_fraction = 1.0;
-    for _ in 0..100 {
-        let (_, delays, tau) = shaper(peak_fraction);
-        if tau <= 0.0 {
-            return None;
-        }
-        let chosen = delays[context.chosen];
-        let next = crrc_peak_fraction(context.scales[context.chosen].rc() * tau, &[chosen.csa, chosen.shaper_amplifier, chosen.output_stage]);
-        let settled = (next - peak_fraction).abs() < 1e-12;
-        peak_fraction = next;
-        if settled {
-            break;
-        }
-    }
-    let (cpz, delays, tau) = shaper(peak_fraction);
+    let delays: Vec<Delays> =
+        input.iter().zip(&context.scales).enumerate().map(|(corner, (device, &scale))| self::delays(request, device, corner, scale)).collect();
+    let tau = ((TP_WINDOW.0 + TP_WINDOW.1) * request.tp - delays[SS].sum() - delays[FF].sum()) / (context.scales[SS].rc() + context.scales[FF].rc());
     if tau <= 0.0 {
         return None;
     }
+    let chosen = context.chosen;
+    let peak_fraction = crrc_peak_fraction(context.scales[chosen].rc() * tau, &[delays[chosen].csa]) * SHAPER_AMPLIFIER_PEAK_GAIN[chosen];
+    let follower = &context.branch.follower;
+    let cpz = pole_zero_c(follower.gain, peak_fraction, tau);
+    let rin = input_resistor(cpz, tau, follower.resistance);
+    if rin <= 0.0 {
+        return None;
+    }
     let tp = delays.iter().zip(&context.scales).map(|(d, s)| s.rc() * tau + d.sum()).collect();
-    let enc = noise(context, &input[context.chosen], cpz, tau);
-    Some(Design { fingers, input, cpz, peak_fraction, tau, delays, tp, enc })
+    let enc = noise(context, &input[chosen], cpz, rin, tau);
+    Some(Design { fingers, input, cpz, rin, peak_fraction, tau, delays, tp, enc })
 }
 
 /// Peak of a CR-RC of time constant `tau` behind single poles `lags`, over the peak without them.
@@ -526,7 +580,7 @@ fn crrc_peak_fraction(tau: f64, lags: &[f64]) -> f64 {
 }
 
 /// The ENC terms at the chosen corner, with the passives at that corner.
-fn noise(context: &Context, input: &Transistor, cpz: f64, tau: f64) -> Enc {
+fn noise(context: &Context, input: &Transistor, cpz: f64, rin: f64, tau: f64) -> Enc {
     let request = context.request;
     let branch = context.branch;
     let scale = context.scales[context.chosen];
@@ -536,7 +590,9 @@ fn noise(context: &Context, input: &Transistor, cpz: f64, tau: f64) -> Enc {
     let rf = FEEDBACK_RC / FEEDBACK_C * scale.res;
     let cpz_corner = cpz * scale.cap;
     let rpz = FEEDBACK_RC / cpz * scale.res;
+    let rin = rin * scale.res;
     let rs = tau / (SHAPER_C * scale.cap);
+    let follower = &branch.follower;
     let ctot = request.cdet + input.cgg + cf + TEST_C;
     let fc = 1.0 / (2.0 * PI * tau);
     let gm2 = input.gm * input.gm;
@@ -544,6 +600,7 @@ fn noise(context: &Context, input: &Transistor, cpz: f64, tau: f64) -> Enc {
     let white = |sv: f64| SHAPE_WHITE * ctot * ctot * sv / tau;
     let flicker = |af: f64| SHAPE_FLICKER * ctot * ctot * af;
     let parallel = |si: f64| SHAPE_WHITE * si * tau;
+    let at_csa_output = |sv: f64| SHAPE_WHITE * cf * cf * sv / tau;
     let electrons = |enc2: f64| enc2.sqrt() / ELECTRON;
 
     let load = &branch.load;
@@ -556,13 +613,20 @@ fn noise(context: &Context, input: &Transistor, cpz: f64, tau: f64) -> Enc {
     let a2 = gate * filter_corner * filter_corner * (load.gm / input.gm).powi(2);
     let two_pi_ctot = 2.0 * PI * ctot;
 
+    // Rin in series with the network that sf_out drives, Rpz and Rs as currents at x and sin;
+    // Rs counts twice because its current reaches the output through one pole only
+    let rin_noise = at_csa_output(kt4 * rin / follower.gain.powi(2));
+    let shaper_currents = parallel(kt4 * (1.0 / rpz + 2.0 / rs)) * (cf / (follower.gain * cpz_corner)).powi(2);
+    let amplifier_noise = SHAPER_AMPLIFIER_NOISE[context.chosen];
+
     Enc {
         series_white: electrons(white(input.sid_white / gm2)),
         series_flicker: electrons(flicker(input.sid_flicker_at(fc) / gm2 * fc)),
         rf: electrons(parallel(kt4 / rf)),
         load_drain: electrons(white(load.sid_white / gm2) + flicker(load.sid_flicker_at(fc) / gm2 * fc)),
         load_gate: electrons(parallel(a2 * two_pi_ctot * two_pi_ctot)),
-        shaper: electrons(parallel(kt4 * (1.0 / rpz + 1.0 / rs)) * (cf / cpz_corner).powi(2)),
+        shaper_resistor: electrons(rin_noise + shaper_currents),
+        shaper_amplifier: electrons(at_csa_output((amplifier_noise / follower.gain).powi(2))),
     }
 }
 
@@ -614,16 +678,14 @@ impl Sizing {
     }
 
     /// Open-loop gain in the shaper's band: gm1 over the output conductance of both cascoded
-    /// sides, Rf and Rpz.
+    /// sides and Rf. The follower's gate takes no real current.
     pub fn open_loop_gain(&self) -> f64 {
         let input = self.chosen_input();
         let branch = &self.branch;
         let rf = FEEDBACK_RC / FEEDBACK_C * self.scale.res;
-        let rpz = FEEDBACK_RC / self.design.cpz * self.scale.res;
         let gout = input.gds * branch.cascode.gds / branch.cascode.gm
             + branch.load.gds * branch.load_cascode.gds / branch.load_cascode.gm
-            + 1.0 / rf
-            + 1.0 / rpz;
+            + 1.0 / rf;
         input.gm / gout
     }
 
@@ -645,6 +707,8 @@ impl Sizing {
         let pf = 1e12;
         let ns = 1e9;
         let megohm = 1e-6;
+        let kilohm = 1e-3;
+        let follower = &branch.follower;
         let gain = self.open_loop_gain();
         let enc = design.enc;
         let mut figures = vec![
@@ -667,6 +731,7 @@ impl Sizing {
             Number("rf", FEEDBACK_RC / FEEDBACK_C * megohm, "MOhm"),
             Number("cpz", design.cpz * pf, "pF"),
             Number("rpz", FEEDBACK_RC / design.cpz * megohm, "MOhm"),
+            Number("rin", design.rin * kilohm, "kOhm"),
             Number("cs", SHAPER_C * pf, "pF"),
             Number("rs", design.tau / SHAPER_C * megohm, "MOhm"),
             Number("cpz_over_cs", design.cpz / SHAPER_C, ""),
@@ -691,6 +756,14 @@ impl Sizing {
             Number("bias_mirror_ratio", request.ibias / BIAS_DIODE_CURRENT, ""),
             Number("bias_filter_r", BIAS_FILTER_R * megohm, "MOhm"),
             Number("bias_filter_c", BIAS_FILTER_C * pf, "pF"),
+            Text("follower_device", follower.device.device.to_string()),
+            Number("follower_id", follower.device.id * 1e6, "uA"),
+            Number("follower_w", follower.device.w_um, "um"),
+            Number("follower_l", follower.device.l_um, "um"),
+            Number("follower_gm_id", follower.device.gm_id, "/V"),
+            Number("follower_gm", follower.device.gm * 1e3, "mA/V"),
+            Number("g_sf", follower.gain, ""),
+            Number("r_sf", follower.resistance * kilohm, "kOhm"),
             Number("open_loop_gain", gain, ""),
             Number("open_loop_gain_min", OPEN_LOOP_GAIN_MIN, ""),
             Flag("open_loop_gain_ok", gain >= OPEN_LOOP_GAIN_MIN),
@@ -700,12 +773,12 @@ impl Sizing {
             Number("rc_factor_ss", self.rc[SS], ""),
             Number("rc_factor_ff", self.rc[FF], ""),
         ];
-        for ((csa, amplifier), delays) in DELAY_NAMES.into_iter().zip(&design.delays) {
+        for ([csa, amplifier, output_stage], delays) in DELAY_NAMES.into_iter().zip(&design.delays) {
             figures.push(Number(csa, delays.csa * ns, "ns"));
             figures.push(Number(amplifier, delays.shaper_amplifier * ns, "ns"));
+            figures.push(Number(output_stage, delays.output_stage * ns, "ns"));
         }
         figures.extend([
-            Number("delay_output_stage", OUTPUT_STAGE_DELAY * ns, "ns"),
             Number("tp_tt", design.tp[TT] * ns, "ns"),
             Number("tp_ss", design.tp[SS] * ns, "ns"),
             Number("tp_ff", design.tp[FF] * ns, "ns"),
@@ -713,13 +786,15 @@ impl Sizing {
             Number("tp_max", high * ns, "ns"),
             Number("margin_ss", (high - design.tp[SS]) * ns, "ns"),
             Number("margin_ff", (design.tp[FF] - low) * ns, "ns"),
+            Flag("tp_window_ok", design.tp.iter().all(|tp| (low..=high).contains(tp))),
             Number("enc_series_white", enc.series_white, "e-"),
             Number("enc_series_flicker", enc.series_flicker, "e-"),
             Number("enc_rf", enc.rf, "e-"),
             Number("enc_load_drain", enc.load_drain, "e-"),
             Number("enc_load_gate", enc.load_gate, "e-"),
             Number("enc_load", enc.load(), "e-"),
-            Number("enc_shaper", enc.shaper, "e-"),
+            Number("enc_shaper", enc.shaper_resistor, "e-"),
+            Number("enc_shaper_amplifier", enc.shaper_amplifier, "e-"),
             Number("enc_total", enc.total(), "e-"),
         ]);
         figures
@@ -824,12 +899,29 @@ mod tests {
     }
 
     #[test]
-    fn peak_fraction_settles_on_its_own_delays() {
-        let design = size_csa(&arguments(&cases("round"), "50p")).unwrap().design;
-        let delays = design.delays[TT];
-        let again = crrc_peak_fraction(design.tau, &[delays.csa, delays.shaper_amplifier, delays.output_stage]);
+    fn peak_fraction_from_the_csa_rise_and_the_shaper_amplifier() {
+        let sizing = size_csa(&arguments(&cases("round"), "50p")).unwrap();
+        let design = sizing.design;
+        let again = crrc_peak_fraction(design.tau, &[design.delays[TT].csa]) * SHAPER_AMPLIFIER_PEAK_GAIN[TT];
         assert!((again - design.peak_fraction).abs() < 1e-9);
-        assert!((design.cpz - CHARGE_GAIN * E * FEEDBACK_C * SHAPER_C / design.peak_fraction).abs() < 1e-24);
+        let follower = &sizing.branch.follower;
+        let divider = 1.0 - design.tau / FEEDBACK_RC;
+        assert!((design.cpz - CHARGE_GAIN * E * FEEDBACK_C * SHAPER_C / (follower.gain * design.peak_fraction * divider)).abs() < 1e-24);
+        // tau = Cpz ((Rin + r_sf) || Rpz) and the charge gain with Rpz / (Rpz + Rin + r_sf)
+        let (series, rpz) = (design.rin + follower.resistance, FEEDBACK_RC / design.cpz);
+        assert!((design.cpz * series * rpz / (series + rpz) - design.tau).abs() < 1e-9 * design.tau);
+        let gain = follower.gain / FEEDBACK_C * design.cpz / SHAPER_C * rpz / (rpz + series) * design.peak_fraction / E;
+        assert!((gain - CHARGE_GAIN).abs() < 1e-9 * CHARGE_GAIN, "{gain}");
+    }
+
+    #[test]
+    fn follower_gain_and_resistance() {
+        let sizing = size_csa(&arguments(&cases("round"), "50p")).unwrap();
+        let follower = &sizing.branch.follower;
+        // 27.5 um of nfet at 2 uA/um: gm 0.55 mS, gds 2.75 uS, gmb 0.11 mS
+        assert!((follower.device.gm - 0.55e-3).abs() < 1e-12);
+        assert!((follower.gain - 0.55e-3 / 0.66275e-3).abs() < 1e-9);
+        assert!((follower.resistance - 1.0 / 0.66275e-3).abs() < 1e-6);
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use std::f64::consts::{E, PI};
+use std::f64::consts::{E, FRAC_1_SQRT_2, PI, SQRT_2};
 use std::process::Output;
 
 use serde_json::{Map, Value};
@@ -44,6 +44,28 @@ fn near(name: &str, got: f64, want: f64, fraction: f64) {
     assert!((got - want).abs() <= fraction * want.abs(), "{name}: got {got}, hand calculation {want}");
 }
 
+/// The printed ENC terms more than 1 % away from their hand values, by name.
+fn terms_off(object: &Map<String, Value>, terms: &[(&str, f64)]) -> Vec<String> {
+    terms
+        .iter()
+        .filter(|(key, want)| (figure(object, key) - want).abs() > 0.01 * want.abs())
+        .map(|(key, _)| key.to_string())
+        .collect()
+}
+
+/// Peak of (t/tau) e^(1 - t/tau) behind one pole of time constant `lag`, in closed form.
+fn peak_behind_one_pole(tau: f64, lag: f64) -> f64 {
+    // A e^(-a t) - A e^(-b t) + C t e^(-b t) with a = 1/lag, b = 1/tau, times e
+    let (a, b) = (1.0 / lag, 1.0 / tau);
+    let big_a = (a / tau) / ((b - a) * (b - a));
+    let big_c = (a / tau) / (a - b);
+    let peak = (1..400_000)
+        .map(|n| n as f64 * 2.5e-12)
+        .map(|t| big_a * (-a * t).exp() - big_a * (-b * t).exp() + big_c * t * (-b * t).exp())
+        .fold(0.0, f64::max);
+    peak * E
+}
+
 #[test]
 fn enc_matches_a_hand_calculation() {
     let object = figures(&[]);
@@ -58,47 +80,57 @@ fn enc_matches_a_hand_calculation() {
     let ctot = (50.0 + 4.0 + 1.0 + 1.0) * 1e-12;
     near("ctot", figure(&object, "ctot_pf") * 1e-12, ctot, 1e-9);
 
-    // Cpz / Cs = 4.7 mV/fC x e x Cf / k with Cs = 0.25 pF; k comes from the pulse model
-    let k = figure(&object, "peak_fraction");
-    assert!(k > 0.85 && k < 1.0, "{k}");
-    let cpz = 4.7e12 * E * 1e-12 * 0.25e-12 / k;
-    near("cpz", figure(&object, "cpz_pf") * 1e-12, cpz, 1e-6);
-    near("rpz", figure(&object, "rpz_megohm") * 1e6, 5e-6 / cpz, 1e-6);
+    // follower: 55 uA in nfet at L = 1 um and 2 uA/um, 27.5 um, gm 0.55 mS, gds 2.75 uS, gmb 0.2 gm
+    let conductance = 0.55e-3 * 1.2 + 2.75e-6;
+    let (g_sf, r_sf) = (0.55e-3 / conductance, 1.0 / conductance);
+    near("g_sf", figure(&object, "g_sf"), g_sf, 1e-6);
+    near("r_sf", figure(&object, "r_sf_kohm") * 1e3, r_sf, 1e-6);
+    near("g_sf by hand", g_sf, 0.8299, 1e-4);
 
-    // delays: the CSA with Cin = 50 pF + Cgg + 1 pF and Cout = Cpz + 1 pF, the shaper amplifier at
-    // 150 MHz with beta = Cs / (Cs + Cpz + 0.3 pF), the output stage 1 ns; MIM x1.1 at ss, x0.9 at ff
-    let delay = |gm: f64, cgg: f64, cap: f64| {
-        let (cin, cout, cf) = (50e-12 + cgg + 1e-12, cpz * cap + 1e-12, 1e-12 * cap);
-        let beta = 0.25e-12 * cap / (0.25e-12 * cap + cpz * cap + 0.3e-12);
-        (cin * cout + cf * (cin + cout)) / (gm * cf) + 1.0 / (2.0 * PI * 150e6 * beta) + 1e-9
+    // delays: the CSA with Cin = 50 pF + Cgg + 1 pF and Cout = 1 pF, A1 and the output stage as
+    // the stages study measured them; MIM x1.1 at ss, x0.9 at ff
+    let csa = |gm: f64, cgg: f64, cap: f64| {
+        let (cin, cout, cf) = (50e-12 + cgg + 1e-12, 1e-12, 1e-12 * cap);
+        (cin * cout + cf * (cin + cout)) / (gm * cf)
     };
-    let d_ss = delay(16e-3, 4.4e-12, 1.1);
-    let d_ff = delay(24e-3, 3.8e-12, 0.9);
+    let csa_tt = csa(20e-3, 4e-12, 1.0);
+    let d_ss = csa(16e-3, 4.4e-12, 1.1) + 14.35e-9 + 8.0e-9;
+    let d_ff = csa(24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9;
+    near("delay_csa_tt", figure(&object, "delay_csa_tt_ns") * 1e-9, csa_tt, 1e-6);
     let (rc_ss, rc_ff) = (1.05 * 1.1, 0.95 * 0.9);
     // 125 ns - (rc_ss tau + d_ss) = (rc_ff tau + d_ff) - 75 ns
     let tau = (200e-9 - d_ss - d_ff) / (rc_ss + rc_ff);
     near("tau", figure(&object, "tau_ns") * 1e-9, tau, 1e-6);
+    near("tp_tt", figure(&object, "tp_tt_ns") * 1e-9, tau + csa_tt + 11.05e-9 + 7.0e-9, 1e-6);
     near("tp_ss", figure(&object, "tp_ss_ns") * 1e-9, rc_ss * tau + d_ss, 1e-6);
     near("tp_ff", figure(&object, "tp_ff_ns") * 1e-9, rc_ff * tau + d_ff, 1e-6);
     near("rs", figure(&object, "rs_megohm") * 1e6, tau / 0.25e-12, 1e-6);
     let fc = 1.0 / (2.0 * PI * tau);
 
+    // k: the CR-RC behind the CSA's rise, times A1's peak over an ideal amplifier, 1.068 at tt
+    let k = peak_behind_one_pole(tau, csa_tt) * 1.068;
+    near("peak_fraction", figure(&object, "peak_fraction"), k, 1e-5);
+    // Cpz from 4.7 mV/fC = (g_sf / Cf) (Cpz / Cs) (1 - tau / Rf Cf) (k / e), Cs = 0.25 pF
+    let cpz = 4.7e12 * E * 1e-12 * 0.25e-12 / (g_sf * k * (1.0 - tau / 5e-6));
+    let rpz = 5e-6 / cpz;
+    near("cpz", figure(&object, "cpz_pf") * 1e-12, cpz, 1e-5);
+    near("rpz", figure(&object, "rpz_megohm") * 1e6, rpz, 1e-5);
+    // Rin from tau = Cpz ((Rin + r_sf) || Rpz)
+    let rin = 1.0 / (cpz / tau - 1.0 / rpz) - r_sf;
+    near("rin", figure(&object, "rin_kohm") * 1e3, rin, 1e-5);
+
     // series white: Sid = 1.6e-25 x 2000 = 3.2e-22 A2/Hz, Sv = 3.2e-22 / (20 mS)^2 = 8e-19 V2/Hz
     let white = (E * E / 8.0 * ctot * ctot * 8e-19 / tau).sqrt() / q;
-    near("series white", figure(&object, "enc_series_white_e"), white, 0.01);
     // series 1/f: 2e-25 x 2000 = 4e-22 A2/Hz at 1 MHz, slope 1, Af = 4e-22 x 1e6 / (20 mS)^2 = 1e-12 V2,
     // (e^2/2) (56 pF)^2 1e-12 = 1.1586e-32 C2, 671.8 e-
     let flicker = (E * E / 2.0 * ctot * ctot * 1e-12).sqrt() / q;
     near("series 1/f by hand", flicker, 671.8, 1e-3);
-    near("series 1/f", figure(&object, "enc_series_flicker_e"), flicker, 0.01);
     // Rf = 5 us / 1 pF = 5 MOhm
     let rf = (E * E / 8.0 * kt4 / 5e6 * tau).sqrt() / q;
-    near("Rf", figure(&object, "enc_rf_e"), rf, 0.01);
     // load: 1000 um of nfet at 2 uA/um, 12 mS; Sid 1e-22 A2/Hz white and 1e-21 A2/Hz at 1 MHz with
     // slope 0.8, so Af = 1e-21 (1 MHz / fc)^0.8 fc / gm1^2 at fc = 1 / (2 pi tau)
     let load_af = 1e-21 * (1e6 / fc).powf(0.8) * fc / (gm1 * gm1);
     let drain = (E * E / 8.0 * ctot * ctot * (1e-22 / (gm1 * gm1)) / tau + E * E / 2.0 * ctot * ctot * load_af).sqrt() / q;
-    near("load drain", figure(&object, "enc_load_drain_e"), drain, 0.01);
     // load gate: the diode is 20 um of pfet at 0.5 uA/um, 80 uS, Sid 8e-25 A2/Hz white and 2e-24 A2/Hz
     // at 1 MHz; with 4kT x 12 MOhm it is filtered above fb = 1 / (2 pi 12 MOhm 12 pF) = 1105 Hz
     let gate = (8e-25 + 2e-24 * 1e6 / fc) / (80e-6 * 80e-6) + kt4 * 12e6;
@@ -106,16 +138,41 @@ fn enc_matches_a_hand_calculation() {
     near("fb", fb, 1105.2, 1e-3);
     let a2 = gate * fb * fb * (12e-3 / gm1).powi(2);
     let load_gate = (E * E / 8.0 * a2 * (2.0 * PI * ctot).powi(2) * tau).sqrt() / q;
-    near("load gate", figure(&object, "enc_load_gate_e"), load_gate, 0.01);
-    near("load", figure(&object, "enc_load_e"), drain.hypot(load_gate), 0.01);
-    // shaper input: 4kT (1/Rpz + 1/Rs) at the virtual ground, referred to the input by Cf / Cpz
-    let shaper = (E * E / 8.0 * kt4 * (cpz / 5e-6 + 0.25e-12 / tau) * (1e-12 / cpz).powi(2) * tau).sqrt() / q;
-    near("shaper", figure(&object, "enc_shaper_e"), shaper, 0.01);
-    let total = [white, flicker, rf, drain, load_gate, shaper].iter().map(|e| e * e).sum::<f64>().sqrt();
-    near("total", figure(&object, "enc_total_e"), total, 0.01);
+    // shaper input resistor: 4kT Rin / g_sf^2 at csa_out seen through Cf, and 4kT (1/Rpz + 2/Rs)
+    // at x and sin referred to the input by Cf / (g_sf Cpz)
+    let rs = tau / 0.25e-12;
+    let shaper = (E * E / 8.0 * 1e-24 * kt4 * rin / (g_sf * g_sf) / tau
+        + E * E / 8.0 * kt4 * (1.0 / rpz + 2.0 / rs) * (1e-12 / (g_sf * cpz)).powi(2) * tau)
+        .sqrt()
+        / q;
+    // shaper amplifier: 20.1 nV/rtHz at sf_out's place at tt, white, seen through Cf / g_sf
+    let amplifier = (E * E / 8.0 * (1e-12 / g_sf * 20.1e-9).powi(2) / tau).sqrt() / q;
 
-    // open-loop gain: 20 mS over 20 uS x 20 uS / 20 mS + 10 uS x 40 uS / 20 mS + 1/Rf + 1/Rpz
-    let gout = 20e-6 * 20e-6 / 20e-3 + 10e-6 * 40e-6 / 20e-3 + 1.0 / 5e6 + cpz / 5e-6;
+    let terms = [
+        ("enc_series_white_e", white),
+        ("enc_series_flicker_e", flicker),
+        ("enc_rf_e", rf),
+        ("enc_load_drain_e", drain),
+        ("enc_load_gate_e", load_gate),
+        ("enc_load_e", drain.hypot(load_gate)),
+        ("enc_shaper_e", shaper),
+        ("enc_shaper_amplifier_e", amplifier),
+        ("enc_total_e", [white, flicker, rf, drain, load_gate, shaper, amplifier].iter().map(|e| e * e).sum::<f64>().sqrt()),
+    ];
+    let off = terms_off(&object, &terms);
+    assert!(off.is_empty(), "more than 1 % from the hand calculation: {off:?} in {object:?}");
+    // a factor of 2 in any one term, in ENC or in ENC^2, fails the check by that term alone;
+    // the total would miss it for the small terms, so each term is held on its own
+    for (index, (key, _)) in terms.iter().enumerate() {
+        for factor in [2.0, 0.5, SQRT_2, FRAC_1_SQRT_2] {
+            let mut wrong = terms;
+            wrong[index].1 *= factor;
+            assert_eq!(terms_off(&object, &wrong), vec![key.to_string()], "{key} x {factor}");
+        }
+    }
+
+    // open-loop gain: 20 mS over 20 uS x 20 uS / 20 mS + 10 uS x 40 uS / 20 mS + 1/Rf
+    let gout = 20e-6 * 20e-6 / 20e-3 + 10e-6 * 40e-6 / 20e-3 + 1.0 / 5e6;
     let gain = gm1 / gout;
     near("open-loop gain", figure(&object, "open_loop_gain"), gain, 0.01);
     assert_eq!(object.get("open_loop_gain_ok"), Some(&Value::Bool(true)));
@@ -137,6 +194,20 @@ fn margins_are_equal_at_ss_and_ff() {
 }
 
 #[test]
+fn peaking_time_window_flag_follows_the_margins() {
+    // the spread table's RC of 1.3225 at ss and 0.7225 at ff and the amplifiers' delays leave
+    // equal margins that cross zero near 72 ns
+    let spread = "tests/cases/sizing/spread";
+    for (tp, inside) in [("71.5n", true), ("72.5n", false), ("100n", false)] {
+        let object = figures(&[("--tables", spread), ("--tp", tp)]);
+        let (ss, ff) = (figure(&object, "margin_ss_ns"), figure(&object, "margin_ff_ns"));
+        assert!((ss - ff).abs() < 1e-6 && (ss > 0.0) == inside, "{tp}: margin at ss {ss} ns, at ff {ff} ns");
+        assert_eq!(object.get("tp_window_ok"), Some(&Value::Bool(inside)), "{tp}");
+    }
+    assert_eq!(figures(&[]).get("tp_window_ok"), Some(&Value::Bool(true)));
+}
+
+#[test]
 fn prints_one_line_per_figure() {
     let output = size(&[], &[]);
     assert!(output.status.success(), "{}", stderr(&output));
@@ -148,7 +219,7 @@ fn prints_one_line_per_figure() {
         assert!(name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_'), "{line}");
         assert!(!value.is_empty() && value.split(' ').count() <= 2, "{line}");
     }
-    for term in ["series_white", "series_flicker", "rf", "load_drain", "load_gate", "load", "shaper", "total"] {
+    for term in ["series_white", "series_flicker", "rf", "load_drain", "load_gate", "load", "shaper", "shaper_amplifier", "total"] {
         assert!(printed.lines().any(|l| l.starts_with(&format!("enc_{term} = ")) && l.ends_with(" e-")), "enc_{term}");
         figure(&object, &format!("enc_{term}_e"));
     }
@@ -156,7 +227,7 @@ fn prints_one_line_per_figure() {
 
 #[test]
 fn bad_input_is_refused() {
-    let cases: [BadCase; 12] = [
+    let cases: [BadCase; 14] = [
         (&[("--cdet", "0")], "--cdet", "positive capacitance"),
         (&[("--tp", "-1n")], "--tp", "positive time"),
         (&[("--ibias", "2x")], "--ibias", "not a number"),
@@ -169,6 +240,10 @@ fn bad_input_is_refused() {
         (&[("--ibias", "2.005m")], "--ibias", "no input width of 100 to 300 fingers"),
         (&[("--ibias", "1.995m")], "--ibias", "no input width of 100 to 300 fingers"),
         (&[("--tp", "30n")], "--tp", "too short for the amplifiers' delays"),
+        // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 31.7 ns on the round table
+        (&[("--tp", "31.6n")], "--tp", "too short for the amplifiers' delays"),
+        // tau before the delays, 2 tp / (1.155 + 0.855), reaches Rf Cf = 5 us at 5.025 us
+        (&[("--tp", "5.026u")], "--tp", "too long for the pole-zero network"),
         (&[("--cdet", "")], "--cdet", "not a number"),
     ];
     let mut failures = Vec::new();
@@ -180,6 +255,9 @@ fn bad_input_is_refused() {
     assert!(failures.is_empty(), "{}", failures.join("\n"));
     for ibias in ["2.003m", "1.997m"] {
         assert_eq!(figure(&figures(&[("--ibias", ibias)]), "fingers"), 200.0, "{ibias}");
+    }
+    for tp in ["31.8n", "5.024u"] {
+        assert!(figure(&figures(&[("--tp", tp)]), "rin_kohm") > 0.0, "{tp}");
     }
 }
 
