@@ -20,8 +20,8 @@ Findings of the first review
      - A 2 mA load mirrored 1:200 from a 10 uA PMOS diode adds about 4500 e- at the input, against the 3100 e- ENC row, and the Rust estimate of the input FET and Rf alone reads under half of the .noise figure.
      - high
      - An RC filter of 10 to 16 MOhm and 10 to 15 pF on each bias gate line of the signal path, unequal Rf and Rpz unit counts, and the load, filter and shaper-resistor terms in the estimate.
-     - .noise at tt on the channel's schematic with each device's share, the load mirror under 500 e-, then the enc and enc_estimate rows over 40 samples.
-     - open, the channel is not built
+     - .noise at tt on the channel's schematic with each device's share, the load mirror under 500 e-, then the enc and enc_estimate rows over 40 samples. In the CSA study (``make study-csa``, runs chosen_mirror and chosen_tt) the 1:200 load mirror without a filter gives 1343 e- from its gate and 1583 e- in all, and with a 13.27 MOhm, 12.36 pF filter the mirror's share is 405 e- and the total 839 e-. The noise study's estimate carries the load, filter and shaper-resistor terms.
+     - covered in the study, open for the channel
    * - 2
      - Magic joins every ptap outside a deep n-well into one substrate net, so a ptap ring's own port extracts on the inner cell's substrate net and LVS fails on every ringed cell.
      - high
@@ -32,8 +32,8 @@ Findings of the first review
      - An NMOS follower from 3.3 V stops near 2.1 V, so the 360 fC peak clips about 0.3 V low, 17 % of full scale against the 1 % linearity row.
      - high
      - A class-AB output buffer whose input range covers 0.6 to 2.6 V at about 0.35 mA, and a current budget per branch.
-     - The lin bench at tt with the 360 fC peak set against the buffer's range.
-     - open, the channel is not built
+     - The lin bench at tt with the 360 fC peak set against the buffer's range. The stages study's class-AB follower (``make study-stages``) covers 0.6 to 2.75 V within 0.9 mV at every corner at 160 uA quiescent, and finding 18 holds its range at ss.
+     - covered in the study, open for the channel
    * - 4
      - The channel bench pushed 10 uA into IBIAS while the bias block sinks it, so a channel built to one breaks on the other.
      - high
@@ -108,3 +108,47 @@ Findings of the second review
      - Crosstalk is the largest absolute deviation from the neighbour's baseline over the whole transient, over channel 2's peak. ``measure pulse`` prints it as ``excursion_mv`` with its sign.
      - The quad's crosstalk bench with a 10 fF coupling capacitor planted once from channel 2's CSA output and once from its shaper output, which give pulses of opposite sign. The measure's own tests pick the larger of a dip and a bump in both orders.
      - open, the four-channel block is not built
+
+Findings of the review of the channel's plan
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 14
+     - A plain beta multiplier set to 10.3 uA at tt gives 12.8 uA at ss and 70 C, so ss and not ff is the reference's high corner, and four 2.5 mA channels would draw 12.5 mA there against the quad's 12.2 mA.
+     - high
+     - The reference holds its outputs within 18 % of nominal at ss, and the quad's supply row is read at ss. The channel's own budget is 2.5 mA at tt and under 2.6 mA at every corner on an ideal 10 uA.
+     - The channel's operating point in the stages study (``make study-stages``, bench channel_dc) draws 2.358, 2.352 and 2.377 mA at tt, ss and ff on an ideal 10 uA. The reference's spread at ss and the quad's operating point there are still to run.
+     - open, the reference is not built
+   * - 15
+     - An RC-filtered load gate follows the output through the load's gate-drain capacitance, so the load acts as a conductance of about 250 uS in the shaper's band, the CSA's open-loop gain falls to about 110, and a channel centred at tt fails gain_20pf at ff.
+     - high
+     - A cascoded load and an open-loop gain of at least 1000 in the shaper's band, which ``size csa`` reports with the charge fraction at 20 pF and 50 pF.
+     - The CSA study's loop bench (``make study-csa``) gives 1270, 1114 and 1255 at tt, ss and ff with the filtered, cascoded load, and charge fractions of 0.980 at 20 pF and 0.958 at 50 pF. ``size csa`` prints open_loop_gain and both fractions. The rows gain and gain_20pf at every corner are still to run.
+     - covered in the study, open for the channel
+   * - 16
+     - RC is 1.14 of nominal at ss and 0.84 at ff, and the amplifiers' delays come on top, so an RC of 100 ns peaks near 125 ns at ss.
+     - high
+     - RC is sized from the predicted peaking time, with the amplifiers' delays, at equal margin inside 75 to 125 ns at ss and ff.
+     - ``size csa`` sizes tau that way from the passives' ratios in data/ and the delays that the stages study measured. The kit's models under ngspice give a wider spread than the finding assumed, since the xhigh_po model's temperature coefficient is not applied (its body is an equation resistor), so RC is 1.33 of nominal at ss and 0.73 at ff with 5 um MIM plates. The predicted margins are then below zero, as the noise study records. The tp row at ss and ff is still to run.
+     - open, the predicted margin is negative
+   * - 17
+     - signoff supplies the cell and drops a deck's own copy, and a plain deck can load an inner net but not cut it, so a loop deck would measure a hand-made copy or not run.
+     - high
+     - A command bench with ``cell = "csa"`` whose script splits the amplifier output net of the signed-off netlist and inserts Tian's probe. The generator gives that net a fixed name.
+     - The script against a two-pole loop of known phase margin, then the phase_margin row.
+     - open, the channel is not built
+   * - 18
+     - Cf is 11.75 % low at ff, so 360 fC gives 1.92 V, and the gain row allows 2.12 V, so on a 0.9 V baseline the peak would reach 2.82 V, beyond the planned 2.6 V.
+     - high
+     - A 0.6 V baseline and a class-AB output stage with common-source output devices that reaches 2.75 V at ss and 70 C.
+     - The stages study's output stage (``make study-stages``, benches output_stage_dc and output_stage_pulse) gives 2.7491 V for 2.75 V in at ss and 70 C, a largest DC error of 0.89 mV over 0.6 to 2.75 V, and 0.10 % deviation of the pulse peaks from their line over 0.6 to 2.72 V. The linearity row at ff on the channel is still to run.
+     - covered in the study, open for the channel
