@@ -22,6 +22,11 @@ vgnfet3 gnfet3 0 0 ac 1
 xnfet3 dnfet3 gnfet3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 hnfet3 outnfet3 0 vdnfet3 1
 
+vdnfet4 dnfet4 0 1
+vgnfet4 gnfet4 0 0 ac 1
+xnfet4 dnfet4 gnfet4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+hnfet4 outnfet4 0 vdnfet4 1
+
 vdpfet1 dpfet1 0 -1
 vgpfet1 gpfet1 0 0 ac 1
 xpfet1 dpfet1 gpfet1 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5
@@ -37,6 +42,11 @@ vgpfet3 gpfet3 0 0 ac 1
 xpfet3 dpfet3 gpfet3 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 hpfet3 outpfet3 0 vdpfet3 1
 
+vdpfet4 dpfet4 0 -1
+vgpfet4 gpfet4 0 0 ac 1
+xpfet4 dpfet4 gpfet4 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8
+hpfet4 outpfet4 0 vdpfet4 1
+
 .control
 set num_threads=1
 set sqrnoise
@@ -46,10 +56,10 @@ set numdgt=12
 
 * gate grid, the lowest |VGS| searched for the gm/Id peak and the rows' gm/Id span
 let vstart = 0.3
-let vend = 2
+let vend = 3
 let vstep = 0.006
 let gmid_high = 20
-let gmid_low = 4
+let gmid_low = 1.5
 * Rows begin 0.25 /V below the gm/Id peak where the peak is under 20 /V, since on the
 * weak-inversion plateau gm/Id hardly moves while Id grows tenfold.
 let below_peak = 0.25
@@ -67,7 +77,7 @@ foreach dev nfet pfet
   let t_white = t_l
   let t_flicker = t_l
   let t_slope = t_l
-  foreach k 1 2 3
+  foreach k 1 2 3 4
     set m = m.x{$dev}{$k}.msky130_fd_pr__{$dev}_g5v0d10v5
     set vg = vg{$dev}{$k}
     set vd = vd{$dev}{$k}
@@ -92,7 +102,7 @@ foreach dev nfet pfet
     destroy all
     let points = length(grid_vgs)
 
-    * peak of gm/Id, leaving out the sweep's ends, and one point past the first below 4 /V
+    * peak of gm/Id, leaving out the sweep's ends, and one point past the first below 1.5 /V
     let peak = 1
     let j = 1
     while j < points - 1
@@ -111,17 +121,24 @@ foreach dev nfet pfet
     end
     let last = last + 1
 
-    * the last point at or above the top, then one more above it
+    * Rows run back from the low end while gm/Id rises, to the first point at or above the
+    * top and one more above it. The 8 um nfet's gm/Id dips and rises again in weak inversion
+    * below the top, so its rows begin one point past the top of that second hump, where the
+    * grid's gm/Id and the AC one no longer disagree on which point is higher.
     let top = grid_gmid[peak] - below_peak
     if top > gmid_high
       let top = gmid_high
     end
-    let first = peak
-    while grid_gmid[first + 1] >= top
-      let first = first + 1
-    end
-    if first > peak
+    let first = last
+    while first > peak and grid_gmid[first - 1] > grid_gmid[first] and grid_gmid[first] < top
       let first = first - 1
+    end
+    if grid_gmid[first] < top
+      let first = first + 1
+    else
+      if first > peak
+        let first = first - 1
+      end
     end
 
     let j = first
@@ -162,17 +179,20 @@ foreach dev nfet pfet
       alter @{$vd}[acmag] = 0
 
       * The white density is the total less the model's flicker term, which must be flat
-      * from 30 kHz to 30 MHz. The flicker fit spans 300 kHz to 3 MHz. It takes the flicker
+      * from 30 kHz to 3 MHz. The flicker fit spans 300 kHz to 3 MHz. It takes the flicker
       * term itself, which is the total less the white part, since a difference of the two
       * loses all precision where flicker is 1e-5 of the white density.
-      noise v(out{$dev}{$k}) $vg dec 10 30k 30meg 1
+      * Stop the band at 3 MHz, since above it the body resistors' noise, which reaches the
+      * drain through the drain junction, rises as f^2, by up to 4 % of the white density at
+      * 30 MHz in a weakly inverted finger of L = 8 um.
+      noise v(out{$dev}{$k}) $vg dec 10 30k 3meg 1
       setplot previous
       let flicker = onoise.{$m}.1overf
       let white = onoise_spectrum - flicker
       let row_white = mean(white)
       let spread = (vecmax(white) - vecmin(white))/row_white
       if spread > 1e-3
-        echo error: $dev l $&finger_l vgs $&vset white drain noise varies by $&spread from 30 kHz to 30 MHz
+        echo error: $dev l $&finger_l vgs $&vset white drain noise varies by $&spread from 30 kHz to 3 MHz
         quit 1
       end
       if abs(frequency[10]/3e5 - 1) > 1e-9 or abs(frequency[20]/3e6 - 1) > 1e-9

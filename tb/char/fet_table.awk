@@ -10,23 +10,23 @@ function number(text) {
     return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
 }
 
-# the end of one length's rows, which must reach below 4 /V
+# the end of one length's rows, which must reach below 1.5 /V
 function close_length() {
     if (rows_in_length == 0)
         return
     if (rows_in_length < 20)
         fail(sprintf("only %d rows at L = %g um", rows_in_length, length_um))
-    if (last_gm_id > 4)
-        fail(sprintf("the rows at L = %g um stop at gm/Id %.3f, above 4 /V", length_um, last_gm_id))
+    if (last_gm_id > 1.5)
+        fail(sprintf("the rows at L = %g um stop at gm/Id %.3f, above 1.5 /V", length_um, last_gm_id))
     lengths_seen++
     rows_in_length = 0
 }
 
-# the end of one corner's rows, which must hold the three lengths
+# the end of one corner's rows, which must hold the four lengths
 function close_rows() {
     close_length()
-    if (lengths_seen != 3)
-        fail(sprintf("%d lengths in %s, 3 expected", lengths_seen, rows_file))
+    if (lengths_seen != 4)
+        fail(sprintf("%d lengths in %s, 4 expected", lengths_seen, rows_file))
 }
 
 BEGIN {
