@@ -113,6 +113,9 @@ struct CsaArgs {
     /// Folder of the device tables and passives.csv.
     #[arg(long, default_value = sizing::DEFAULT_TABLES)]
     tables: PathBuf,
+    /// Input finger count, 100 to 300; without it the count of least ENC is chosen.
+    #[arg(long, allow_hyphen_values = true)]
+    fingers: Option<String>,
     /// Print the figures as one JSON object.
     #[arg(long)]
     json: bool,
@@ -264,6 +267,7 @@ fn run(cli: Cli) -> Result<String> {
                 l: &args.l,
                 corner: &args.corner,
                 tables: &args.tables,
+                fingers: args.fingers.as_deref(),
             };
             Ok(sizing::size_csa(&arguments)?.report(args.json))
         }

@@ -67,19 +67,22 @@ const SHAPER_AMPLIFIER_NOISE: [f64; 3] = [20.1e-9, 21.7e-9, 19.2e-9];
 /// peak within 0.2 %, so its delay enters the peaking time and not the peak.
 const OUTPUT_STAGE_DELAY: [f64; 3] = [7.0e-9, 8.0e-9, 6.7e-9];
 
-// cascodes and load, each carrying the input current
-const CASCODE_L_UM: f64 = 0.5;
-const CASCODE_GM_ID: f64 = 10.0;
-const LOAD_L_UM: f64 = 2.0;
-const LOAD_GM_ID: f64 = 6.0;
+// cascodes of the noise study's chosen design, each carrying the input current
+const CASCODE_FINGERS: u32 = 200;
+const CASCODE_L_UM: f64 = 1.0;
+const LOAD_CASCODE_FINGERS: u32 = 40;
+const LOAD_CASCODE_L_UM: f64 = 0.5;
+/// Length and gm/Id of the load current source. The CSA noise study chose 200 units of 2/8 um
+/// at gm/Id 1.98 for 2 mA, a long device at low gm/Id whose drain noise is small against the
+/// input's gm.
+const LOAD_L_UM: f64 = 8.0;
+const LOAD_GM_ID: f64 = 2.0;
 
-// bias line of the load's gate
-const BIAS_DIODE: MosKind = MosKind::Pfet5v;
+/// The load's gate: one unit of the load's device at its length and gm/Id, so that the load
+/// mirrors it, and the RC filter of the noise study's chosen design, a corner near 970 Hz.
 const BIAS_DIODE_CURRENT: f64 = 10e-6;
-const BIAS_DIODE_L_UM: f64 = 1.0;
-const BIAS_DIODE_GM_ID: f64 = 8.0;
-const BIAS_FILTER_R: f64 = 12e6;
-const BIAS_FILTER_C: f64 = 12e-12;
+const BIAS_FILTER_R: f64 = 13.27e6;
+const BIAS_FILTER_C: f64 = 12.36e-12;
 
 /// Open-loop gain of the CSA in the shaper's band that keeps the 20 pF and 50 pF gains together.
 const OPEN_LOOP_GAIN_MIN: f64 = 1000.0;
@@ -112,6 +115,7 @@ pub struct CsaArguments<'a> {
     pub l: &'a str,
     pub corner: &'a str,
     pub tables: &'a Path,
+    pub fingers: Option<&'a str>,
 }
 
 #[derive(Clone, Debug)]
@@ -122,6 +126,8 @@ pub struct Request {
     pub device: MosKind,
     pub l_um: f64,
     pub corner: &'static str,
+    /// The input's finger count where one is given; otherwise the count of least ENC is chosen.
+    pub fingers: Option<u32>,
 }
 
 impl Request {
@@ -138,8 +144,15 @@ impl Request {
             .into_iter()
             .find(|c| *c == args.corner)
             .ok_or_else(|| Error::argument("--corner", args.corner, format!("unknown corner; allowed {}", CORNERS.join(", "))))?;
-        Ok(Request { cdet, tp, ibias, device, l_um, corner })
+        let fingers = args.fingers.map(parse_fingers).transpose()?;
+        Ok(Request { cdet, tp, ibias, device, l_um, corner, fingers })
     }
+}
+
+fn parse_fingers(text: &str) -> Result<u32> {
+    text.trim().parse::<u32>().ok().filter(|count| FINGERS.contains(count)).ok_or_else(|| {
+        Error::argument("--fingers", text, format!("give a whole number of input fingers from {} to {}", FINGERS.start(), FINGERS.end()))
+    })
 }
 
 /// The two device tables and the passives' ratios.
@@ -390,26 +403,40 @@ pub fn size_csa(args: &CsaArguments) -> Result<Sizing> {
     }
     let chosen = CORNERS.iter().position(|c| *c == request.corner).expect("a corner of the specification");
     let context = Context { request: &request, kit: &kit, branch: &branch, scales: scales.clone(), chosen };
-    let (tabulated, designs) = designs(&context)?;
+    let counts = request.fingers.map_or(FINGERS, |count| count..=count);
+    let (tabulated, designs) = designs(&context, counts)?;
     if tabulated == 0 {
         let (low, high) = density_range(kit.table(request.device), request.l_um);
-        return Err(Error::argument(
-            "--ibias",
-            args.ibias,
-            format!(
-                "no input width of {} to {} fingers of {FINGER_WIDTH_UM} um gives a current density the table has at L = {} um \
-                 at every corner ({low:.4e} to {high:.4e} A/um)",
-                FINGERS.start(),
-                FINGERS.end(),
-                request.l_um
+        return Err(match (request.fingers, args.fingers) {
+            (Some(count), Some(text)) => Error::argument(
+                "--fingers",
+                text,
+                format!(
+                    "{count} fingers of {FINGER_WIDTH_UM} um carry {:.4e} A/um, outside the {low:.4e} to {high:.4e} A/um that the table \
+                     has at L = {} um at every corner",
+                    request.ibias / (count as f64 * FINGER_WIDTH_UM),
+                    request.l_um
+                ),
             ),
-        ));
+            _ => Error::argument(
+                "--ibias",
+                args.ibias,
+                format!(
+                    "no input width of {} to {} fingers of {FINGER_WIDTH_UM} um gives a current density the table has at L = {} um \
+                     at every corner ({low:.4e} to {high:.4e} A/um)",
+                    FINGERS.start(),
+                    FINGERS.end(),
+                    request.l_um
+                ),
+            ),
+        });
     }
     let design = least_enc(designs, |d| d.enc.total()).ok_or_else(|| {
+        let widths = request.fingers.map_or("every input width".to_string(), |count| format!("{count} fingers"));
         Error::argument(
             "--tp",
             args.tp,
-            "too short for the amplifiers' delays at every input width (tau or Rin comes out negative); give a longer peaking time",
+            format!("too short for the amplifiers' delays at {widths} (tau or Rin comes out negative); give a longer peaking time"),
         )
     })?;
     let rc = scales.iter().map(|s| s.rc()).collect();
@@ -438,15 +465,15 @@ fn setup(kit: &Kit, request: &Request, args: &CsaArguments) -> Result<(Vec<Scale
         .iter()
         .map(|c| kit.passives.at(c).map(|row| Scale { res: row.res_ratio, cap: row.cap_ratio }))
         .collect::<Result<Vec<Scale>>>()?;
-    Ok((scales, branch(kit, request)?))
+    Ok((scales, branch(kit, request, args)?))
 }
 
 /// The number of input widths that the table covers, and the design of each that meets the
 /// peaking time.
-fn designs(context: &Context) -> Result<(usize, Vec<Design>)> {
+fn designs(context: &Context, counts: RangeInclusive<u32>) -> Result<(usize, Vec<Design>)> {
     let mut tabulated = 0;
     let mut designs = Vec::new();
-    for fingers in FINGERS {
+    for fingers in counts {
         let Some(input) = input_at(context, fingers)? else { continue };
         tabulated += 1;
         designs.extend(design(context, fingers, input));
@@ -465,29 +492,46 @@ fn least_enc<T>(items: impl IntoIterator<Item = T>, enc: impl Fn(&T) -> f64) -> 
     best
 }
 
-/// Current densities the input's table covers at every corner, A/um.
-fn density_range(table: &Table, l_um: f64) -> (f64, f64) {
-    let mut low = f64::NEG_INFINITY;
-    let mut high = f64::INFINITY;
-    for corner in CORNERS {
-        let ids = table.rows.iter().filter(|r| r.corner == corner && (r.l_um - l_um).abs() < 1e-6).map(|r| r.id_a_um);
-        let (l, h) = ids.fold((f64::INFINITY, f64::NEG_INFINITY), |(l, h), v| (l.min(v), h.max(v)));
-        low = low.max(l);
-        high = high.min(h);
-    }
-    (low, high)
+/// Current densities that a table covers at one corner and length, A/um.
+fn density_span(table: &Table, corner: &str, l_um: f64) -> (f64, f64) {
+    let ids = table.rows.iter().filter(|r| r.corner == corner && (r.l_um - l_um).abs() < 1e-6).map(|r| r.id_a_um);
+    ids.fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), v| (low.min(v), high.max(v)))
 }
 
-fn branch(kit: &Kit, request: &Request) -> Result<Branch> {
+/// Current densities the input's table covers at every corner, A/um.
+fn density_range(table: &Table, l_um: f64) -> (f64, f64) {
+    CORNERS
+        .iter()
+        .map(|corner| density_span(table, corner, l_um))
+        .fold((f64::NEG_INFINITY, f64::INFINITY), |(low, high), (l, h)| (low.max(l), high.min(h)))
+}
+
+fn branch(kit: &Kit, request: &Request, args: &CsaArguments) -> Result<Branch> {
     let corner = request.corner;
     let load_kind = other_polarity(request.device);
-    let input_table = kit.table(request.device);
     let load_table = kit.table(load_kind);
+    let cascode = |name: &str, kind: MosKind, fingers: u32, l_um: f64| -> Result<Transistor> {
+        let table = kit.table(kind);
+        let w_um = fingers as f64 * FINGER_WIDTH_UM;
+        Transistor::at_width(table, kind, corner, l_um, w_um, request.ibias)?.ok_or_else(|| {
+            let (low, high) = density_span(table, corner, l_um);
+            Error::argument(
+                "--ibias",
+                args.ibias,
+                format!(
+                    "the {name} of {fingers} fingers of {FINGER_WIDTH_UM}/{l_um} um would carry {:.4e} A/um, outside the {low:.4e} to \
+                     {high:.4e} A/um that {} has at L = {l_um} um at corner {corner}",
+                    request.ibias / w_um,
+                    table.path.display()
+                ),
+            )
+        })
+    };
     Ok(Branch {
-        cascode: Transistor::at_gm_id(input_table, request.device, corner, CASCODE_L_UM, CASCODE_GM_ID, request.ibias)?,
+        cascode: cascode("input cascode", request.device, CASCODE_FINGERS, CASCODE_L_UM)?,
         load: Transistor::at_gm_id(load_table, load_kind, corner, LOAD_L_UM, LOAD_GM_ID, request.ibias)?,
-        load_cascode: Transistor::at_gm_id(load_table, load_kind, corner, CASCODE_L_UM, CASCODE_GM_ID, request.ibias)?,
-        diode: Transistor::at_gm_id(kit.table(BIAS_DIODE), BIAS_DIODE, corner, BIAS_DIODE_L_UM, BIAS_DIODE_GM_ID, BIAS_DIODE_CURRENT)?,
+        load_cascode: cascode("load cascode", load_kind, LOAD_CASCODE_FINGERS, LOAD_CASCODE_L_UM)?,
+        diode: Transistor::at_gm_id(load_table, load_kind, corner, LOAD_L_UM, LOAD_GM_ID, BIAS_DIODE_CURRENT)?,
         follower: Follower::new(Transistor::at_gm_id(kit.table(FOLLOWER), FOLLOWER, corner, FOLLOWER_L_UM, FOLLOWER_GM_ID, FOLLOWER_CURRENT)?),
     })
 }
@@ -842,7 +886,7 @@ mod tests {
     }
 
     fn arguments<'a>(tables: &'a Path, cdet: &'a str) -> CsaArguments<'a> {
-        CsaArguments { cdet, tp: "100n", ibias: "2m", dev: DEFAULT_DEVICE, l: DEFAULT_L, corner: DEFAULT_CORNER, tables }
+        CsaArguments { cdet, tp: "100n", ibias: "2m", dev: DEFAULT_DEVICE, l: DEFAULT_L, corner: DEFAULT_CORNER, tables, fingers: None }
     }
 
     /// The chosen design and every design the table allows.
@@ -853,7 +897,7 @@ mod tests {
         let kit = Kit::load(tables).unwrap();
         let (scales, branch) = setup(&kit, &request, &args).unwrap();
         let context = Context { request: &request, kit: &kit, branch: &branch, scales, chosen: 0 };
-        (sizing.design, designs(&context).unwrap().1)
+        (sizing.design, designs(&context, FINGERS).unwrap().1)
     }
 
     fn enc_of(all: &[Design], fingers: u32) -> f64 {

@@ -9,6 +9,7 @@ use common::{refused, run, stderr, stdout, BadCase};
 
 const ROUND: &str = "tests/cases/sizing/round";
 const CALL: [(&str, &str); 4] = [("--cdet", "50p"), ("--tp", "100n"), ("--ibias", "2m"), ("--tables", ROUND)];
+const WIDE: (&str, &str) = ("--tables", "tests/cases/sizing/wide");
 
 /// `size csa` with the call's values, some changed or added, then the given switches.
 fn size(changes: &[(&str, &str)], switches: &[&str]) -> Output {
@@ -127,16 +128,20 @@ fn enc_matches_a_hand_calculation() {
     near("series 1/f by hand", flicker, 671.8, 1e-3);
     // Rf = 5 us / 1 pF = 5 MOhm
     let rf = (E * E / 8.0 * kt4 / 5e6 * tau).sqrt() / q;
-    // load: 1000 um of nfet at 2 uA/um, 12 mS; Sid 1e-22 A2/Hz white and 1e-21 A2/Hz at 1 MHz with
-    // slope 0.8, so Af = 1e-21 (1 MHz / fc)^0.8 fc / gm1^2 at fc = 1 / (2 pi tau)
-    let load_af = 1e-21 * (1e6 / fc).powf(0.8) * fc / (gm1 * gm1);
-    let drain = (E * E / 8.0 * ctot * ctot * (1e-22 / (gm1 * gm1)) / tau + E * E / 2.0 * ctot * ctot * load_af).sqrt() / q;
-    // load gate: the diode is 20 um of pfet at 0.5 uA/um, 80 uS, Sid 8e-25 A2/Hz white and 2e-24 A2/Hz
-    // at 1 MHz; with 4kT x 12 MOhm it is filtered above fb = 1 / (2 pi 12 MOhm 12 pF) = 1105 Hz
-    let gate = (8e-25 + 2e-24 * 1e6 / fc) / (80e-6 * 80e-6) + kt4 * 12e6;
-    let fb = 1.0 / (2.0 * PI * 12e6 * 12e-12);
-    near("fb", fb, 1105.2, 1e-3);
-    let a2 = gate * fb * fb * (12e-3 / gm1).powi(2);
+    // load: 400 um of nfet at L = 8 um, gm/Id 2 and 5 uA/um, 4 mS; Sid 4e-23 A2/Hz white and
+    // 4e-22 A2/Hz at 1 MHz with slope 0.8, so Af = 4e-22 (1 MHz / fc)^0.8 fc / gm1^2 at fc = 1 / (2 pi tau)
+    assert_eq!(figure(&object, "load_l_um"), 8.0);
+    near("load_w", figure(&object, "load_w_um"), 400.0, 1e-9);
+    let load_af = 4e-22 * (1e6 / fc).powf(0.8) * fc / (gm1 * gm1);
+    let drain = (E * E / 8.0 * ctot * ctot * (4e-23 / (gm1 * gm1)) / tau + E * E / 2.0 * ctot * ctot * load_af).sqrt() / q;
+    // load gate: the diode is one unit of the load, 2 um at 10 uA, 20 uS, Sid 2e-25 A2/Hz white and
+    // 2e-24 A2/Hz at 1 MHz with slope 0.8; with 4kT x 13.27 MOhm it is filtered above
+    // fb = 1 / (2 pi 13.27 MOhm 12.36 pF) = 970.3 Hz
+    near("bias_diode_w", figure(&object, "bias_diode_w_um"), 2.0, 1e-9);
+    let gate = (2e-25 + 2e-24 * (1e6 / fc).powf(0.8)) / (20e-6 * 20e-6) + kt4 * 13.27e6;
+    let fb = 1.0 / (2.0 * PI * 13.27e6 * 12.36e-12);
+    near("fb", fb, 970.35, 1e-4);
+    let a2 = gate * fb * fb * (4e-3 / gm1).powi(2);
     let load_gate = (E * E / 8.0 * a2 * (2.0 * PI * ctot).powi(2) * tau).sqrt() / q;
     // shaper input resistor: 4kT Rin / g_sf^2 at csa_out seen through Cf, and 4kT (1/Rpz + 2/Rs)
     // at x and sin referred to the input by Cf / (g_sf Cpz)
@@ -171,8 +176,12 @@ fn enc_matches_a_hand_calculation() {
         }
     }
 
-    // open-loop gain: 20 mS over 20 uS x 20 uS / 20 mS + 10 uS x 40 uS / 20 mS + 1/Rf
-    let gout = 20e-6 * 20e-6 / 20e-3 + 10e-6 * 40e-6 / 20e-3 + 1.0 / 5e6;
+    // open-loop gain: 20 mS over the input side, 20 uS x 50 uS / 18 mS with the input cascode of
+    // 2000 um at 1 uA/um and gm/Id 9, the load side, 4 uS x 120 uS / 12 mS with the load cascode of
+    // 400 um at 5 uA/um and gm/Id 6, and 1/Rf
+    near("cascode_gm_id", figure(&object, "cascode_gm_id_per_v"), 9.0, 1e-9);
+    near("load_cascode_gm_id", figure(&object, "load_cascode_gm_id_per_v"), 6.0, 1e-9);
+    let gout = 20e-6 * 50e-6 / 18e-3 + 4e-6 * 120e-6 / 12e-3 + 1.0 / 5e6;
     let gain = gm1 / gout;
     near("open-loop gain", figure(&object, "open_loop_gain"), gain, 0.01);
     assert_eq!(object.get("open_loop_gain_ok"), Some(&Value::Bool(true)));
@@ -227,7 +236,7 @@ fn prints_one_line_per_figure() {
 
 #[test]
 fn bad_input_is_refused() {
-    let cases: [BadCase; 14] = [
+    let cases: [BadCase; 19] = [
         (&[("--cdet", "0")], "--cdet", "positive capacitance"),
         (&[("--tp", "-1n")], "--tp", "positive time"),
         (&[("--ibias", "2x")], "--ibias", "not a number"),
@@ -239,6 +248,13 @@ fn bad_input_is_refused() {
         // the round table holds 0.998 to 1.002 uA/um, which only 200 fingers reach near 2 mA
         (&[("--ibias", "2.005m")], "--ibias", "no input width of 100 to 300 fingers"),
         (&[("--ibias", "1.995m")], "--ibias", "no input width of 100 to 300 fingers"),
+        // the load cascode of 400 um takes 4.5 to 5.5 uA/um, the input cascode of 2000 um 0.7 to
+        // 1.3 uA/um; the input cascode is sized first
+        (&[("--ibias", "2.21m")], "--ibias", "the load cascode of 40 fingers of 10/0.5 um would carry 5.5250e-6 A/um"),
+        (&[("--ibias", "1.79m")], "--ibias", "the load cascode of 40 fingers of 10/0.5 um would carry 4.4750e-6 A/um"),
+        (&[("--ibias", "2.59m")], "--ibias", "the load cascode of 40 fingers of 10/0.5 um would carry 6.4750e-6 A/um"),
+        (&[("--ibias", "2.61m")], "--ibias", "the input cascode of 200 fingers of 10/1 um would carry 1.3050e-6 A/um"),
+        (&[("--ibias", "1.39m")], "--ibias", "the input cascode of 200 fingers of 10/1 um would carry 6.9500e-7 A/um"),
         (&[("--tp", "30n")], "--tp", "too short for the amplifiers' delays"),
         // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 31.7 ns on the round table
         (&[("--tp", "31.6n")], "--tp", "too short for the amplifiers' delays"),
@@ -256,9 +272,48 @@ fn bad_input_is_refused() {
     for ibias in ["2.003m", "1.997m"] {
         assert_eq!(figure(&figures(&[("--ibias", ibias)]), "fingers"), 200.0, "{ibias}");
     }
+    for (ibias, fingers) in [("2.19m", 219.0), ("1.81m", 181.0)] {
+        assert_eq!(figure(&figures(&[("--ibias", ibias)]), "fingers"), fingers, "{ibias}");
+    }
     for tp in ["31.8n", "5.024u"] {
         assert!(figure(&figures(&[("--tp", tp)]), "rin_kohm") > 0.0, "{tp}");
     }
+}
+
+#[test]
+fn fingers_given_fix_the_input_width() {
+    let free = figures(&[WIDE]);
+    let least = figure(&free, "fingers");
+    assert!(least > 100.0 && least < 300.0, "{least}");
+    for count in ["100", "300", "150", "250"] {
+        let fixed = figures(&[WIDE, ("--fingers", count)]);
+        assert_eq!(figure(&fixed, "fingers").to_string(), count);
+        assert_eq!(figure(&fixed, "w_um"), 10.0 * figure(&fixed, "fingers"));
+        assert!(figure(&fixed, "enc_total_e") > figure(&free, "enc_total_e"), "{count}");
+    }
+    let same = figures(&[WIDE, ("--fingers", &least.to_string())]);
+    assert_eq!(figure(&same, "enc_total_e"), figure(&free, "enc_total_e"));
+    // the round table holds 0.998 to 1.002 uA/um, so at 2 mA only 200 fingers
+    assert_eq!(figure(&figures(&[("--fingers", "200")]), "fingers"), 200.0);
+
+    let cases: [BadCase; 9] = [
+        (&[WIDE, ("--fingers", "99")], "--fingers", "give a whole number of input fingers from 100 to 300"),
+        (&[WIDE, ("--fingers", "301")], "--fingers", "give a whole number of input fingers from 100 to 300"),
+        (&[WIDE, ("--fingers", "2x0")], "--fingers", "give a whole number of input fingers from 100 to 300"),
+        (&[WIDE, ("--fingers", "200.5")], "--fingers", "give a whole number of input fingers from 100 to 300"),
+        (&[WIDE, ("--fingers", "-200")], "--fingers", "give a whole number of input fingers from 100 to 300"),
+        (&[WIDE, ("--fingers", "")], "--fingers", "give a whole number of input fingers from 100 to 300"),
+        (&[("--fingers", "199")], "--fingers", "199 fingers of 10 um carry 1.0050e-6 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
+        (&[("--fingers", "201")], "--fingers", "201 fingers of 10 um carry 9.9502e-7 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
+        (&[("--fingers", "200"), ("--tp", "31.6n")], "--tp", "too short for the amplifiers' delays at 200 fingers"),
+    ];
+    let mut failures = Vec::new();
+    for (changes, argument, allowed) in cases {
+        if let Err(why) = refused(&size(changes, &[]), argument, allowed) {
+            failures.push(format!("{changes:?}: {why}"));
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
 #[test]
