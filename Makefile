@@ -58,7 +58,7 @@ test: prims signoff-area
 # the committed tables are rewritten from their decks and must come out unchanged
 tables-check:
 	rm -rf build/char
-	$(MAKE) --no-print-directory tables
+	$(MAKE) --no-print-directory -j3 tables
 	git diff --exit-code --stat -- data || { echo "make tables changed data/; commit the tables with their decks"; exit 1; }
 
 implant-check: prims
