@@ -22,7 +22,7 @@ The channel is sized before it is drawn, from tables of the kit's 5 V FETs at ea
 
     wacstriptile size csa --cdet 50p --tp 100n --ibias 2m
 
-prints the input device, the feedback and pole-zero values, the shaper's R and C, the CSA's open-loop gain with the charge fraction at 20 pF and 50 pF, the predicted peaking time at each corner, and the ENC split into its terms. `--dev`, `--l`, `--corner` and `--json` choose the device, its length, the corner and the output form.
+prints the input device, the feedback and pole-zero values, the source follower, the shaper's input resistor and its R and C, the CSA's open-loop gain with the charge fraction at 20 pF and 50 pF, the predicted peaking time at each corner with its margin, and the ENC split into its terms. `--dev`, `--l`, `--fingers`, `--corner` and `--json` choose the device, its length, its finger count (else the count of least ENC), the corner and the output form.
 
     wacstriptile measure pulse RAW --node out --charge 144f --t0 1u
     wacstriptile measure lin RAW --node out --first 1u --spacing 25u
