@@ -59,7 +59,7 @@ The unit is fixed by the specification, so the only free quantity is the overdri
 | 160 uA | 1.72 V | 1.89 /V | 0.71 % | 1.34 % | 0.94 % |
 | 320 uA | 2.18 V | 1.19 /V | 0.46 % | 0.87 % | 0.61 % |
 
-The sigma falls in proportion to gm/Id, as the threshold-only model predicts. Only the 320 uA point meets 0.5 %, and it leaves the specification. Six units then carry 1.92 mA, against the 0.1 mA that the channel's budget gives all its bias diodes and mirrors, which would take a channel near 4.2 mA against its 3 mA supply row. The diode also takes 2.18 V of the 3.3 V supply. At 10 uA the same W/L would need about 33 times the gate area for 0.5 %, near 800 um2 for the six units, against the 150 um2 area row. The row therefore stays on the pending list with its best figure at the design current, 2.93 %. The model has no current-factor mismatch, so silicon would spread more than these figures at high overdrive.
+The sigma falls in proportion to gm/Id, as the threshold-only model predicts. Only the 320 uA point meets 0.5 %, and it leaves the specification. Six units then carry 1.92 mA, against the 0.1 mA that the channel's budget gives all its bias diodes and mirrors, which would take a channel near 4.2 mA against its 3 mA supply row. The diode also takes 2.18 V of the 3.3 V supply. At 10 uA the same W/L would need about 33 times the gate area for 0.5 %, near 800 um2 for the six units, against the 150 um2 area row. The row therefore stays missed with its best figure at the design current, 2.93 %. It is a stretch row, which signoff prints as missed in every run without failing it, and signoff removes a pending row under which nothing fails, so the miss is kept in view by that note and by this report rather than by the pending list. The model has no current-factor mismatch, so silicon would spread more than these figures at high overdrive.
 
 ## PMOS mirror pmir114
 
