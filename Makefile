@@ -34,6 +34,7 @@ include tb/corners.mk
 include tb/char/tables.mk
 include tb/study/study.mk
 include tb/study/stages.mk
+include tb/study/channel.mk
 
 $(BIN): $(SOURCES)
 	$(CARGO) build --release --locked
