@@ -20,10 +20,10 @@ pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 const TT: usize = 0;
 const SS: usize = 1;
 const FF: usize = 2;
-const DELAY_NAMES: [[&str; 3]; 3] = [
-    ["delay_csa_tt", "delay_shaper_amplifier_tt", "delay_output_stage_tt"],
-    ["delay_csa_ss", "delay_shaper_amplifier_ss", "delay_output_stage_ss"],
-    ["delay_csa_ff", "delay_shaper_amplifier_ff", "delay_output_stage_ff"],
+const DELAY_NAMES: [[&str; 4]; 3] = [
+    ["delay_csa_tt", "delay_shaper_amplifier_tt", "delay_output_stage_tt", "delay_channel_rest_tt"],
+    ["delay_csa_ss", "delay_shaper_amplifier_ss", "delay_output_stage_ss", "delay_channel_rest_ss"],
+    ["delay_csa_ff", "delay_shaper_amplifier_ff", "delay_output_stage_ff", "delay_channel_rest_ff"],
 ];
 
 const FINGER_WIDTH_UM: f64 = 10.0;
@@ -66,6 +66,11 @@ const SHAPER_AMPLIFIER_NOISE: [f64; 3] = [20.1e-9, 21.7e-9, 19.2e-9];
 /// the output, which is nearer the 1.0 V pulse than the 2.12 V one. The stage keeps the pulse's
 /// peak within 0.2 %, so its delay enters the peaking time and not the peak.
 const OUTPUT_STAGE_DELAY: [f64; 3] = [7.0e-9, 8.0e-9, 6.7e-9];
+/// Delay that the whole channel adds beyond the three terms above, at tt, ss and ff: the
+/// peaking time of the whole-channel study (section Pulse and linearity of "Whole-channel study
+/// in the second topology") less its tau at the corner's RC factor and less these terms for its
+/// design, 200 input fingers at 1.937 mA. The study did not split it further.
+const CHANNEL_REST_DELAY: [f64; 3] = [6.56e-9, 6.76e-9, 6.52e-9];
 
 // cascodes of the noise study's chosen design, each carrying the input current
 const CASCODE_FINGERS: u32 = 200;
@@ -292,11 +297,12 @@ pub struct Delays {
     pub csa: f64,
     pub shaper_amplifier: f64,
     pub output_stage: f64,
+    pub channel_rest: f64,
 }
 
 impl Delays {
     fn sum(self) -> f64 {
-        self.csa + self.shaper_amplifier + self.output_stage
+        self.csa + self.shaper_amplifier + self.output_stage + self.channel_rest
     }
 }
 
@@ -573,6 +579,7 @@ fn delays(request: &Request, input: &Transistor, corner: usize, scale: Scale) ->
         csa: (cin * cout + cf * (cin + cout)) / (input.gm * cf),
         shaper_amplifier: SHAPER_AMPLIFIER_DELAY[corner],
         output_stage: OUTPUT_STAGE_DELAY[corner],
+        channel_rest: CHANNEL_REST_DELAY[corner],
     }
 }
 
@@ -817,10 +824,11 @@ impl Sizing {
             Number("rc_factor_ss", self.rc[SS], ""),
             Number("rc_factor_ff", self.rc[FF], ""),
         ];
-        for ([csa, amplifier, output_stage], delays) in DELAY_NAMES.into_iter().zip(&design.delays) {
+        for ([csa, amplifier, output_stage, rest], delays) in DELAY_NAMES.into_iter().zip(&design.delays) {
             figures.push(Number(csa, delays.csa * ns, "ns"));
             figures.push(Number(amplifier, delays.shaper_amplifier * ns, "ns"));
             figures.push(Number(output_stage, delays.output_stage * ns, "ns"));
+            figures.push(Number(rest, delays.channel_rest * ns, "ns"));
         }
         figures.extend([
             Number("tp_tt", design.tp[TT] * ns, "ns"),
