@@ -138,8 +138,8 @@ Findings of the review of the channel's plan
      - RC is 1.14 of nominal at ss and 0.84 at ff, and the amplifiers' delays come on top, so an RC of 100 ns peaks near 125 ns at ss.
      - high
      - RC is sized from the predicted peaking time, with the amplifiers' delays, at equal margin inside 75 to 125 ns at ss and ff.
-     - ``size csa`` sizes tau that way from the passives' ratios in data/ and the delays that the stages study measured. The kit's models under ngspice give a wider spread than the finding assumed, since the xhigh_po model's temperature coefficient is not applied (its body is an equation resistor), so RC is 1.33 of nominal at ss and 0.73 at ff with 5 um MIM plates. The predicted margins are then below zero, as the noise study records. The tp row at ss and ff is still to run.
-     - open, the predicted margin is negative
+     - ``size csa`` sizes tau that way from the passives' ratios in data/ and the measured delays. The kit's models under ngspice give a wider spread than the finding assumed, since the xhigh_po model's temperature coefficient is not applied (its body is an equation resistor), so RC is 1.33 of nominal at ss and 0.73 at ff with 5 um MIM plates. For the chosen design the estimate leaves 1.09 ns of margin at ss and ff, and the whole-channel study (``make study-channel``) measures 123.90 ns at ss and 76.09 ns at ff on 50 pF, but 71.35 ns at ff on 20 pF. The tp and tp_20pf rows on the channel are still to run.
+     - open, tp on 20 pF at ff misses in the study
    * - 17
      - signoff supplies the cell and drops a deck's own copy, and a plain deck can load an inner net but not cut it, so a loop deck would measure a hand-made copy or not run.
      - high
