@@ -86,7 +86,7 @@ fn enc_matches_a_hand_calculation() {
     let (g_sf, r_sf) = (0.55e-3 / conductance, 1.0 / conductance);
     near("g_sf", figure(&object, "g_sf"), g_sf, 1e-6);
     near("r_sf", figure(&object, "r_sf_kohm") * 1e3, r_sf, 1e-6);
-    near("g_sf by hand", g_sf, 0.8299, 1e-4);
+    near("g_sf from the formula", g_sf, 0.8299, 1e-4);
 
     // delays: the CSA with Cin = 50 pF + Cgg + 1 pF and Cout = 1 pF, A1 and the output stage as
     // the stages study measured them, and the rest that the whole-channel study saw; MIM x1.1 at
@@ -126,7 +126,7 @@ fn enc_matches_a_hand_calculation() {
     // series 1/f: 2e-25 x 2000 = 4e-22 A2/Hz at 1 MHz, slope 1, Af = 4e-22 x 1e6 / (20 mS)^2 = 1e-12 V2,
     // (e^2/2) (56 pF)^2 1e-12 = 1.1586e-32 C2, 671.8 e-
     let flicker = (E * E / 2.0 * ctot * ctot * 1e-12).sqrt() / q;
-    near("series 1/f by hand", flicker, 671.8, 1e-3);
+    near("series 1/f from the formula", flicker, 671.8, 1e-3);
     // Rf = 5 us / 1 pF = 5 MOhm
     let rf = (E * E / 8.0 * kt4 / 5e6 * tau).sqrt() / q;
     // load: 400 um of nfet at L = 8 um, gm/Id 2 and 5 uA/um, 4 mS; Sid 4e-23 A2/Hz white and

@@ -45,7 +45,7 @@ fn fet_table(log: &[&str], rows: Option<&[String]>) -> Output {
     if let Some(rows) = rows {
         write_lines(&rows_path, rows);
     }
-    Command::new("awk").arg("-f").arg(root().join("tb/char/fet_table.awk")).arg("corner=tt").arg(&log_path).arg(&rows_path).output().expect("awk starts")
+    Command::new("awk").arg("-f").arg(root().join("tb/char/ngspice_log.awk")).arg("-f").arg(root().join("tb/char/fet_table.awk")).arg("corner=tt").arg(&log_path).arg(&rows_path).output().expect("awk starts")
 }
 
 fn passes(output: &Output) -> String {
@@ -144,7 +144,12 @@ fn missing_or_empty_rows_fail() {
 /// figures' lines.
 fn passives_table(corners: &[(&str, &str, &[&str])]) -> Output {
     let scratch = Scratch::new("tables-passives");
-    let mut args: Vec<String> = vec!["-f".into(), root().join("tb/char/passives_table.awk").display().to_string()];
+    let mut args: Vec<String> = vec![
+        "-f".into(),
+        root().join("tb/char/ngspice_log.awk").display().to_string(),
+        "-f".into(),
+        root().join("tb/char/passives_table.awk").display().to_string(),
+    ];
     for (corner, temp, figures) in corners {
         let log = scratch.join(&format!("{corner}.log"));
         write_lines(&log, &[format!("Doing analysis at TEMP = {temp} and TNOM = 27.000000")]);

@@ -24,12 +24,12 @@ build/char/%/passives.txt: tb/char/passives.sp build/char/%/corner.spice
 
 data/nfet_g5v0d10v5.csv: $(TABLE_RUNS:%=%/nfet.txt)
 data/pfet_g5v0d10v5.csv: $(TABLE_RUNS:%=%/pfet.txt)
-data/%_g5v0d10v5.csv: tb/char/fet_table.awk
+data/%_g5v0d10v5.csv: tb/char/ngspice_log.awk tb/char/fet_table.awk
 	@mkdir -p $(@D)
-	awk -f tb/char/fet_table.awk $(foreach corner,$(TABLE_CORNERS),corner=$(corner) build/char/$(corner)/fet.log build/char/$(corner)/$*.txt) > $@.tmp || { rm -f $@.tmp; exit 1; }
+	awk -f tb/char/ngspice_log.awk -f tb/char/fet_table.awk $(foreach corner,$(TABLE_CORNERS),corner=$(corner) build/char/$(corner)/fet.log build/char/$(corner)/$*.txt) > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-data/passives.csv: tb/char/passives_table.awk $(TABLE_RUNS:%=%/passives.txt)
+data/passives.csv: tb/char/ngspice_log.awk tb/char/passives_table.awk $(TABLE_RUNS:%=%/passives.txt)
 	@mkdir -p $(@D)
-	awk -f tb/char/passives_table.awk $(foreach corner,$(TABLE_CORNERS),corner=$(corner) build/char/$(corner)/passives.log build/char/$(corner)/passives.txt) > $@.tmp || { rm -f $@.tmp; exit 1; }
+	awk -f tb/char/ngspice_log.awk -f tb/char/passives_table.awk $(foreach corner,$(TABLE_CORNERS),corner=$(corner) build/char/$(corner)/passives.log build/char/$(corner)/passives.txt) > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@

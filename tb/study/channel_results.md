@@ -78,7 +78,7 @@ A plain diode and resistor for the input cascode's gate, with 2 pF of decoupling
 of kOhm. In that trial the 200-finger cascode's gate-drain capacitance (about 0.2 pF, from the
 coupling measured) moved gci with the output, gci moved M1's drain, and M1's output conductance
 turned that into current, so the open-loop gain at 1.6 MHz fell to 272 and a 144 fC pulse lost 13
-to 15 % of its gain. A PMOS follower in its own well now drives gci at about 2 kOhm (1/gm by hand
+to 15 % of its gain. A PMOS follower in its own well now drives gci at about 2 kOhm (1/gm estimated
 at 31.5 uA). Its gate sits one replica VSG and 69 kOhm times 10 uA below a pfet 10/1 diode at the
 cascode's current density, so M1's VSD follows that drop less the cascode's body effect (0.40 to
 0.48 V of margin over the corners). gci has no capacitor, since on the follower's resistance the
@@ -192,7 +192,7 @@ capacitor whose corner ratio is narrower than the 5 um unit's, or a trim).
 ### Noise
 
 From `make -f tb/study/channel.mk build/study/channel_noise_RUN/figures.txt`, each group printed as
-enc_GROUP_e. The design sheet column is that sheet's formula worked by hand at tt with the values
+enc_GROUP_e. The design sheet column is that sheet's formula evaluated at tt with the values
 above (tau = 67.875 ns, g_sf = 0.797).
 
 | group | devices | tt | ss | ff | tt 20 pF | design sheet, tt |

@@ -94,7 +94,7 @@ ENC terms at tt, 50 pF, from the `.noise` parts of each device. The filter here 
 | shaper RC resistor | R2 | 157 | 157 (kT/C2 at OUT) |
 | total | root sum of squares, equal to onoise_total | 839 | |
 
-Command: `make -f tb/study/study.mk build/study/chosen_tt/noise.txt` (figures enc_e, enc_m1_white_e, enc_m1_flicker_e, enc_m2_e, enc_m3_white_e, enc_m3_flicker_e, enc_m4_e, enc_load_gate_e, enc_rf_e, enc_rpz_rs_e, enc_r2_e). The formula column is the design sheet's term worked by hand from the bench's values. The total is 839 e- against 3100 e-, under the 1500 e- aim. The RC's resistor R2 adds 157 e-, a term the design sheet's list lacks. Its noise at OUT is kT/C2, so it falls only with a larger Cs.
+Command: `make -f tb/study/study.mk build/study/chosen_tt/noise.txt` (figures enc_e, enc_m1_white_e, enc_m1_flicker_e, enc_m2_e, enc_m3_white_e, enc_m3_flicker_e, enc_m4_e, enc_load_gate_e, enc_rf_e, enc_rpz_rs_e, enc_r2_e). The formula column is the design sheet's term evaluated with the bench's values. The total is 839 e- against 3100 e-, under the 1500 e- aim. The RC's resistor R2 adds 157 e-, a term the design sheet's list lacks. Its noise at OUT is kT/C2, so it falls only with a larger Cs.
 
 ## 3. Load mirror
 
@@ -105,7 +105,7 @@ Command: `make -f tb/study/study.mk build/study/chosen_tt/noise.txt` (figures en
 | chosen_tt | ideal 13.27 MOhm and 12.36 pF | 30 | 404 | 405 | 839 | 1270 |
 | chosen_tt_kit | 36 xhigh_po stripes and 5 MIM plates | 2.7 | 404 | 404 | 838 | 1270 |
 
-Command: `make -f tb/study/study.mk build/study/RUN/noise.txt build/study/RUN/loop.txt` (figures enc_load_gate_e, enc_load_mirror_e, enc_e, a_band). The load mirror ends at 405 e-, under 500 e-. Without the filter, the diode's noise gives 1343 e- and the ENC 1583 e-. That is less than the 4500 e- of design review finding 1, which had a PMOS diode of 4/1 um. Here the diode is a 2/8 um unit at gm/Id 2, and by hand its 1/gm of 50 kOhm with the 200 load gates (about 7 pF) makes a pole near 450 kHz that already filters it. The kit filter's run agrees with the ideal one in DC level and gain, and its gate term is low only because the xhigh_po body is noiseless in ngspice. Its 2.7 e- come from the stripes' heads and the diode.
+Command: `make -f tb/study/study.mk build/study/RUN/noise.txt build/study/RUN/loop.txt` (figures enc_load_gate_e, enc_load_mirror_e, enc_e, a_band). The load mirror ends at 405 e-, under 500 e-. Without the filter, the diode's noise gives 1343 e- and the ENC 1583 e-. That is less than the 4500 e- of design review finding 1, which had a PMOS diode of 4/1 um. Here the diode is a 2/8 um unit at gm/Id 2, and its 1/gm of about 50 kOhm with the 200 load gates (about 7 pF) makes a pole near 450 kHz that already filters it. The kit filter's run agrees with the ideal one in DC level and gain, and its gate term is low only because the xhigh_po body is noiseless in ngspice. Its 2.7 e- come from the stripes' heads and the diode.
 
 ## 4. Open-loop gain
 
