@@ -36,6 +36,8 @@ The project needs Rust (cargo), GNU make, the SKY130 PDK in `$PDK_ROOT`, KLayout
     make all     # builds every cell into build/ and prints its area
     make test    # runs the tests
 
+`make tables` rewrites the device tables from their decks, and `make tables-check` fails where that changes the committed files. `make study-csa`, `make study-stages` and `make study-channel` run the noise study's benches, which take a few minutes each and are not part of CI.
+
 `make signoff` runs `signoff` on every configuration in `signoff/` and then the project's own checks of the GDS, `make implant-check` (implant and marker enclosures, which the kit's deck does not hold) and `make layout-check` (closed guard rings and tied-off dummies, which extraction can't see). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each open item with its reason.
 
 ## Layout
@@ -43,7 +45,8 @@ The project needs Rust (cargo), GNU make, the SKY130 PDK in `$PDK_ROOT`, KLayout
 | path | contents |
 |---|---|
 | src/ | the library and the command |
-| tb/ | ngspice testbenches |
+| tb/ | ngspice testbenches, the decks of the device tables in tb/char and the noise study's benches in tb/study |
+| data/ | device tables and the passives' corner ratios, written by `make tables` |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | scripts/ | the project's own layout checks in KLayout Python |
 | doc/ | area table, design review and reports |
