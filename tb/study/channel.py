@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from study import Q_E, StudyError, fingers, read_values
+from study import Q_E, StudyError, fingers, grouped, read_values
 
 # the chosen CSA core of the noise study: name, fingers, drain, gate, source, bulk, kind, W, L
 CORE = [
@@ -54,20 +54,6 @@ def core(args):
     Path(args.out).write_text("\n".join(lines) + "\n")
 
 
-def grouped(noise):
-    if "" not in noise:
-        raise StudyError("no onoise_total in the log")
-    squares = {name: 0.0 for name, _ in GROUPS}
-    for key, rms in noise.items():
-        if not PART.search(key):
-            continue
-        name = next((name for name, pattern in GROUPS if re.search(pattern, key)), None)
-        if name is None:
-            raise StudyError(f"the noise part {key} belongs to no group")
-        squares[name] += rms * rms
-    return squares
-
-
 def gain(path):
     for line in Path(path).read_text().splitlines():
         match = re.fullmatch(r"gain_mv_fc = (\S+)", line.strip())
@@ -86,11 +72,7 @@ def noise(args):
     values, parts = read_values(args.log)
     if "vnoise_10mhz_uv" not in values:
         raise StudyError(f"{args.log}: no vnoise_10mhz_uv")
-    squares = grouped(parts)
-    total = parts[""]
-    summed = math.sqrt(sum(squares.values()))
-    if abs(summed / total - 1) > 0.01:
-        raise StudyError(f"{args.log}: the groups add up to {summed:.4g} V against onoise_total {total:.4g} V")
+    squares, total = grouped(parts, args.log, GROUPS, PART)
     # mV/fC is 1e12 V/C
     volts_per_electron = gain(args.gain) * 1e12 * Q_E
     out = [f"vnoise_uv = {total * 1e6:.4g}", f"enc_e = {total / volts_per_electron:.4g}",

@@ -173,17 +173,26 @@ TERMS = [
 PART = re.compile(r"^\.m\.[^.]+\.[^.]+\.\w+$|_(thermal|1overf)$")
 
 
-def noise_terms(noise):
+def grouped(noise, log, groups, part, leftover=None):
+    """Square sums of the noise parts by group, and onoise_total. A part that no group claims goes
+    to `leftover`, or fails where there is none, and the groups must add up to the total."""
     if "" not in noise:
         raise StudyError("no onoise_total in the log")
-    squares = {name: 0.0 for name, _ in TERMS}
-    squares["other"] = 0.0
+    squares = {name: 0.0 for name, _ in groups}
+    if leftover:
+        squares[leftover] = 0.0
     for key, rms in noise.items():
-        if not PART.search(key):
+        if not part.search(key):
             continue
-        name = next((name for name, pattern in TERMS if re.search(pattern, key)), "other")
+        name = next((name for name, pattern in groups if re.search(pattern, key)), leftover)
+        if name is None:
+            raise StudyError(f"the noise part {key} belongs to no group")
         squares[name] += rms * rms
-    return squares
+    total = noise[""]
+    summed = math.sqrt(sum(squares.values()))
+    if abs(summed / total - 1) > 0.01:
+        raise StudyError(f"{log}: the groups add up to {summed:.4g} V against onoise_total {total:.4g} V")
+    return squares, total
 
 
 NEEDED = {
@@ -213,11 +222,7 @@ def summary(args):
     if gain <= 0:
         raise StudyError(f"{args.log}: the pulse's peak is not positive")
     emit("gain_mv_fc", gain * 1e-12)
-    squares = noise_terms(noise)
-    total = noise[""]
-    summed = math.sqrt(sum(squares.values()))
-    if abs(summed / total - 1) > 0.01:
-        raise StudyError(f"{args.log}: the terms add up to {summed:.4g} V against onoise_total {total:.4g} V")
+    squares, total = grouped(noise, args.log, TERMS, PART, leftover="other")
     emit("vnoise_uv", total * 1e6)
     emit("enc_e", total / gain / Q_E)
     for name, square in squares.items():
