@@ -1,0 +1,2 @@
+.temp 27
+.include missing_models.spice

@@ -1,0 +1,5 @@
+.subckt csa in out ibias vdd vss
+xcascode_1 csa_out gci n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
+cf csa_out in 1p
+rsense csa_drive vss 1meg
+.ends csa
