@@ -12,7 +12,7 @@ SPEC_MC := $(shell grep -h '^samples' signoff/*.limits.toml | awk '{print $$3}' 
 CORNERS ?= $(SPEC_CORNERS)
 MC ?= $(SPEC_MC)
 
-CONFIGS := prims
+CONFIGS := prims csa
 CELLS := mir114 pmir114 rarray_xhigh_12_ab carray_mim_4 mir114_ring mir114_nwring mir114_dnwring rarray_xhigh_12_ab_ring carray_mim_4_ring
 
 # each cell with the ring and the dummies it was drawn with; carray_mim_4 has neither
@@ -26,15 +26,16 @@ LAYOUT_CHECKS := \
 	build/rarray_xhigh_12_ab_ring.gds --ring ptap --dummies 1 \
 	build/carray_mim_4_ring.gds --ring ptap
 
-.PHONY: all prims tables tables-check test implant-check layout-check signoff signoff-area spec-settings area clean
+.PHONY: all prims csa tables tables-check test implant-check layout-check signoff signoff-area spec-settings area clean
 
-all: prims
+all: prims csa
 
 include tb/corners.mk
 include tb/char/tables.mk
 include tb/study/study.mk
 include tb/study/stages.mk
 include tb/study/channel.mk
+include tb/csa/crossings.mk
 
 $(BIN): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -50,11 +51,20 @@ prims: $(BIN)
 	$(BIN) prim ring --kind ptap --around build/rarray_xhigh_12_ab
 	$(BIN) prim ring --kind ptap --around build/carray_mim_4
 
-test: prims signoff-area
+# the channel in the specification's call; 200 input fingers, not the 300 of least ENC, keep the
+# benches' cost down
+CSA_CALL := --cdet 50p --tp 100n --ibias 2m --fingers 200
+
+csa: $(BIN)
+	$(BIN) block csa $(CSA_CALL) -o build/csa --noise-view build/csa_resistor_noise.spice
+
+test: prims csa signoff-area build/corners/tt.spice
 	$(CARGO) test --release --locked
 	IMPLANT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/implant
 	LAYOUT_CLEAN_GDS=build/mir114.gds $(PYTHON_EXE) -m unittest discover -s tests/layout
 	$(PYTHON_EXE) -m unittest discover -s tests/study
+	$(PYTHON_EXE) -m unittest discover -s tests/loop
+	$(PYTHON_EXE) -m unittest discover -s tests/csa
 
 # the committed tables are rewritten from their decks and must come out unchanged
 tables-check:
@@ -82,8 +92,12 @@ spec-settings:
 	  exit 2; \
 	fi
 
-signoff: spec-settings prims
-	@for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || exit 1; done
+signoff: spec-settings prims csa
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run signoff/$$config.toml || exit 1; \
+	  echo "== signoff $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 	$(MAKE) --no-print-directory implant-check
 	$(MAKE) --no-print-directory layout-check
 

@@ -1,3 +1,4 @@
+pub mod block;
 pub mod cell;
 pub mod device;
 pub mod error;

@@ -3,6 +3,7 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
+use wacstriptile::block::csa;
 use wacstriptile::cell::Cell;
 use wacstriptile::geom::um;
 use wacstriptile::prim::carray::{self, CarrayParams};
@@ -33,6 +34,43 @@ enum Command {
     /// Size a block of the channel from the device tables.
     #[command(subcommand)]
     Size(Size),
+    /// Build a block of the channel from the primitives and write its views.
+    #[command(subcommand)]
+    Block(Block),
+}
+
+#[derive(Subcommand)]
+enum Block {
+    /// The channel: preamplifier, pole-zero, CR-RC shaper and output stage, sized by `size csa`.
+    Csa(BlockCsaArgs),
+}
+
+#[derive(Args)]
+struct BlockCsaArgs {
+    /// Detector capacitance in F (SPICE suffixes allowed), such as 50p.
+    #[arg(long, allow_hyphen_values = true)]
+    cdet: String,
+    /// Peaking time in s, the centre of the window 0.75 tp to 1.25 tp, such as 100n.
+    #[arg(long, allow_hyphen_values = true)]
+    tp: String,
+    /// Drain current of the input device in A, a whole multiple of the 10 uA bias, such as 2m.
+    #[arg(long, allow_hyphen_values = true)]
+    ibias: String,
+    /// Input finger count, 100 to 300; without it `size csa` chooses the count of least ENC.
+    #[arg(long, allow_hyphen_values = true)]
+    fingers: Option<String>,
+    /// Folder of the device tables and passives.csv.
+    #[arg(long, default_value = sizing::DEFAULT_TABLES)]
+    tables: PathBuf,
+    /// Prefix of the files written; the cell is always named csa.
+    #[arg(short = 'o', long = "output", default_value = "build/csa")]
+    prefix: PathBuf,
+    /// Also write the bench view that adds the poly resistors' thermal noise to this file.
+    #[arg(long)]
+    noise_view: Option<PathBuf>,
+    /// Print the summary as one JSON object.
+    #[arg(long)]
+    json: bool,
 }
 
 #[derive(Subcommand)]
@@ -270,6 +308,25 @@ fn run(cli: Cli) -> Result<String> {
                 fingers: args.fingers.as_deref(),
             };
             Ok(sizing::size_csa(&arguments)?.report(args.json))
+        }
+        Command::Block(Block::Csa(args)) => {
+            let arguments = CsaArguments {
+                cdet: &args.cdet,
+                tp: &args.tp,
+                ibias: &args.ibias,
+                dev: sizing::DEFAULT_DEVICE,
+                l: sizing::DEFAULT_L,
+                corner: sizing::DEFAULT_CORNER,
+                tables: &args.tables,
+                fingers: args.fingers.as_deref(),
+            };
+            let built = csa::build(&arguments, &rules)?;
+            let mut files = vec![(with_extension(&args.prefix, "spice"), spice::netlist(&built.cell).into_bytes())];
+            if let Some(path) = &args.noise_view {
+                files.push((path.clone(), csa::noise_view(&built).into_bytes()));
+            }
+            write::write_all(&files)?;
+            Ok(csa::summary(&built, &files[0].0, args.json))
         }
         Command::Prim(Prim::Mirror(args)) => {
             let ratio = value::ratio("--ratio", &args.ratio)?;

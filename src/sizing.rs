@@ -29,13 +29,13 @@ const DELAY_NAMES: [[&str; 4]; 3] = [
 const FINGER_WIDTH_UM: f64 = 10.0;
 const FINGERS: RangeInclusive<u32> = 100..=300;
 
-const FEEDBACK_C: f64 = 1e-12;
-const FEEDBACK_RC: f64 = 5e-6;
+pub const FEEDBACK_C: f64 = 1e-12;
+pub const FEEDBACK_RC: f64 = 5e-6;
 const TEST_C: f64 = 1e-12;
 /// Charge gain at the output, 4.7 mV/fC in V/C.
 const CHARGE_GAIN: f64 = 4.7e12;
 /// Feedback capacitor of the shaper amplifier; Cpz follows from the gain.
-const SHAPER_C: f64 = 0.25e-12;
+pub const SHAPER_C: f64 = 0.25e-12;
 
 // source follower between the CSA and the pole-zero network
 const FOLLOWER: MosKind = MosKind::Nfet5v;
@@ -66,11 +66,21 @@ const SHAPER_AMPLIFIER_NOISE: [f64; 3] = [20.1e-9, 21.7e-9, 19.2e-9];
 /// the output, which is nearer the 1.0 V pulse than the 2.12 V one. The stage keeps the pulse's
 /// peak within 0.2 %, so its delay enters the peaking time and not the peak.
 const OUTPUT_STAGE_DELAY: [f64; 3] = [7.0e-9, 8.0e-9, 6.7e-9];
-/// Delay that the whole channel adds beyond the three terms above, at tt, ss and ff: the
-/// peaking time of the whole-channel study (section Pulse and linearity of "Whole-channel study
-/// in the second topology") less its tau at the corner's RC factor and less these terms for its
-/// design, 200 input fingers at 1.937 mA. The study did not split it further.
-const CHANNEL_REST_DELAY: [f64; 3] = [6.56e-9, 6.76e-9, 6.52e-9];
+/// Delay that the channel adds beyond the three terms above, at tt, ss and ff on the requested
+/// strip: the pulse bench's peaking time on the channel cell (tb/csa/pulse.sp at 50 pF, with the
+/// cell of 200 input fingers at 2 mA that `make csa` built before the short strip entered tau)
+/// less its drawn Rs Cs at the corner's RC factor and less these terms.
+const CHANNEL_REST_DELAY: [f64; 3] = [6.94e-9, 4.33e-9, 8.80e-9];
+/// The shortest strip of the specification, at which the peaking time is lowest at ff.
+const SHORT_STRIP_C: f64 = 20e-12;
+/// The same rest at ff on the short strip, from the same bench at 20 pF. It is 2.2 ns under the
+/// 50 pF figure, so the CSA's rise changes with Cdet more than the two-pole term above says.
+const CHANNEL_REST_DELAY_SHORT_FF: f64 = 6.57e-9;
+/// Charge gain that the channel keeps beyond the terms above, at tt, ss and ff: the pulse bench's
+/// gain on the channel cell (tb/csa/pulse.sp, `make csa` before this factor) over this estimate's
+/// for the cell as drawn. It holds the CSA's charge fraction, Cf's own corner, which the shaper's
+/// ratios don't cancel, and the loading of the follower and A1.
+const CHANNEL_REST_GAIN: [f64; 3] = [0.8265, 0.7192, 0.9431];
 
 // cascodes of the noise study's chosen design, each carrying the input current
 const CASCODE_FINGERS: u32 = 200;
@@ -86,8 +96,8 @@ const LOAD_GM_ID: f64 = 2.0;
 /// The load's gate: one unit of the load's device at its length and gm/Id, so that the load
 /// mirrors it, and the RC filter of the noise study's chosen design, a corner near 970 Hz.
 const BIAS_DIODE_CURRENT: f64 = 10e-6;
-const BIAS_FILTER_R: f64 = 13.27e6;
-const BIAS_FILTER_C: f64 = 12.36e-12;
+pub const BIAS_FILTER_R: f64 = 13.27e6;
+pub const BIAS_FILTER_C: f64 = 12.36e-12;
 
 /// Open-loop gain of the CSA in the shaper's band that keeps the 20 pF and 50 pF gains together.
 const OPEN_LOOP_GAIN_MIN: f64 = 1000.0;
@@ -370,6 +380,8 @@ pub struct Design {
     pub tau: f64,
     pub delays: Vec<Delays>,
     pub tp: Vec<f64>,
+    /// Peaking time at ff on the short strip, or on the requested one where it is shorter.
+    pub tp_short_ff: f64,
     pub enc: Enc,
 }
 
@@ -571,31 +583,38 @@ fn input_resistor(cpz: f64, tau: f64, follower_resistance: f64) -> f64 {
     tau * rpz / (FEEDBACK_RC - tau) - follower_resistance
 }
 
-fn delays(request: &Request, input: &Transistor, corner: usize, scale: Scale) -> Delays {
+fn delays(cdet: f64, input: &Transistor, corner: usize, scale: Scale, channel_rest: f64) -> Delays {
     let cf = FEEDBACK_C * scale.cap;
-    let cin = request.cdet + input.cgg + TEST_C;
+    let cin = cdet + input.cgg + TEST_C;
     let cout = CSA_OUTPUT_PARASITIC_C;
     Delays {
         csa: (cin * cout + cf * (cin + cout)) / (input.gm * cf),
         shaper_amplifier: SHAPER_AMPLIFIER_DELAY[corner],
         output_stage: OUTPUT_STAGE_DELAY[corner],
-        channel_rest: CHANNEL_REST_DELAY[corner],
+        channel_rest,
     }
 }
 
-/// The shaper for one input width: tau with equal tp margins at ss and ff, the share of the peak
+/// The shaper for one input width: tau with equal tp margins at ss on the requested strip and at ff
+/// on the short strip, where the peaking time is shortest, the share of the peak
 /// that the CSA's rise and A1 leave, and Cpz and Rin from them. None where tau or Rin comes out
 /// negative.
 fn design(context: &Context, fingers: u32, input: Vec<Transistor>) -> Option<Design> {
     let request = context.request;
-    let delays: Vec<Delays> =
-        input.iter().zip(&context.scales).enumerate().map(|(corner, (device, &scale))| self::delays(request, device, corner, scale)).collect();
-    let tau = ((TP_WINDOW.0 + TP_WINDOW.1) * request.tp - delays[SS].sum() - delays[FF].sum()) / (context.scales[SS].rc() + context.scales[FF].rc());
+    let delays: Vec<Delays> = input
+        .iter()
+        .zip(&context.scales)
+        .enumerate()
+        .map(|(corner, (device, &scale))| self::delays(request.cdet, device, corner, scale, CHANNEL_REST_DELAY[corner]))
+        .collect();
+    let short = self::delays(request.cdet.min(SHORT_STRIP_C), &input[FF], FF, context.scales[FF], CHANNEL_REST_DELAY_SHORT_FF);
+    let tau = ((TP_WINDOW.0 + TP_WINDOW.1) * request.tp - delays[SS].sum() - short.sum()) / (context.scales[SS].rc() + context.scales[FF].rc());
     if tau <= 0.0 {
         return None;
     }
     let chosen = context.chosen;
-    let peak_fraction = crrc_peak_fraction(context.scales[chosen].rc() * tau, &[delays[chosen].csa]) * SHAPER_AMPLIFIER_PEAK_GAIN[chosen];
+    let peak_fraction =
+        crrc_peak_fraction(context.scales[chosen].rc() * tau, &[delays[chosen].csa]) * SHAPER_AMPLIFIER_PEAK_GAIN[chosen] * CHANNEL_REST_GAIN[chosen];
     let follower = &context.branch.follower;
     let cpz = pole_zero_c(follower.gain, peak_fraction, tau);
     let rin = input_resistor(cpz, tau, follower.resistance);
@@ -603,8 +622,9 @@ fn design(context: &Context, fingers: u32, input: Vec<Transistor>) -> Option<Des
         return None;
     }
     let tp = delays.iter().zip(&context.scales).map(|(d, s)| s.rc() * tau + d.sum()).collect();
+    let tp_short_ff = context.scales[FF].rc() * tau + short.sum();
     let enc = noise(context, &input[chosen], cpz, rin, tau);
-    Some(Design { fingers, input, cpz, rin, peak_fraction, tau, delays, tp, enc })
+    Some(Design { fingers, input, cpz, rin, peak_fraction, tau, delays, tp, tp_short_ff, enc })
 }
 
 /// Peak of a CR-RC of time constant `tau` behind single poles `lags`, over the peak without them.
@@ -834,11 +854,12 @@ impl Sizing {
             Number("tp_tt", design.tp[TT] * ns, "ns"),
             Number("tp_ss", design.tp[SS] * ns, "ns"),
             Number("tp_ff", design.tp[FF] * ns, "ns"),
+            Number("tp_ff_short_strip", design.tp_short_ff * ns, "ns"),
             Number("tp_min", low * ns, "ns"),
             Number("tp_max", high * ns, "ns"),
             Number("margin_ss", (high - design.tp[SS]) * ns, "ns"),
-            Number("margin_ff", (design.tp[FF] - low) * ns, "ns"),
-            Flag("tp_window_ok", design.tp.iter().all(|tp| (low..=high).contains(tp))),
+            Number("margin_ff", (design.tp_short_ff - low) * ns, "ns"),
+            Flag("tp_window_ok", design.tp.iter().chain([&design.tp_short_ff]).all(|tp| (low..=high).contains(tp))),
             Number("enc_series_white", enc.series_white, "e-"),
             Number("enc_series_flicker", enc.series_flicker, "e-"),
             Number("enc_rf", enc.rf, "e-"),
@@ -945,7 +966,7 @@ mod tests {
     fn margins_equal_at_ss_and_ff() {
         for (folder, cdet) in [("round", "50p"), ("wide", "20p"), ("wide", "50p")] {
             let design = size_csa(&arguments(&cases(folder), cdet)).unwrap().design;
-            let (upper, lower) = (1.25e-7 - design.tp[SS], design.tp[FF] - 0.75e-7);
+            let (upper, lower) = (1.25e-7 - design.tp[SS], design.tp_short_ff - 0.75e-7);
             assert!(upper > 0.0 && (upper - lower).abs() < 1e-15, "{folder} {cdet}: {upper} {lower}");
         }
     }
@@ -954,7 +975,7 @@ mod tests {
     fn peak_fraction_from_the_csa_rise_and_the_shaper_amplifier() {
         let sizing = size_csa(&arguments(&cases("round"), "50p")).unwrap();
         let design = sizing.design;
-        let again = crrc_peak_fraction(design.tau, &[design.delays[TT].csa]) * SHAPER_AMPLIFIER_PEAK_GAIN[TT];
+        let again = crrc_peak_fraction(design.tau, &[design.delays[TT].csa]) * SHAPER_AMPLIFIER_PEAK_GAIN[TT] * CHANNEL_REST_GAIN[TT];
         assert!((again - design.peak_fraction).abs() < 1e-9);
         let follower = &sizing.branch.follower;
         let divider = 1.0 - design.tau / FEEDBACK_RC;

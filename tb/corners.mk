@@ -6,9 +6,14 @@ COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 CORNER_tt := tt nom nom 27
 CORNER_ss := ss high high 70
 CORNER_ff := ff low low 0
+# crossings that the ranges allow beyond the specification's corners
+CORNER_ss_cold := ss high high 0
+CORNER_ff_hot := ff low low 70
+CORNER_ss_passives_low := ss low low 70
+CORNER_ff_passives_high := ff high high 0
 
 build/corners/%.spice: tb/corners.mk
-	@test -n "$(CORNER_$*)" || { echo "unknown corner $*; the corners are tt, ss and ff"; exit 2; }
+	@test -n "$(CORNER_$*)" || { echo "unknown corner $*; the corners are tt, ss, ff and the crossings ss_cold, ff_hot, ss_passives_low and ff_passives_high"; exit 2; }
 	@test -d $(COMBINED)/continuous || { echo "no combined model library under $(COMBINED)"; exit 2; }
 	@mkdir -p $(@D)
 	@set -- $(CORNER_$*); rescap="res_$$(echo $$2 | sed 's/nom/typical/')__cap_$$(echo $$3 | sed 's/nom/typical/')"; { \

@@ -88,29 +88,32 @@ fn enc_matches_a_hand_calculation() {
     near("r_sf", figure(&object, "r_sf_kohm") * 1e3, r_sf, 1e-6);
     near("g_sf from the formula", g_sf, 0.8299, 1e-4);
 
-    // delays: the CSA with Cin = 50 pF + Cgg + 1 pF and Cout = 1 pF, A1 and the output stage as
-    // the stages study measured them, and the rest that the whole-channel study saw; MIM x1.1 at
-    // ss, x0.9 at ff
-    let csa = |gm: f64, cgg: f64, cap: f64| {
-        let (cin, cout, cf) = (50e-12 + cgg + 1e-12, 1e-12, 1e-12 * cap);
+    // delays: the CSA with Cin = Cdet + Cgg + 1 pF and Cout = 1 pF, A1 and the output stage as
+    // the stages study measured them, and the rest that the channel's pulse bench saw; MIM x1.1
+    // at ss, x0.9 at ff; ff also on the 20 pF strip, with its own rest
+    let csa = |cdet: f64, gm: f64, cgg: f64, cap: f64| {
+        let (cin, cout, cf) = (cdet + cgg + 1e-12, 1e-12, 1e-12 * cap);
         (cin * cout + cf * (cin + cout)) / (gm * cf)
     };
-    let csa_tt = csa(20e-3, 4e-12, 1.0);
-    let d_ss = csa(16e-3, 4.4e-12, 1.1) + 14.35e-9 + 8.0e-9 + 6.76e-9;
-    let d_ff = csa(24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 6.52e-9;
+    let csa_tt = csa(50e-12, 20e-3, 4e-12, 1.0);
+    let d_ss = csa(50e-12, 16e-3, 4.4e-12, 1.1) + 14.35e-9 + 8.0e-9 + 4.33e-9;
+    let d_ff = csa(50e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 8.80e-9;
+    let d_ff_short = csa(20e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 6.57e-9;
     near("delay_csa_tt", figure(&object, "delay_csa_tt_ns") * 1e-9, csa_tt, 1e-6);
     let (rc_ss, rc_ff) = (1.05 * 1.1, 0.95 * 0.9);
-    // 125 ns - (rc_ss tau + d_ss) = (rc_ff tau + d_ff) - 75 ns
-    let tau = (200e-9 - d_ss - d_ff) / (rc_ss + rc_ff);
+    // 125 ns - (rc_ss tau + d_ss) = (rc_ff tau + d_ff_short) - 75 ns
+    let tau = (200e-9 - d_ss - d_ff_short) / (rc_ss + rc_ff);
     near("tau", figure(&object, "tau_ns") * 1e-9, tau, 1e-6);
-    near("tp_tt", figure(&object, "tp_tt_ns") * 1e-9, tau + csa_tt + 11.05e-9 + 7.0e-9 + 6.56e-9, 1e-6);
+    near("tp_tt", figure(&object, "tp_tt_ns") * 1e-9, tau + csa_tt + 11.05e-9 + 7.0e-9 + 6.94e-9, 1e-6);
     near("tp_ss", figure(&object, "tp_ss_ns") * 1e-9, rc_ss * tau + d_ss, 1e-6);
     near("tp_ff", figure(&object, "tp_ff_ns") * 1e-9, rc_ff * tau + d_ff, 1e-6);
+    near("tp_ff_short_strip", figure(&object, "tp_ff_short_strip_ns") * 1e-9, rc_ff * tau + d_ff_short, 1e-6);
     near("rs", figure(&object, "rs_megohm") * 1e6, tau / 0.25e-12, 1e-6);
     let fc = 1.0 / (2.0 * PI * tau);
 
-    // k: the CR-RC behind the CSA's rise, times A1's peak over an ideal amplifier, 1.068 at tt
-    let k = peak_behind_one_pole(tau, csa_tt) * 1.068;
+    // k: the CR-RC behind the CSA's rise, times A1's peak over an ideal amplifier, 1.068 at tt,
+    // times the channel's rest, 0.8265 at tt
+    let k = peak_behind_one_pole(tau, csa_tt) * 1.068 * 0.8265;
     near("peak_fraction", figure(&object, "peak_fraction"), k, 1e-5);
     // Cpz from 4.7 mV/fC = (g_sf / Cf) (Cpz / Cs) (1 - tau / Rf Cf) (k / e), Cs = 0.25 pF
     let cpz = 4.7e12 * E * 1e-12 * 0.25e-12 / (g_sf * k * (1.0 - tau / 5e-6));
@@ -206,9 +209,9 @@ fn margins_are_equal_at_ss_and_ff() {
 #[test]
 fn peaking_time_window_flag_follows_the_margins() {
     // the spread table's RC of 1.3225 at ss and 0.7225 at ff and the amplifiers' delays leave
-    // equal margins that cross zero near 114 ns
+    // equal margins, at ss on 50 pF and at ff on 20 pF, that cross zero near 94.1 ns
     let spread = "tests/cases/sizing/spread";
-    for (tp, inside) in [("113.5n", true), ("115n", false), ("150n", false)] {
+    for (tp, inside) in [("93.5n", true), ("95n", false), ("150n", false)] {
         let object = figures(&[("--tables", spread), ("--tp", tp)]);
         let (ss, ff) = (figure(&object, "margin_ss_ns"), figure(&object, "margin_ff_ns"));
         assert!((ss - ff).abs() < 1e-6 && (ss > 0.0) == inside, "{tp}: margin at ss {ss} ns, at ff {ff} ns");
@@ -257,8 +260,8 @@ fn bad_input_is_refused() {
         (&[("--ibias", "2.61m")], "--ibias", "the input cascode of 200 fingers of 10/1 um would carry 1.3050e-6 A/um"),
         (&[("--ibias", "1.39m")], "--ibias", "the input cascode of 200 fingers of 10/1 um would carry 6.9500e-7 A/um"),
         (&[("--tp", "30n")], "--tp", "too short for the amplifiers' delays"),
-        // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 38.35 ns on the round table
-        (&[("--tp", "38.3n")], "--tp", "too short for the amplifiers' delays"),
+        // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 36.94 ns on the round table
+        (&[("--tp", "36.9n")], "--tp", "too short for the amplifiers' delays"),
         // tau before the delays, 2 tp / (1.155 + 0.855), reaches Rf Cf = 5 us at 5.025 us
         (&[("--tp", "5.026u")], "--tp", "too long for the pole-zero network"),
         (&[("--cdet", "")], "--cdet", "not a number"),
@@ -276,7 +279,7 @@ fn bad_input_is_refused() {
     for (ibias, fingers) in [("2.19m", 219.0), ("1.81m", 181.0)] {
         assert_eq!(figure(&figures(&[("--ibias", ibias)]), "fingers"), fingers, "{ibias}");
     }
-    for tp in ["38.4n", "5.024u"] {
+    for tp in ["37.0n", "5.024u"] {
         assert!(figure(&figures(&[("--tp", tp)]), "rin_kohm") > 0.0, "{tp}");
     }
 }
@@ -306,7 +309,7 @@ fn fingers_given_fix_the_input_width() {
         (&[WIDE, ("--fingers", "")], "--fingers", "give a whole number of input fingers from 100 to 300"),
         (&[("--fingers", "199")], "--fingers", "199 fingers of 10 um carry 1.0050e-6 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
         (&[("--fingers", "201")], "--fingers", "201 fingers of 10 um carry 9.9502e-7 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
-        (&[("--fingers", "200"), ("--tp", "38.3n")], "--tp", "too short for the amplifiers' delays at 200 fingers"),
+        (&[("--fingers", "200"), ("--tp", "36.9n")], "--tp", "too short for the amplifiers' delays at 200 fingers"),
     ];
     let mut failures = Vec::new();
     for (changes, argument, allowed) in cases {

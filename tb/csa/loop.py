@@ -14,7 +14,6 @@ CURRENT_PROBE = "iloop_probe"
 KIT_MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[afpnumkgt])?", re.IGNORECASE)
 BAND_HZ = 1.6e6
-NGSPICE_SECONDS = 1800
 
 
 class LoopError(Exception):
@@ -393,12 +392,9 @@ def run():
     data = folder / "loop.txt"
     data.unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", bench.name], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_SECONDS)
+        result = subprocess.run(["ngspice", "-b", bench.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise LoopError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"ngspice took over {NGSPICE_SECONDS} s on {bench}")
     log = folder / "loop.log"
     log.write_text(result.stdout + result.stderr)
     problems = ngspice_problems(result.stdout + result.stderr)

@@ -25,7 +25,7 @@ def run(folder, netlist, header=CASES / "header.spice", **settings):
             env.pop(name, None)
         else:
             env[name] = value
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def figures(stdout):

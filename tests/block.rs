@@ -1,0 +1,187 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs;
+use std::path::Path;
+use std::process::Command;
+
+use serde_json::Value;
+
+#[allow(dead_code)]
+mod common;
+use common::{entries, refused, run, stderr, stdout, succeeded, text, Scratch};
+
+const CALL: [&str; 10] = ["block", "csa", "--cdet", "50p", "--tp", "100n", "--ibias", "2m", "--fingers", "200"];
+const PORTS: [&str; 5] = ["IN", "OUT", "IBIAS", "VDD", "VSS"];
+
+/// One subcircuit: its ports and its element lines as tokens.
+struct Subckt {
+    ports: Vec<String>,
+    lines: Vec<Vec<String>>,
+}
+
+fn subckts(path: &Path) -> BTreeMap<String, Subckt> {
+    let text = fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let mut out = BTreeMap::new();
+    let mut open: Option<(String, Subckt)> = None;
+    for line in text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('*')) {
+        let tokens: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+        assert!(!tokens[0].starts_with('+'), "continuation lines are not written: {line}");
+        match tokens[0].as_str() {
+            ".subckt" => {
+                assert!(open.is_none(), "nested .subckt: {line}");
+                open = Some((tokens[1].clone(), Subckt { ports: tokens[2..].to_vec(), lines: Vec::new() }));
+            }
+            ".ends" => {
+                let (name, subckt) = open.take().expect(".ends after .subckt");
+                assert!(out.insert(name.clone(), subckt).is_none(), "{name} defined twice");
+            }
+            _ => open.as_mut().unwrap_or_else(|| panic!("an element outside any subcircuit: {line}")).1.lines.push(tokens),
+        }
+    }
+    assert!(open.is_none(), "a .subckt left open");
+    out
+}
+
+fn kit_model(name: &str) -> bool {
+    name.starts_with("sky130_fd_pr__")
+}
+
+fn build(scratch: &Scratch) -> (String, Value) {
+    let prefix = text(&scratch.join("csa"));
+    let noise = text(&scratch.join("noise.spice"));
+    let mut args: Vec<&str> = CALL.to_vec();
+    args.extend(["-o", &prefix, "--noise-view", &noise, "--json"]);
+    let line = succeeded(&run(&args, None));
+    (prefix, serde_json::from_str(&line).unwrap_or_else(|e| panic!("{line}: {e}")))
+}
+
+#[test]
+fn netlist_holds_kit_devices_one_line_per_finger_with_every_port_connected() {
+    let scratch = Scratch::new("block-netlist");
+    let (prefix, summary) = build(&scratch);
+    assert_eq!(summary["layout"].as_str().map(|s| s.contains("SPICE view alone")), Some(true), "{summary}");
+    let cells = subckts(Path::new(&format!("{prefix}.spice")));
+    let csa = cells.get("csa").expect("a subcircuit csa");
+    assert_eq!(csa.ports, PORTS.map(String::from).to_vec());
+
+    for (name, cell) in &cells {
+        let mut used = BTreeSet::new();
+        for tokens in &cell.lines {
+            assert!(tokens[0].starts_with('x'), "{name}: only subcircuit instances, no ideal element: {tokens:?}");
+            let params: Vec<&String> = tokens.iter().filter(|t| t.contains('=')).collect();
+            let nodes: Vec<&String> = tokens[1..].iter().filter(|t| !t.contains('=')).collect();
+            let (model, nodes) = nodes.split_last().expect("nodes and a model");
+            for param in &params {
+                let key = param.split('=').next().unwrap();
+                assert!(key == "w" || key == "l", "{name}: only w and l, one finger a line: {tokens:?}");
+            }
+            if kit_model(model) {
+                if model.contains("fet") {
+                    let w: f64 = params.iter().find(|p| p.starts_with("w=")).map(|p| p[2..].parse().unwrap()).expect("w");
+                    assert!(w <= 12.0, "{name}: a finger of {w} um: {tokens:?}");
+                }
+            } else {
+                let callee = cells.get(model.as_str()).unwrap_or_else(|| panic!("{name}: {model} is neither a kit model nor defined"));
+                assert!(params.is_empty(), "{name}: no parameter on an own subcircuit: {tokens:?}");
+                assert_eq!(nodes.len(), callee.ports.len(), "{name}: {tokens:?} against the ports of {model}");
+            }
+            used.extend(nodes.iter().map(|n| n.to_string()));
+        }
+        for port in &cell.ports {
+            assert!(used.contains(port), "{name}: port {port} reaches no device");
+        }
+    }
+
+    // every inner net of csa has two connections at least
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for tokens in &csa.lines {
+        let nodes: Vec<&String> = tokens[1..tokens.len() - 1].iter().collect();
+        for node in nodes {
+            *count.entry(node.clone()).or_default() += 1;
+        }
+    }
+    for (net, n) in &count {
+        assert!(*n >= 2 || PORTS.contains(&net.as_str()), "csa: net {net} has one connection");
+    }
+
+    // the input row: 200 fingers of 10/0.5 on IN, the amplifier output named for the loop bench
+    let input = &cells["csa_input"];
+    let active = input.lines.iter().filter(|t| t[2] == "G").count();
+    assert_eq!(active, 200);
+    assert!(input.lines.iter().all(|t| t.contains(&"w=10".to_string()) && t.contains(&"l=0.5".to_string())));
+    let on_input: Vec<&Vec<String>> = csa.lines.iter().filter(|t| t.contains(&"IN".to_string())).collect();
+    assert!(on_input.iter().any(|t| t.last().unwrap() == "csa_input"));
+    assert!(csa.lines.iter().any(|t| t[0] == "xcascode" && t[1] == "csa_out"), "the cascode's drain on csa_out");
+}
+
+#[test]
+fn noise_view_covers_every_poly_resistor() {
+    let scratch = Scratch::new("block-noise");
+    let (prefix, _) = build(&scratch);
+    let cells = subckts(Path::new(&format!("{prefix}.spice")));
+    let stripes: usize = cells.values().flat_map(|c| &c.lines).filter(|t| t.iter().any(|w| w.starts_with("sky130_fd_pr__res_xhigh_po"))).count();
+    assert!(stripes > 0);
+    let view = fs::read_to_string(scratch.join("noise.spice")).unwrap();
+    let resistors: Vec<&str> = view.lines().filter(|l| l.starts_with("rnoise_")).collect();
+    let sources: Vec<&str> = view.lines().filter(|l| l.starts_with("gnoise_")).collect();
+    assert_eq!(resistors.len(), 12, "{view}");
+    assert_eq!(sources.len(), resistors.len());
+    let csa = &cells["csa"];
+    let nets: BTreeSet<String> = csa.lines.iter().flat_map(|t| t[1..t.len() - 1].iter().cloned()).collect();
+    for line in &resistors {
+        for node in line.split_whitespace().skip(1).take(2) {
+            let known = ["in", "out", "ibias", "vdd", "0"].contains(&node) || node.strip_prefix("xdut.").is_some_and(|n| nets.contains(n));
+            assert!(known, "{line}: {node} is no net of the cell");
+        }
+    }
+}
+
+#[test]
+fn bad_input_is_refused_and_nothing_is_written() {
+    let scratch = Scratch::new("block-bad");
+    let prefix = text(&scratch.join("csa"));
+    for (flag, value, allowed) in [("--cdet", "0", "give a positive"), ("--tp", "0", "give a positive"), ("--ibias", "2x", "not a number")] {
+        let mut args: Vec<&str> = CALL.to_vec();
+        let at = args.iter().position(|a| *a == flag).unwrap();
+        args[at + 1] = value;
+        args.extend(["-o", &prefix, "--noise-view", "noise.spice"]);
+        let output = run(&args, Some(&scratch.0));
+        if let Err(why) = refused(&output, flag, allowed) {
+            panic!("{flag} {value}: {why}; stdout {} stderr {}", stdout(&output), stderr(&output));
+        }
+        assert!(entries(&scratch.0).is_empty(), "{flag} {value} left {:?}", entries(&scratch.0));
+    }
+}
+
+/// Gate capacitance of the input row's active fingers at the operating point of the cell at tt,
+/// from ngspice: BSIM4's cgg holds the intrinsic part, and cgso and cgdo the two overlaps.
+fn input_cgg_pf(prefix: &str, scratch: &Scratch) -> f64 {
+    let cells = subckts(Path::new(&format!("{prefix}.spice")));
+    let fingers: Vec<String> = cells["csa_input"].lines.iter().filter(|t| t[2] == "G").map(|t| t[0].clone()).collect();
+    let models = fs::read_to_string("build/corners/tt.spice").expect("build/corners/tt.spice; run make build/corners/tt.spice");
+    let mut deck = format!("input capacitance of csa\n{models}\n.include {prefix}.spice\n");
+    deck += "vdd vdd 0 3.3\nibias ibias 0 10u\ncdet in 0 50p\ncload out 0 10p\nxdut in out ibias vdd 0 csa\n";
+    deck += ".control\nset num_threads=1\nop\nlet total = 0\n";
+    for finger in &fingers {
+        let device = format!("@m.xdut.xinput.{finger}.msky130_fd_pr__pfet_g5v0d10v5");
+        deck += &format!("let total = total + {device}[cgg] + {device}[cgso] + {device}[cgdo]\n");
+    }
+    deck += "echo \"cgg_total = $&total\"\n.endc\n.end\n";
+    let path = scratch.join("cgg.sp");
+    fs::write(&path, deck).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&scratch.0).output().expect("ngspice starts");
+    let printed = stdout(&output);
+    assert!(output.status.success(), "ngspice: {printed}{}", stderr(&output));
+    let line = printed.lines().find(|l| l.starts_with("cgg_total = ")).unwrap_or_else(|| panic!("no cgg_total: {printed}"));
+    line["cgg_total = ".len()..].trim().parse::<f64>().expect("a number") * 1e12
+}
+
+#[test]
+fn input_capacitance_agrees_with_the_sizing() {
+    let scratch = Scratch::new("block-cgg");
+    let (prefix, _) = build(&scratch);
+    let measured = input_cgg_pf(&prefix, &scratch);
+    let sizing = run(&["size", "csa", "--cdet", "50p", "--tp", "100n", "--ibias", "2m", "--fingers", "200", "--json"], None);
+    let printed: Value = serde_json::from_str(&succeeded(&sizing)).expect("JSON");
+    let expected = printed["cgg_pf"].as_f64().expect("cgg_pf");
+    assert!((measured / expected - 1.0).abs() < 0.10, "Cgg of the input row {measured} pF against the sizing's {expected} pF");
+}
