@@ -1,0 +1,46 @@
+channel noise at OUT from 1 kHz to 1 GHz over the charge gain, with the parts of each device
+
+.param cdet=50p
+.include build/csa_resistor_noise.spice
+
+xdut in out ibias vdd 0 csa
+vdd vdd 0 {vdd}
+Ibias ibias 0 10u
+cdet in 0 {cdet}
+* the 1 ns test step starts at 100 ns, so its midpoint is at 100.5 ns
+vtest test 0 dc 0 ac 1 pulse(0 0.144 100n 1n 1n 40u 80u)
+ctest test in 1p
+cload out 0 10p
+
+.control
+set num_threads=1
+set rndseed=1
+
+* input FET current of one active finger (xm0 and xm201 are the row's dummies)
+op
+let input_finger_ua = 1e6*abs(@m.xdut.xinput.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
+echo "input_finger_ua = $&input_finger_ua"
+* the cell's active input fingers, which the post script checks against the netlist
+echo "input_fingers = 200"
+
+* charge gain at 144 fC, as the pulse bench measures it
+tran 1n 1u 0 1n
+meas tran baseline_v find v(out) at=100n
+meas tran peak_v max v(out) from=100.5n to=1u
+let gain_mv_fc = 1e3*(peak_v - baseline_v)/144
+echo "gain_mv_fc = $&gain_mv_fc"
+set gain = "$&gain_mv_fc"
+
+* One point a summary gives each device its own integrated part in the second plot. The parts go
+* to their own file, which the post script groups.
+noise v(out) vtest dec 25 1k 1g 1
+setplot noise2
+print all > noise_parts.txt
+let vnoise_uv = 1e6*onoise_total
+echo "vnoise_uv = $&vnoise_uv"
+* mV/fC is 1e12 V/C
+let enc_e = onoise_total/($gain*1e12*1.602176634e-19)
+echo "enc_e = $&enc_e"
+.endc
+
+.end

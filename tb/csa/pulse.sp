@@ -1,0 +1,45 @@
+channel pulse of 144 fC for the charge gain, peaking time and FW1%M, with OUT written for measure pulse
+
+.param cdet=50p
+
+xdut in out ibias vdd 0 csa
+vdd vdd 0 {vdd}
+Ibias ibias 0 10u
+cdet in 0 {cdet}
+* the 1 ns test step starts at 100 ns, so its midpoint is at 100.5 ns
+vtest test 0 dc 0 pulse(0 0.144 100n 1n 1n 40u 80u)
+ctest test in 1p
+cload out 0 10p
+
+.control
+set num_threads=1
+set rndseed=1
+* A 2 ns ceiling puts the peak's time within 0.01 ns and its height within 0.01 % of a 0.05 ns
+* run, once the time is found by the derivative's zero. 20 us holds the tail of a pulse whose
+* pole-zero is off.
+tran 2n 20u 0 2n
+write pulse.raw v(out)
+
+meas tran baseline_v find v(out) at=100n
+meas tran peak_v max v(out) from=100.5n to=20u
+let gain_mv_fc = 1e3*(peak_v - baseline_v)/144
+echo "gain_mv_fc = $&gain_mv_fc"
+
+* peak time from the derivative's zero next to the highest sample
+meas tran peak_sample_s max_at v(out) from=100.5n to=20u
+let slope = deriv(v(out))
+let search_s = peak_sample_s - 5n
+meas tran peak_s when slope=0 fall=1 from=$&search_s
+let tp_ns = 1e9*(peak_s - 100.5n)
+echo "tp_ns = $&tp_ns"
+
+* Measure the width on a scale in ns, so that a pulse that never falls back to 1 % fails this
+* measure alone, which the bench's may_fail lists.
+let level_v = baseline_v + 0.01*(peak_v - baseline_v)
+let peak_ns = 1e9*peak_s
+let time_ns = 1e9*time
+setscale time_ns
+meas tran fw1pm_ns trig v(out) val=$&level_v td=100.5 rise=1 targ v(out) val=$&level_v td=$&peak_ns fall=1
+.endc
+
+.end

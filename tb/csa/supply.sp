@@ -1,0 +1,26 @@
+channel supply current at the operating point, the bias input included
+
+.param cdet=50p
+
+xdut in out ibias vdd 0 csa
+vdd vdd 0 {vdd}
+Ibias ibias 0 10u
+cdet in 0 {cdet}
+vtest test 0 0
+ctest test in 1p
+cload out 0 10p
+
+.control
+set num_threads=1
+set rndseed=1
+op
+* The 10 uA drawn out of IBIAS comes from VDD inside the cell, so i(vdd) holds it.
+let idd_ma = -1e3*i(vdd)
+let ibias_v = v(ibias)
+let baseline_v = v(out)
+echo "idd_ma = $&idd_ma"
+echo "ibias_v = $&ibias_v"
+echo "baseline_v = $&baseline_v"
+.endc
+
+.end
