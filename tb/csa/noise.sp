@@ -12,6 +12,9 @@ vtest test 0 dc 0 ac 1 pulse(0 0.144 100n 1n 1n 40u 80u)
 ctest test in 1p
 cload out 0 10p
 
+* breakpoints every 2 ns over the rise and the peak, as in the pulse bench
+vgrid grid 0 pulse(0 1 100n 2n 2n 2n 8n 20)
+
 .control
 set num_threads=1
 set rndseed=1
@@ -24,9 +27,9 @@ echo "input_finger_ua = $&input_finger_ua"
 echo "input_fingers = 200"
 
 * charge gain at 144 fC, as the pulse bench measures it
-tran 1n 1u 0 1n
+tran 2n 600n 0 200n
 meas tran baseline_v find v(out) at=100n
-meas tran peak_v max v(out) from=100.5n to=1u
+meas tran peak_v max v(out) from=100.5n to=600n
 let gain_mv_fc = 1e3*(peak_v - baseline_v)/144
 echo "gain_mv_fc = $&gain_mv_fc"
 set gain = "$&gain_mv_fc"

@@ -12,6 +12,9 @@ vtest test 0 dc 0 pulse(0 {qtest/1p} 100n 1n 1n 100u 200u)
 ctest test in 1p
 cload out 0 10p
 
+* breakpoints every 2 ns over the rise and the peak, as in the pulse bench
+vgrid grid 0 pulse(0 1 100n 2n 2n 2n 8n 20)
+
 .control
 set num_threads=1
 set rndseed=1
@@ -19,9 +22,9 @@ set rndseed=1
 * full scale, the peak at 360 fC above its baseline
 alterparam qtest = 360f
 reset
-tran 1n 1.2u 0 1n
+tran 2n 1u 0 200n
 meas tran full_scale_baseline_v find v(out) at=100n
-meas tran full_scale_peak_v max v(out) from=100.5n to=1.2u
+meas tran full_scale_peak_v max v(out) from=100.5n to=1u
 let full_scale_v = full_scale_peak_v - full_scale_baseline_v
 echo "full_scale_v = $&full_scale_v"
 set full_scale = "$&full_scale_v"
@@ -30,7 +33,7 @@ set full_scale = "$&full_scale_v"
 * the injection. A record that ends outside that band prints no figure, so its row fails.
 alterparam qtest = 720f
 reset
-tran 5n 50u 0 5n
+tran 5n 50u 0 200n
 meas tran baseline_720_v find v(out) at=100n
 let deviation = abs(v(out) - baseline_720_v)
 let limit_v = 0.01*$full_scale
@@ -45,7 +48,7 @@ end
 
 alterparam qtest = 2160f
 reset
-tran 5n 50u 0 5n
+tran 5n 50u 0 200n
 meas tran baseline_2160_v find v(out) at=100n
 let deviation = abs(v(out) - baseline_2160_v)
 let limit_v = 0.01*$full_scale

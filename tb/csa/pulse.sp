@@ -11,13 +11,19 @@ vtest test 0 dc 0 pulse(0 0.144 100n 1n 1n 40u 80u)
 ctest test in 1p
 cload out 0 10p
 
+* Breakpoints every 2 ns over the 160 ns after the injection hold the step at 2 ns at most over
+* the rise and the peak, and every 5 ns over the next 1.24 us hold it at 5 ns over the tail's
+* fall through 1 %. Against a run of 0.05 ns steps at tt, this puts the peak's time within
+* 0.05 ns, once found by the derivative's zero, the height within 0.01 % and FW1%M within 1 ns;
+* a 200 ns ceiling over the tail alone read FW1%M 39 ns short. The step then grows, and 20 us holds
+* the tail of a pulse whose pole-zero is off.
+vgrid grid 0 pulse(0 1 100n 2n 2n 2n 8n 20)
+vtail tail 0 pulse(0 1 260n 5n 5n 5n 20n 62)
+
 .control
 set num_threads=1
 set rndseed=1
-* A 2 ns ceiling puts the peak's time within 0.01 ns and its height within 0.01 % of a 0.05 ns
-* run, once the time is found by the derivative's zero. 20 us holds the tail of a pulse whose
-* pole-zero is off.
-tran 2n 20u 0 2n
+tran 2n 20u 0 200n
 write pulse.raw v(out)
 
 meas tran baseline_v find v(out) at=100n

@@ -18,9 +18,15 @@ op
 let idd_ma = -1e3*i(vdd)
 let ibias_v = v(ibias)
 let baseline_v = v(out)
-echo "idd_ma = $&idd_ma"
 echo "ibias_v = $&ibias_v"
 echo "baseline_v = $&baseline_v"
+* Print the current only at the operating point of a working channel, OUT near its 0.6 V
+* baseline, so that a run that lands on another solution of the circuit fails the row.
+if baseline_v > 0.3 & baseline_v < 0.9
+  echo "idd_ma = $&idd_ma"
+else
+  echo "OUT is at $&baseline_v V, off its baseline; no idd_ma"
+end
 .endc
 
 .end

@@ -55,6 +55,15 @@ def triangle(height, falls=True):
     return points
 
 
+def record(heights):
+    """One record of the linearity bench: a triangle of each height, injected 25 us apart from
+    100.5 ns on."""
+    points = []
+    for slot, height in enumerate(heights):
+        points += [(slot * 25e-6 + time, volts) for time, volts in triangle(height)]
+    return [points]
+
+
 def input_row(active):
     fet = "sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5"
     fingers = [f"xm{k} D0 G S B {fet}" for k in range(1, active + 1)]
@@ -157,16 +166,16 @@ class Lin(Folder):
     def test_one_bent_height_against_a_hand_check(self):
         # 5 mV/fC with the 180 fC height 18 mV high: the least-squares line misses that height by
         # 10/11 of 18 mV and the others by 1/11, so inl is 100 (10/11) 18 mV / 1.8 V.
-        plots = [triangle(5e-3 * charge + (0.018 if charge == 180 else 0)) for charge in self.CHARGES]
-        raw_file(self.folder / "lin.raw", plots)
+        heights = [5e-3 * charge + (0.018 if charge == 180 else 0) for charge in self.CHARGES]
+        raw_file(self.folder / "lin.raw", record(heights))
         result = run("lin", self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result.stdout)
         self.assertAlmostEqual(values["inl_pct"], 100 * (10 / 11) * 0.018 / 1.8, places=4)
         self.assertAlmostEqual(values["gain_mv_fc"], 5.0, places=4)
 
-    def test_ten_plots_fail(self):
-        raw_file(self.folder / "lin.raw", [triangle(5e-3 * charge) for charge in self.CHARGES][:10])
+    def test_a_record_without_the_last_charge_fails(self):
+        raw_file(self.folder / "lin.raw", record([5e-3 * charge for charge in self.CHARGES][:10]))
         result = run("lin", self.folder)
         self.assertEqual(result.returncode, 1)
         self.assertEqual(result.stdout, "")

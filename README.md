@@ -2,7 +2,7 @@
 
 wacstriptile is a Rust library of SKY130 layout primitives and the cathode-strip readout front end that is to be built from them. Every cell is drawn, netlisted and written to GDS and LEF by the project's own code, and signed off by `signoff`.
 
-The primitives are a current mirror, a guard ring, a resistor array and a capacitor array. `make all` draws these cells.
+The primitives are a current mirror, a guard ring, a resistor array and a capacitor array. `make all` draws these cells and builds the channel csa from them.
 
 | cell | call | contents |
 |---|---|---|
@@ -29,6 +29,12 @@ prints the input device, the feedback and pole-zero values, the source follower,
 
 read an ngspice raw file, binary or ascii, and print `name = value` lines. `pulse` gives the baseline, peak, charge gain, peaking time, FW1%M and the largest deviation from the baseline with its sign. `lin` gives the gain and the worst deviation from the best-fit line over eleven charges from 0 to 360 fC. The noise study (Noise study of the channel, in doc/) chooses the input device and its values with these tables and with `.noise` runs of the benches in tb/study.
 
+## Channel
+
+    wacstriptile block csa --cdet 50p --tp 100n --ibias 2m --fingers 200 --noise-view build/csa_resistor_noise.spice
+
+sizes the channel with `size csa` and writes build/csa.spice, the cell csa built from mirror rows, resistor arrays and capacitor arrays of kit devices (Channel csa, in doc/). `make csa` runs it. Until the layout is drawn it writes the SPICE view alone. `--noise-view` also writes a bench view that adds the thermal noise of the cell's xhigh_po resistors, which the kit's model leaves out under ngspice. `signoff run signoff/csa.toml` judges the cell with the benches in tb/csa: pulse, linearity, noise, supply, overload and the CSA's loop. `make crossings` runs the pulse bench at the crossings beyond the specification's corners, outside CI.
+
 ## Set-up
 
 The project needs Rust (cargo), GNU make, the SKY130 PDK in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, ngspice, Magic and Netgen, and the sign-off command `signoff`. Two commands set up and check a checkout.
@@ -45,7 +51,7 @@ The project needs Rust (cargo), GNU make, the SKY130 PDK in `$PDK_ROOT`, KLayout
 | path | contents |
 |---|---|
 | src/ | the library and the command |
-| tb/ | ngspice testbenches, the decks of the device tables in tb/char and the noise study's benches in tb/study |
+| tb/ | ngspice testbenches, the channel's benches in tb/csa, the decks of the device tables in tb/char and the noise study's benches in tb/study |
 | data/ | device tables and the passives' corner ratios, written by `make tables` |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | scripts/ | the project's own layout checks in KLayout Python |
