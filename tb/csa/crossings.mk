@@ -10,7 +10,7 @@ CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach cdet,$(CROSSING_CDETS
 crossings: $(CROSSING_RUNS)
 	@for run in $^; do echo "== $$(basename $$(dirname $$run))"; cat $$run; done
 
-build/crossings/%/figures.txt: tb/csa/pulse.sp tb/csa/crossings.mk build/csa.spice $(BIN)
+build/crossings/%/figures.txt: tb/csa/pulse.sp tb/csa/crossings.mk build/csa.spice build/csa_nodeset.spice $(BIN)
 	@crossing=$$(echo $* | sed 's/_[0-9]*p$$//'); cdet=$$(echo $* | sed 's/.*_//'); \
 	  $(MAKE) --no-print-directory build/corners/$$crossing.spice; \
 	  vdd=3.3; case $$crossing in ff_hot) vdd=$(CROSSING_VDD_ff_hot);; esac; \
@@ -20,7 +20,8 @@ build/crossings/%/figures.txt: tb/csa/pulse.sp tb/csa/crossings.mk build/csa.spi
 	    echo ".option gminsteps=0 rshunt=1e15"; \
 	    echo ".param vdd=$$vdd"; \
 	    echo ".include $(CURDIR)/build/csa.spice"; \
-	    sed -e '1d' -e "s/^\.param cdet=.*/.param cdet=$$cdet/" tb/csa/pulse.sp; } > $(@D)/run.sp && \
+	    echo ".include $(CURDIR)/build/csa_nodeset.spice"; \
+	    sed -e '1d' -e "s/^\.param cdet=.*/.param cdet=$$cdet/" -e '/csa_nodeset/d' tb/csa/pulse.sp; } > $(@D)/run.sp && \
 	  cd $(@D) && ngspice -b run.sp > run.log 2>&1 || { echo "ngspice failed at $*; see $(@D)/run.log"; exit 1; }; \
 	  grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$$' run.log > figures.tmp || true; \
 	  test -s figures.tmp || { echo "no figures at $*; see $(@D)/run.log"; exit 1; }; \

@@ -1,3 +1,4 @@
+import argparse
 import cmath
 import math
 import os
@@ -241,12 +242,13 @@ def split(text, source):
     return "\n".join(out) + "\n", [words[0] for _, words, _ in moved], kept
 
 
-def deck_text(header, netlist, vdd, cdet, seed):
+def deck_text(header, netlist, vdd, cdet, seed, nodeset=None):
     probe = f"v.xdut.{VOLTAGE_PROBE}"
+    start = f'.include "{nodeset}"\n' if nodeset else ""
     return f"""csa loop gain by Tian's probe at {NET}, cdet {cdet}
 .include "{header}"
 .include "{netlist}"
-
+{start}
 xdut in out ibias vdd 0 {CELL}
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
@@ -362,7 +364,7 @@ def ngspice_problems(log):
     return [line.strip() for line in log.splitlines() if re.search(r"error|warning", line, re.IGNORECASE)]
 
 
-def run():
+def run(nodeset):
     netlist = Path(setting("SIGNOFF_NETLIST"))
     header = Path(setting("SIGNOFF_HEADER"))
     folder = Path(setting("SIGNOFF_DIR"))
@@ -376,6 +378,8 @@ def run():
             raise LoopError(f"{name}={path}: no such file")
     if not folder.is_dir():
         raise LoopError(f"SIGNOFF_DIR={folder}: no such folder")
+    if nodeset is not None and not nodeset.is_file():
+        raise LoopError(f"--nodeset {nodeset}: no such file")
 
     # split csa_out and place the probe
     text, moved, kept = split(netlist.read_text(), netlist)
@@ -388,7 +392,7 @@ def run():
 
     # two AC runs of Tian's probe
     bench = folder / "loop.sp"
-    bench.write_text(deck_text(header.resolve(), cells.resolve(), vdd, cdet, seed))
+    bench.write_text(deck_text(header.resolve(), cells.resolve(), vdd, cdet, seed, nodeset and nodeset.resolve()))
     data = folder / "loop.txt"
     data.unlink(missing_ok=True)
     try:
@@ -409,8 +413,11 @@ def run():
 
 
 def main():
+    parser = argparse.ArgumentParser(prog="loop.py")
+    parser.add_argument("--nodeset", type=Path, help="nodesets of the cell placed as xdut, the start of the operating point")
+    args = parser.parse_args()
     try:
-        run()
+        run(args.nodeset)
     except (LoopError, OSError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         sys.exit(1)

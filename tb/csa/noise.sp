@@ -3,6 +3,9 @@ channel noise at OUT from 1 kHz to 1 GHz over the charge gain, with the parts of
 .param cdet=50p
 .include build/csa_resistor_noise.spice
 
+* the cell's operating point at tt as the start of this one's, written by make csa
+.include build/csa_nodeset.spice
+
 xdut in out ibias vdd 0 csa
 vdd vdd 0 {vdd}
 Ibias ibias 0 10u

@@ -3,6 +3,9 @@ channel recovery after 720 fC and 2.16 pC to within 1 % of full scale of its bas
 .param cdet=50p
 .param qtest=360f
 
+* the cell's operating point at tt as the start of this one's, written by make csa
+.include build/csa_nodeset.spice
+
 xdut in out ibias vdd 0 csa
 vdd vdd 0 {vdd}
 Ibias ibias 0 10u

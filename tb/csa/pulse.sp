@@ -2,6 +2,9 @@ channel pulse of 144 fC for the charge gain, peaking time and FW1%M, with OUT wr
 
 .param cdet=50p
 
+* the cell's operating point at tt as the start of this one's, written by make csa
+.include build/csa_nodeset.spice
+
 xdut in out ibias vdd 0 csa
 vdd vdd 0 {vdd}
 Ibias ibias 0 10u

@@ -16,7 +16,7 @@ loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
 
 
-def run(folder, netlist, header=CASES / "header.spice", **settings):
+def run(folder, netlist, header=CASES / "header.spice", arguments=(), **settings):
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     env.update(SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder),
                SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27", SIGNOFF_SEED="1")
@@ -25,7 +25,7 @@ def run(folder, netlist, header=CASES / "header.spice", **settings):
             env.pop(name, None)
         else:
             env[name] = value
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def figures(stdout):
@@ -207,6 +207,12 @@ class Refusal(Folder):
         result = run(self.folder, CASES / "two_pole.spice", header=CASES / "absent.spice")
         self.assertEqual(result.returncode, 1)
         self.assertIn("SIGNOFF_HEADER", result.stderr)
+
+    def test_missing_nodeset_file_fails(self):
+        result = run(self.folder, CASES / "two_pole.spice", arguments=("--nodeset", str(CASES / "absent.spice")))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("--nodeset", result.stderr)
+        self.assertIn("no such file", result.stderr)
 
     def test_garbled_cdet_fails(self):
         result = run(self.folder, CASES / "two_pole.spice", SIGNOFF_CDET="50 pF")

@@ -29,3 +29,18 @@ The branch currents are those of the cell's operating point at tt with an ideal 
 | channel | | 2.524 mA |
 
 The amplifier output net is named csa_out. The loop bench splits it at the drains of the two cascode rows.
+
+## Testbenches
+
+Each bench in tb/csa is a plain ngspice deck that places the cell as `xdut in out ibias vdd 0 csa`, with the detector as `cdet` from IN to ground (50 pF, or 20 pF for the rows of the short strip), an ideal 10 uA sink on IBIAS, 10 pF on OUT and the test charge as a 1 ns step through 1 pF into IN. signoff supplies the models and the cell. The operating point is found without gmin stepping, as signoff/csa.toml sets, because the kit's xhigh_po model has spurious operating points far outside the supply (see Operating point below).
+
+| bench | what it runs | figures |
+|---|---|---|
+| pulse | 144 fC in a 20 us transient, then `wacstriptile measure pulse` on the raw file | gain_mv_fc, tp_ns, fw1pm_ns, tp_rust_err_pct, gain_rust_err_pct |
+| lin | 0, 36 ... 360 fC, 25 us apart in one record, then `wacstriptile measure lin` | inl_pct |
+| noise | the gain at 144 fC, then .noise at OUT from 1 kHz to 1 GHz | enc_e, the ENC of each device group, enc_ratio |
+| supply | the operating point | idd_ma |
+| overload | 360 fC for full scale, then 720 fC and 2.16 pC, each from the operating point | t_recover_720_us, t_recover_us |
+| loop | Tian's probe at csa_out, a command bench on the signed-off netlist (tb/csa/loop.py) | pm_deg, loop_crossover_mhz, loop_gain_1p6mhz |
+
+The pulse bench steps at 2 ns at most over the 160 ns after the injection and at 5 ns over the tail, through breakpoints of two pulse sources that drive nothing. The linearity bench does the same over each pulse. The noise bench adds the thermal noise of each xhigh_po resistor through the bench view that `block csa --noise-view` writes, a resistor of the model's value at the corner in parallel with a VCCS of the opposite conductance, because the kit models the resistor's body as a noiseless equation resistor under ngspice. The Rust estimate behind enc_ratio is `size csa` at the input FET's measured current and the cell's finger count.
