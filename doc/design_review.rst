@@ -20,8 +20,8 @@ Findings of the first review
      - A 2 mA load mirrored 1:200 from a 10 uA PMOS diode adds about 4500 e- at the input, against the 3100 e- ENC row, and the Rust estimate of the input FET and Rf alone reads under half of the .noise figure.
      - high
      - An RC filter of 10 to 16 MOhm and 10 to 15 pF on each bias gate line of the signal path, unequal Rf and Rpz unit counts, and the load, filter and shaper-resistor terms in the estimate.
-     - .noise at tt on the channel's schematic with each device's share, the load mirror under 500 e-, then the enc and enc_estimate rows over 40 samples. In the CSA study (``make study-csa``, runs chosen_mirror and chosen_tt) the 1:200 load mirror without a filter gives 1343 e- from its gate and 1583 e- in all, and with a 13.27 MOhm, 12.36 pF filter the mirror's share is 405 e- and the total 839 e-. The noise study's estimate carries the load, filter and shaper-resistor terms.
-     - covered in the study, open for the channel
+     - .noise at tt on the channel's schematic with each device's share, the load mirror under 500 e-, then the enc and enc_estimate rows over 40 samples. In the CSA study (``make study-csa``, runs chosen_mirror and chosen_tt) the 1:200 load mirror without a filter gives 1343 e- from its gate and 1583 e- in all, and with a 13.27 MOhm, 12.36 pF filter the mirror's share is 405 e- and the total 839 e-. The noise study's estimate carries the load, filter and shaper-resistor terms. On the channel's schematic (``signoff run signoff/csa.toml``, bench noise) the load mirror with its diode, cascode and gate filter gives 421 e- at tt, and the enc and enc_estimate rows hold over 40 samples (1489 to 1610 e-, ratio 0.71 to 0.82 over the corners).
+     - covered on the schematic, open for the extracted view
    * - 2
      - Magic joins every ptap outside a deep n-well into one substrate net, so a ptap ring's own port extracts on the inner cell's substrate net and LVS fails on every ringed cell.
      - high
@@ -38,8 +38,8 @@ Findings of the first review
      - The channel bench pushed 10 uA into IBIAS while the bias block sinks it, so a channel built to one breaks on the other.
      - high
      - A PMOS diode at IBIAS near 2.1 V, the bench source as ``Ibias IBIAS VSS 10u``, and the bias outputs measured sinking from 2.1 V.
-     - The channel's operating point on the ideal sink, then the four-channel block on the real reference.
-     - open, the channel is not built
+     - The channel's operating point on the ideal sink, then the four-channel block on the real reference. The channel's supply bench (``signoff run signoff/csa.toml``) holds IBIAS at 2.110 V at tt with ``Ibias IBIAS VSS 10u``, and OUT on its 0.6 V baseline. The four-channel block is not built.
+     - covered for the channel, open for the four-channel block
    * - 5
      - A beta multiplier sized for 10 uA at tt gives 10.9 to 11.5 uA at ff and 0 C, so four channels of 2.7 mA draw 12.6 to 12.9 mA against the 12.2 mA row.
      - high
@@ -56,26 +56,26 @@ Findings of the first review
      - With Cf doubled the tail stays above 1 % for over 10 us, FW1%M has no crossing in a short transient, the run is voided and spec:gain is never judged.
      - medium
      - A 20 us transient, FW1%M in the bench's may_fail, and the Rust measure failing fw1pm_ns alone on a missing edge.
-     - The cf_doubled fault fails spec:gain near 2.35 mV/fC with no voided run, and shaper_r_doubled fails spec:tp alike.
-     - open, the channel is not built
+     - The cf_doubled fault fails spec:gain near 2.35 mV/fC with no voided run, and shaper_r_doubled fails spec:tp alike. In ``signoff run signoff/csa.toml`` cf_doubled reads 2.354 to 2.671 mV/fC over the 40 samples and shaper_r_doubled 161.5 to 172.7 ns, each outside its row with no voided run. On this cell the doubled Cf's tail falls back within 1 % after about 7.5 us, so FW1%M is measured, and the may_fail path was tried on a 3 us copy of the pulse bench, where fw1pm_ns had no value and the gain was still judged at 2.50 mV/fC.
+     - covered on the schematic
    * - 8
      - Eleven charges 2 us apart leave 513 fC on Cf when the 360 fC charge arrives, so the linearity row fails for the bench's sake, and overload was never simulated.
      - high
      - Charges at least 25 us apart, an overload bench at 720 fC and 2.16 pC, and a stretch row on the recovery from 2.16 pC.
-     - The overload bench at three corners, and lin at 25 us spacing.
-     - open, the channel is not built
+     - The overload bench at three corners, and lin at 25 us spacing. In ``signoff run signoff/csa.toml`` the recovery from 2.16 pC takes 4.23 to 6.34 us and from 720 fC 0.44 to 0.72 us, and the linearity bench's eleven charges are 25 us apart in one record.
+     - covered on the schematic
    * - 9
      - The CI budget gave 57 of 60 minutes to the build and the four sign-off runs and none to the faults and the tests.
      - medium
      - A budget with lines for tests and faults that ends at 50 minutes, wall times printed by the CI script, and finger count, time step and pulse spacing chosen for the cost.
-     - A whole CI run on a 2-core machine, faults included, within 50 minutes, before the channel's rows land. The CI script prints each step's wall time now. Only the primitives' run exists so far.
-     - open, the channel's and the faults' runs are not built
+     - A whole CI run on a 2-core machine, faults included, within 50 minutes, before the channel's rows land. The CI script prints each step's wall time, and ``make signoff`` the time of each configuration. The channel's run was timed on this 8-core machine only (Channel csa, section Cost); no 2-core run was made.
+     - open, no 2-core run
    * - 10
      - A wide FET written as one line, ``w=2000 nf=200 l=0.5``, has no model bin, because the 5 V bins stop at 1010 um per instance.
      - high
      - One netlist line per finger, ``w`` of one finger and no ``nf``, which is also how Magic extracts it.
-     - ``netlist_has_one_kit_device_line_per_finger`` and ``netlist_width_follows_the_split`` in tests/views.rs, which read mir114's netlist back (14 lines of one finger each, no ``m=``), and lvs of mir114 in ``signoff run signoff/prims.toml``, where 14 extracted fingers match 14 lines. The channel's pulse bench with ``--schematic`` is still to run.
-     - covered for the primitives
+     - ``netlist_has_one_kit_device_line_per_finger`` and ``netlist_width_follows_the_split`` in tests/views.rs, which read mir114's netlist back (14 lines of one finger each, no ``m=``), and lvs of mir114 in ``signoff run signoff/prims.toml``, where 14 extracted fingers match 14 lines. The channel's netlist has one line per finger (``netlist_holds_kit_devices_one_line_per_finger_with_every_port_connected`` in tests/block.rs), and its benches run on it in ``signoff run signoff/csa.toml``.
+     - covered
    * - 11
      - The MIM model adds 0.15 um to each side of a plate, so a 5 um unit is 6 % above its drawn area and the carray row was ambiguous.
      - medium
@@ -100,8 +100,8 @@ Findings of the second review
      - Every channel bench uses 50 pF, the top of the 20 to 50 pF strip range. With Cf = 1 pF the feedback factor rises from 1/53.6 at 50 pF to 1/23.6 at 20 pF, so the loop gain is 2.3 times higher on a short strip, and a CSA that is stable at 50 pF can ring or oscillate at 20 pF while every row passes.
      - high
      - The rows gain_20pf, tp_20pf and linearity_20pf run the pulse and linearity benches at 20 pF, and phase_margin holds the CSA loop to 45 degrees at 20 pF and 50 pF.
-     - Those four rows at every corner in the channel's sign-off run.
-     - open, the channel is not built
+     - Those four rows at every corner in the channel's sign-off run. On the schematic (``signoff run signoff/csa.toml``) the 20 pF gain is 4.41 to 5.66 mV/fC, tp 75.75 to 120.76 ns, linearity at most 0.29 %, and the phase margin at least 97.9 degrees at 20 pF and 50 pF. The extracted view is not drawn yet.
+     - covered on the schematic, open for the extracted view
    * - 13
      - The crosstalk rows compared peaks above baseline, but the CSA inverts, so coupling into a neighbour's input gives a negative pulse. 10 fF from channel 2's CSA output to channel 1's input moves channel 1's output by about 17 mV at 360 fC, 1.0 % of full scale, while the positive excursion reads about 0.05 %.
      - medium
@@ -132,23 +132,23 @@ Findings of the review of the channel's plan
      - An RC-filtered load gate follows the output through the load's gate-drain capacitance, so the load acts as a conductance of about 250 uS in the shaper's band, the CSA's open-loop gain falls to about 110, and a channel centred at tt fails gain_20pf at ff.
      - high
      - A cascoded load and an open-loop gain of at least 1000 in the shaper's band, which ``size csa`` reports with the charge fraction at 20 pF and 50 pF.
-     - The CSA study's loop bench (``make study-csa``) gives 1270, 1114 and 1255 at tt, ss and ff with the filtered, cascoded load, and charge fractions of 0.980 at 20 pF and 0.958 at 50 pF. ``size csa`` prints open_loop_gain and both fractions. The rows gain and gain_20pf at every corner are still to run.
-     - covered in the study, open for the channel
+     - The CSA study's loop bench (``make study-csa``) gives 1270, 1114 and 1255 at tt, ss and ff with the filtered, cascoded load, and charge fractions of 0.980 at 20 pF and 0.958 at 50 pF. ``size csa`` prints open_loop_gain and both fractions. On the channel's schematic the gain is 4.87 mV/fC at tt on 50 pF and 4.99 on 20 pF, 2.6 % apart, and gain and gain_20pf hold at every corner (``signoff run signoff/csa.toml``).
+     - covered on the schematic, open for the extracted view
    * - 16
      - RC is 1.14 of nominal at ss and 0.84 at ff, and the amplifiers' delays come on top, so an RC of 100 ns peaks near 125 ns at ss.
      - high
      - RC is sized from the predicted peaking time, with the amplifiers' delays, at equal margin inside 75 to 125 ns at ss and ff.
-     - ``size csa`` sizes tau that way from the passives' ratios in data/ and the measured delays. The kit's models under ngspice give a wider spread than the finding assumed, since the xhigh_po model's temperature coefficient is not applied (its body is an equation resistor), so RC is 1.33 of nominal at ss and 0.73 at ff with 5 um MIM plates. For the chosen design the estimate leaves 1.09 ns of margin at ss and ff, and the whole-channel study (``make study-channel``) measures 123.90 ns at ss and 76.09 ns at ff on 50 pF, but 71.35 ns at ff on 20 pF. The tp and tp_20pf rows on the channel are still to run.
-     - open, tp on 20 pF at ff misses in the study
+     - ``size csa`` sizes tau that way from the passives' ratios in data/ and the measured delays. The kit's models under ngspice give a wider spread than the finding assumed, since the xhigh_po model's temperature coefficient is not applied (its body is an equation resistor), so RC is 1.33 of nominal at ss and 0.73 at ff with 5 um MIM plates. For the chosen design the estimate leaves 1.09 ns of margin at ss and ff, and the whole-channel study (``make study-channel``) measures 123.90 ns at ss and 76.09 ns at ff on 50 pF, but 71.35 ns at ff on 20 pF. ``size csa`` now centres tau between ss on the requested strip and ff on the 20 pF strip, with delays fitted from the channel's pulse bench, and on the channel's schematic (``signoff run signoff/csa.toml``) tp is 124.84 ns at ss on 50 pF and 75.75 ns at ff on 20 pF, 0.16 ns and 0.75 ns inside the row.
+     - covered on the schematic with little margin, open for the extracted view
    * - 17
      - signoff supplies the cell and drops a deck's own copy, and a plain deck can load an inner net but not cut it, so a loop deck would measure a hand-made copy or not run.
      - high
      - A command bench with ``cell = "csa"`` whose script splits the amplifier output net of the signed-off netlist and inserts Tian's probe. The generator gives that net a fixed name.
-     - The script against a two-pole loop of known phase margin, then the phase_margin row.
-     - open, the channel is not built
+     - The script against a two-pole loop of known phase margin, then the phase_margin row. tb/csa/loop.py gives 62.37 and 45.09 degrees on the two-pole loop of tests/cases/loop against 62.38 and 45.09 in closed form (tests/loop), and 97.9 to 102.9 degrees on the channel's schematic at every corner and both strips.
+     - covered on the schematic, open for the extracted view
    * - 18
      - Cf is 11.75 % low at ff, so 360 fC gives 1.92 V, and the gain row allows 2.12 V, so on a 0.9 V baseline the peak would reach 2.82 V, beyond the planned 2.6 V.
      - high
      - A 0.6 V baseline and a class-AB output stage with common-source output devices that reaches 2.75 V at ss and 70 C.
-     - The stages study's output stage (``make study-stages``, benches output_stage_dc and output_stage_pulse) gives 2.7491 V for 2.75 V in at ss and 70 C, a largest DC error of 0.89 mV over 0.6 to 2.75 V, and 0.10 % deviation of the pulse peaks from their line over 0.6 to 2.72 V. The linearity row at ff on the channel is still to run.
-     - covered in the study, open for the channel
+     - The stages study's output stage (``make study-stages``, benches output_stage_dc and output_stage_pulse) gives 2.7491 V for 2.75 V in at ss and 70 C, a largest DC error of 0.89 mV over 0.6 to 2.75 V, and 0.10 % deviation of the pulse peaks from their line over 0.6 to 2.72 V. On the channel's schematic full scale is 1.96 V at ff above a 0.599 V baseline, and the linearity at ff is 0.26 % on 50 pF (bench lin run alone at ff) and 0.29 % on 20 pF (``signoff run signoff/csa.toml``).
+     - covered on the schematic, open for the extracted view

@@ -40,10 +40,11 @@ def comment(line):
     return not stripped or stripped.startswith("*")
 
 
-def strip_comment(line):
+def scanned(text):
+    """Each character with whether it stands outside quotes and braces."""
     depth = 0
     quote = None
-    for index, char in enumerate(line):
+    for index, char in enumerate(text):
         if quote:
             quote = None if char == quote else quote
         elif char in "'\"":
@@ -52,7 +53,15 @@ def strip_comment(line):
             depth += 1
         elif char == "}":
             depth -= 1
-        elif depth == 0 and (char == ";" or (char == "$" and (index == 0 or line[index - 1].isspace()))):
+        else:
+            yield index, char, depth == 0
+            continue
+        yield index, char, False
+
+
+def strip_comment(line):
+    for index, char, outside in scanned(line):
+        if outside and (char == ";" or (char == "$" and (index == 0 or line[index - 1].isspace()))):
             return line[:index]
     return line
 
@@ -62,18 +71,8 @@ def tokens(text):
     text = re.sub(r"\s*=\s*", "=", text.strip())
     out = []
     current = ""
-    depth = 0
-    quote = None
-    for char in text:
-        if quote:
-            quote = None if char == quote else quote
-        elif char in "'\"":
-            quote = char
-        elif char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-        elif char.isspace() and depth == 0:
+    for _, char, outside in scanned(text):
+        if char.isspace() and outside:
             if current:
                 out.append(current)
             current = ""

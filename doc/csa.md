@@ -44,3 +44,71 @@ Each bench in tb/csa is a plain ngspice deck that places the cell as `xdut in ou
 | loop | Tian's probe at csa_out, a command bench on the signed-off netlist (tb/csa/loop.py) | pm_deg, loop_crossover_mhz, loop_gain_1p6mhz |
 
 The pulse bench steps at 2 ns at most over the 160 ns after the injection and at 5 ns over the tail, through breakpoints of two pulse sources that drive nothing. The linearity bench does the same over each pulse. The noise bench adds the thermal noise of each xhigh_po resistor through the bench view that `block csa --noise-view` writes, a resistor of the model's value at the corner in parallel with a VCCS of the opposite conductance, because the kit models the resistor's body as a noiseless equation resistor under ngspice. The Rust estimate behind enc_ratio is `size csa` at the input FET's measured current and the cell's finger count.
+
+## Results
+
+The figures come from `signoff run signoff/csa.toml` on the schematic, with the specification's corners (tt at 27 C, ss at 70 C with res and cap high, ff at 0 C with res and cap low) and 40 mismatch samples at tt. The cell has no layout yet, so signoff holds every row open on the extracted view, and each binding row is met on the schematic.
+
+| row | limit | tt | ss | ff | 40 samples at tt |
+|---|---|---|---|---|---|
+| gain (mV/fC) | 3.525 to 5.875 | 4.869 | 4.301 | 5.478 | 4.525 to 5.114 |
+| tp (ns) | 75 to 125 | 99.63 | 124.84 | 80.25 | 94.90 to 103.83 |
+| linearity (% of full scale) | 1 max | | | | 0.083 to 0.757 |
+| ENC (e-) | 3100 max | 1556 | 1714 | 1470 | 1489 to 1610 |
+| supply current (mA) | 3 max | | | | 2.359 to 2.738 |
+| Rust ENC over .noise ENC | 0.5 to 2 | 0.761 | 0.712 | 0.817 | |
+| Rust tp against ngspice (%) | 1 max | 0.021 | 0.010 | 0.002 | |
+| Rust gain against ngspice (%) | 1 max | 6.2e-5 | 9.3e-5 | 1.8e-5 | |
+| gain on 20 pF (mV/fC) | 3.525 to 5.875 | 4.994 | 4.407 | 5.657 | |
+| tp on 20 pF (ns) | 75 to 125 | 95.42 | 120.76 | 75.75 | |
+| linearity on 20 pF (%) | 1 max | 0.252 | 0.170 | 0.292 | |
+| phase margin on 50 pF (degrees) | 45 min | 100.4 | 99.8 | 101.6 | |
+| phase margin on 20 pF (degrees) | 45 min | 99.7 | 97.9 | 102.9 | |
+
+signoff runs the rows that carry samples, linearity and supply current among them, on the 40 samples at tt alone, so those rows have no figure at the corners in this run. Over the 40 samples the gain has a mean of 4.831 mV/fC and a sigma of 0.142 mV/fC (2.9 %), tp a sigma of 2.68 ns, the ENC a sigma of 26 e-, the supply current a sigma of 0.100 mA and the linearity a mean of 0.37 %. The gain spread misses its 0.5 % stretch row.
+
+| stretch row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| FW1%M (ns) | 430 max | 496.5 | 649.1 | 369.3 |
+| recovery after 2.16 pC (us) | 10 max | 5.18 | 6.34 | 4.23 |
+| recovery after 720 fC (us) | | 0.55 | 0.71 | 0.43 |
+| full scale, 360 fC above baseline (V) | | 1.746 | 1.549 | 1.960 |
+
+The peaking time at 0 C and 70 C at every corner lies between 80.25 and 124.84 ns. FW1%M misses at tt and ss, as a CR-RC of this tp must, since its width is 7.6 tp.
+
+### Noise
+
+The ENC of each device group at 50 pF, from the noise bench of the same run. The parts add in quadrature to the ENC above.
+
+| group | tt | ss | ff |
+|---|---|---|---|
+| input FET | 729 | 733 | 750 |
+| input cascode | 32 | 30 | 37 |
+| load, its diode, cascode and gate filter | 421 | 412 | 448 |
+| Rf | 95 | 107 | 86 |
+| Rpz | 59 | 67 | 53 |
+| Rin | 404 | 460 | 363 |
+| Rs | 154 | 175 | 139 |
+| source follower | 186 | 215 | 167 |
+| shaper amplifier A1 | 488 | 541 | 458 |
+| output stage | 1055 | 1222 | 929 |
+| bias lines and filters | 354 | 371 | 366 |
+| total | 1556 | 1714 | 1470 |
+
+The output stage is the largest part, as in the whole-channel study. The Rust estimate has no term for it, for the follower or for the bias, and reads 0.71 to 0.82 of the .noise ENC.
+
+### Peaking time margin
+
+`size csa` centres tau between ss on 50 pF and ff on 20 pF, where the peaking time is longest and shortest. On the schematic the margins are 0.16 ns at ss (124.84 ns against 125 ns) and 0.75 ns at ff on 20 pF (75.75 ns against 75 ns), since the kit's RC spreads from 0.729 to 1.330 of typical with the xhigh_po model's temperature coefficient left out under ngspice. Extraction adds wiring capacitance, which lengthens tp at every corner and will take ss over the row unless tau is taken down with it.
+
+### Open-loop gain
+
+The loop bench gives a loop gain of 11.1 at 1.6 MHz on 50 pF and 22.4 on 20 pF at tt. The pulse gain is 4.994 mV/fC on 20 pF and 4.869 mV/fC on 50 pF, 2.6 % apart, within the 3 % that design review finding 15 asks. With a charge fraction A Cf / (Ctot + A Cf) and Ctot of 52 pF and 22 pF plus the 7.8 pF that the two loop gains give for the amplifier's input, that ratio puts A near 1120. `size csa` estimates 2545 for the same input.
+
+### Cost
+
+The whole `signoff run signoff/csa.toml` took 16 min 14 s on this 8-core machine, of which the spec check took 664 s and the two faults 308 s. With Cf doubled the gain reads 2.354 to 2.671 mV/fC over the 40 samples, and with the shaper's resistor array doubled tp reads 161.5 to 172.7 ns, so each fault fails its row. A pulse run takes about 21 s, a linearity run about 80 s, a noise run about 38 s and a loop run about 15 s, each on one core. The cell keeps 200 input fingers rather than the 300 of least ENC, for the cost of the 1002 device lines.
+
+## Operating point
+
+The kit's xhigh_po body is an equation resistor whose resistance turns negative some tens of volts across a stripe, so the circuit has spurious operating points with the shaper's nodes near 1 kV, and the output stage has one with OUT at the supply. In mismatch samples under ngspice's hsa mode, gmin stepping reached the first kind and source stepping the second. `make csa` therefore finds the cell's operating point at tt, checks that OUT, the pole-zero node and the CSA output sit near their design values, and writes it as nodesets to build/csa_nodeset.spice, which every bench includes. From there the direct iteration converges at every corner and sample of the run above, with no stepping in any run's log. On one mismatch sample at tt a 100 ns transient with its operating point took 1.1 s of analysis this way, against 9.5 s with gmin stepping. A 10 us supply ramp in a 3 ms transient at tt (a run outside CI) settles at the designed point, with OUT at 0.605 V and the CSA output at 2.231 V after 1 ms.
