@@ -150,5 +150,5 @@ Findings of the review of the channel's plan
      - Cf is 11.75 % low at ff, so 360 fC gives 1.92 V, and the gain row allows 2.12 V, so on a 0.9 V baseline the peak would reach 2.82 V, beyond the planned 2.6 V.
      - high
      - A 0.6 V baseline and a class-AB output stage with common-source output devices that reaches 2.75 V at ss and 70 C.
-     - The stages study's output stage (``make study-stages``, benches output_stage_dc and output_stage_pulse) gives 2.7491 V for 2.75 V in at ss and 70 C, a largest DC error of 0.89 mV over 0.6 to 2.75 V, and 0.10 % deviation of the pulse peaks from their line over 0.6 to 2.72 V. On the channel's schematic full scale is 1.96 V at ff above a 0.599 V baseline, and the linearity at ff is 0.26 % on 50 pF (bench lin run alone at ff) and 0.29 % on 20 pF (``signoff run signoff/csa.toml``).
+     - The stages study's output stage (``make study-stages``, benches output_stage_dc and output_stage_pulse) gives 2.7491 V for 2.75 V in at ss and 70 C, a largest DC error of 0.89 mV over 0.6 to 2.75 V, and 0.10 % deviation of the pulse peaks from their line over 0.6 to 2.72 V. On the channel's schematic full scale is 1.96 V at ff above a 0.599 V baseline, and the linearity at ff is 0.26 % on 50 pF (``signoff sim signoff/csa.toml lin --corner ff --schematic --samples 0 --at cdet=50p``) and 0.29 % on 20 pF (``signoff run signoff/csa.toml``).
      - covered on the schematic, open for the extracted view

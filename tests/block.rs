@@ -185,3 +185,35 @@ fn input_capacitance_agrees_with_the_sizing() {
     let expected = printed["cgg_pf"].as_f64().expect("cgg_pf");
     assert!((measured / expected - 1.0).abs() < 0.10, "Cgg of the input row {measured} pF against the sizing's {expected} pF");
 }
+
+/// The noise view's value of Rf against the kit's own Rf, the A side of the feedback array, at
+/// tt with 0.1 V across it so that the voltage coefficient stays out.
+#[test]
+fn noise_view_resistance_agrees_with_the_kit_model() {
+    let scratch = Scratch::new("block-noise-value");
+    let (prefix, summary) = build(&scratch);
+    let view = fs::read_to_string(scratch.join("noise.spice")).unwrap();
+    let parameter = view.lines().find(|l| l.starts_with(".param ohm_rf ")).expect("a .param of Rf in the noise view");
+    let models = fs::read_to_string("build/corners/tt.spice").expect("build/corners/tt.spice; run make build/corners/tt.spice");
+    let deck = format!(
+        "Rf of the noise view and of the kit\n{models}\n.include {prefix}.spice\n{parameter}\n\
+         vkit a 0 0.1\nxarray a 0 b1 b2 0 csa_feedback_r\nrb b1 b2 1\nvview c 0 0.1\nrview c 0 {{ohm_rf}}\n\
+         .control\nset num_threads=1\nop\nlet kit = 0.1/abs(i(vkit))\nlet view = 0.1/abs(i(vview))\n\
+         echo \"kit_ohm = $&kit\"\necho \"view_ohm = $&view\"\n.endc\n.end\n"
+    );
+    let path = scratch.join("rf.sp");
+    fs::write(&path, deck).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&scratch.0).output().expect("ngspice starts");
+    let printed = stdout(&output);
+    assert!(output.status.success(), "ngspice: {printed}{}", stderr(&output));
+    let value = |name: &str| -> f64 {
+        let line = printed.lines().find(|l| l.starts_with(&format!("{name} = "))).unwrap_or_else(|| panic!("no {name}: {printed}"));
+        line[name.len() + 3..].trim().parse().expect("a number")
+    };
+    let (kit, view) = (value("kit_ohm"), value("view_ohm"));
+    assert!(kit > 4e6 && kit < 6e6, "the kit's Rf reads {kit} ohm");
+    assert!((view / kit - 1.0).abs() < 0.005, "the view's Rf {view} ohm against the kit's {kit} ohm");
+    // and the generator's own figure for the drawn Rf
+    let drawn = summary["rf_megohm"].as_f64().expect("rf_megohm") * 1e6;
+    assert!((drawn / kit - 1.0).abs() < 0.005, "the generator's Rf {drawn} ohm against the kit's {kit} ohm");
+}

@@ -4,7 +4,7 @@
 
 csa is one readout channel for a cathode strip: a charge-sensitive preamplifier, a source follower, a pole-zero network, a CR-RC shaper and a class-AB output stage. `make csa` writes it with `wacstriptile block csa --cdet 50p --tp 100n --ibias 2m --fingers 200 -o build/csa --noise-view build/csa_resistor_noise.spice`. The command sizes the channel with `size csa` and builds one subcircuit of kit devices from the primitives, so build/csa.spice holds the subcircuits of the mirror rows, resistor arrays and capacitor arrays and then the cell. Until the layout is drawn, the call writes the SPICE view alone, and its summary line says so.
 
-The preamplifier is a PMOS input FET of 200 fingers of 10/0.5 um with a PMOS cascode of 200 fingers of 10/1 um. Its load is 200 NMOS units of 1.98/8 um, mirrored 1:200 from a diode fed with 10 uA, and cascoded by 40 fingers of 10/0.5 um so that the load's filtered gate sees no output swing (design review finding 15). Cf is a carray of four 0.25 pF plates. Rf and Rpz share one interleaved rarray of xhigh_po stripes, 18 stripes for Rf and 4 for Rpz, so that Rpz Cpz equals Rf Cf by the counts, with Cpz a carray of 18 of the same plates. An NMOS source follower of three fingers of 10/1 um drives the pole-zero network. The shaper amplifier A1 is a two-stage Miller amplifier with Rs and Cs in its feedback, so the CR-RC is Cpz into Rin and Rs in parallel with Cs. Rin and Rs are one rarray, one stripe of Rin and 20 of Rs. A1's reference is a divider of the supply in one rarray, 7 of 34 stripes, which sets the 0.6 V baseline at OUT. The output stage is the class-AB unity follower of the stages study, with complementary degenerated input pairs, a folded cascode and common-source output devices (finding 18).
+The preamplifier is a PMOS input FET of 200 fingers of 10/0.5 um with a PMOS cascode of 200 fingers of 10/1 um. Its load is 200 NMOS units of 1.98/8 um, mirrored 1:200 from a diode fed with 10 uA, and cascoded by 40 fingers of 10/0.5 um so that the load's filtered gate sees no output swing (design review finding 15). Cf is a carray of four 0.25 pF plates. Rf and Rpz share one interleaved rarray of xhigh_po stripes, 18 stripes for Rf and 4 for Rpz, so that Rpz Cpz equals Rf Cf by the counts, with Cpz a carray of 18 of the same plates. An NMOS source follower of three units of 10/1 um, drawn as six fingers of 5 um, drives the pole-zero network. Rows of a few units split each unit into two fingers, as the mirror primitive draws them, and the rows of many units keep one finger a unit. The shaper amplifier A1 is a two-stage Miller amplifier with Rs and Cs in its feedback, so the CR-RC is Cpz into Rin and Rs in parallel with Cs. Rin and Rs are one rarray, one stripe of Rin and 20 of Rs. A1's reference is a divider of the supply in one rarray, 7 of 34 stripes, which sets the 0.6 V baseline at OUT. The output stage is the class-AB unity follower of the stages study, with complementary degenerated input pairs, a folded cascode and common-source output devices (finding 18).
 
 Every current is mirrored from IBIAS, where the bias block's sink draws 10 uA out of a PMOS diode near 2.1 V. The bias lines that feed branches on the signal path are low-pass filtered at their gates with xhigh_po and MIM. The load's gate has 13.3 MOhm and 12.7 pF (finding 1), the PMOS line of the load reference and the input cascode's gate source has 10.2 MOhm and 5.5 pF, the input cascode's gate follower has 10.2 MOhm and 5.5 pF, and the NMOS line of the follower's sink has 2 MOhm and 1.8 pF.
 
@@ -22,7 +22,7 @@ The branch currents are those of the cell's operating point at tt with an ideal 
 |---|---|---|
 | input FET and cascode | 200 x 10/0.5 um PMOS, 200 x 10/1 um PMOS | 2.102 mA |
 | load and its cascode | 200 x 1.98/8 um NMOS, 40 x 10/0.5 um NMOS | the same current |
-| source follower | 3 x 10/1 um NMOS, 11 units of 5/2 um sink | 59.5 uA |
+| source follower | 3 units of 10/1 um NMOS, a sink of 11 units of 5/2 um | 59.5 uA |
 | shaper amplifier A1 | PMOS pair, NMOS second stage | 124.6 uA |
 | output stage, quiescent | class AB | 165.7 uA |
 | bias diodes, mirrors and references | | 72 uA |
@@ -53,9 +53,9 @@ The figures come from `signoff run signoff/csa.toml` on the schematic, with the 
 |---|---|---|---|---|---|
 | gain (mV/fC) | 3.525 to 5.875 | 4.869 | 4.301 | 5.478 | 4.525 to 5.114 |
 | tp (ns) | 75 to 125 | 99.63 | 124.84 | 80.25 | 94.90 to 103.83 |
-| linearity (% of full scale) | 1 max | | | | 0.083 to 0.757 |
+| linearity (% of full scale) | 1 max | 0.187 | 0.110 | 0.260 | 0.083 to 0.757 |
 | ENC (e-) | 3100 max | 1556 | 1714 | 1470 | 1489 to 1610 |
-| supply current (mA) | 3 max | | | | 2.359 to 2.738 |
+| supply current (mA) | 3 max | 2.524 | 2.484 | 2.555 | 2.359 to 2.738 |
 | Rust ENC over .noise ENC | 0.5 to 2 | 0.761 | 0.712 | 0.817 | |
 | Rust tp against ngspice (%) | 1 max | 0.021 | 0.010 | 0.002 | |
 | Rust gain against ngspice (%) | 1 max | 6.2e-5 | 9.3e-5 | 1.8e-5 | |
@@ -65,7 +65,7 @@ The figures come from `signoff run signoff/csa.toml` on the schematic, with the 
 | phase margin on 50 pF (degrees) | 45 min | 100.4 | 99.8 | 101.6 | |
 | phase margin on 20 pF (degrees) | 45 min | 99.7 | 97.9 | 102.9 | |
 
-signoff runs the rows that carry samples, linearity and supply current among them, on the 40 samples at tt alone, so those rows have no figure at the corners in this run. Over the 40 samples the gain has a mean of 4.831 mV/fC and a sigma of 0.142 mV/fC (2.9 %), tp a sigma of 2.68 ns, the ENC a sigma of 26 e-, the supply current a sigma of 0.100 mA and the linearity a mean of 0.37 %. The gain spread misses its 0.5 % stretch row.
+signoff runs the rows that carry samples on the 40 samples at tt alone. Their corner figures for linearity and supply current come from `signoff sim signoff/csa.toml lin --corner C --schematic --samples 0 --at cdet=50p` and `signoff sim signoff/csa.toml supply --corner C --schematic --samples 0` on the same cell. Over the 40 samples the gain has a mean of 4.831 mV/fC and a sigma of 0.142 mV/fC (2.9 %), tp a sigma of 2.68 ns, the ENC a sigma of 26 e-, the supply current a sigma of 0.100 mA and the linearity a mean of 0.37 %. The gain spread misses its 0.5 % stretch row.
 
 | stretch row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -108,6 +108,19 @@ The loop bench gives a loop gain of 11.1 at 1.6 MHz on 50 pF and 22.4 on 20 pF a
 ### Cost
 
 The whole `signoff run signoff/csa.toml` took 16 min 14 s on this 8-core machine, of which the spec check took 664 s and the two faults 308 s. With Cf doubled the gain reads 2.354 to 2.671 mV/fC over the 40 samples, and with the shaper's resistor array doubled tp reads 161.5 to 172.7 ns, so each fault fails its row. A pulse run takes about 21 s, a linearity run about 80 s, a noise run about 38 s and a loop run about 15 s, each on one core. The cell keeps 200 input fingers rather than the 300 of least ENC, for the cost of the 1002 device lines.
+
+## Crossings
+
+`make crossings` runs the pulse bench once on the schematic at the crossings that the ranges allow, outside CI, through tb/csa/crossings.mk with the same nodesets and operating-point options as signoff.
+
+| crossing | supply | gain on 50 pF (mV/fC) | tp on 50 pF (ns) | gain on 20 pF (mV/fC) | tp on 20 pF (ns) |
+|---|---|---|---|---|---|
+| ss at 0 C, res and cap high | 3.3 V | 4.410 | 119.92 | 4.479 | 116.46 |
+| ff at 70 C, res and cap low | 3.135 V | 5.257 | 81.70 | 5.503 | 75.73 |
+| ss at 70 C, res and cap low | 3.3 V | 5.349 | 80.06 | 5.548 | 74.60 |
+| ff at 0 C, res and cap high | 3.3 V | 4.388 | 124.29 | 4.482 | 120.89 |
+
+Every crossing keeps the channel working and its gain inside the row. The peaking time on 20 pF with slow transistors and low passives at 70 C is 74.60 ns, 0.40 ns under the row. It is not mended, since the window leaves no room (Peaking time margin above), and it is listed with the tp_20pf row in signoff/pending. The fast transistors with high passives at 0 C come to 124.29 ns on 50 pF, 0.71 ns inside.
 
 ## Operating point
 
