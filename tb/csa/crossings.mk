@@ -5,7 +5,7 @@ CROSSING_VDD_ff_hot := 3.135
 CROSSING_CDETS := 50p 20p
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach cdet,$(CROSSING_CDETS),build/crossings/$(crossing)_$(cdet)/figures.txt))
 
-.PHONY: crossings
+.PHONY: crossings power-up
 
 crossings: $(CROSSING_RUNS)
 	@for run in $^; do echo "== $$(basename $$(dirname $$run))"; cat $$run; done
@@ -27,3 +27,17 @@ build/crossings/%/figures.txt: tb/csa/pulse.sp tb/csa/crossings.mk build/csa.spi
 	  test -s figures.tmp || { echo "no figures at $*; see $(@D)/run.log"; exit 1; }; \
 	  $(CURDIR)/$(BIN) measure pulse pulse.raw --node out --charge 144 --t0 100.5n >> figures.tmp || { echo "measure pulse failed at $*"; exit 1; }; \
 	  mv figures.tmp figures.txt
+
+# the power-up ramp at the specification's corners, outside CI
+POWER_UP_RUNS := $(foreach corner,tt ss ff,build/power_up/$(corner)/figures.txt)
+
+
+power-up: $(POWER_UP_RUNS)
+	@for run in $^; do echo "== $$(basename $$(dirname $$run))"; cat $$run; done
+
+build/power_up/%/figures.txt: tb/csa/power_up.sp tb/csa/crossings.mk build/csa.spice build/corners/%.spice
+	@rm -rf $(@D) && mkdir -p $(@D) && \
+	  { sed -n 1p tb/csa/power_up.sp; echo ".include $(CURDIR)/build/corners/$*.spice"; echo ".param vdd=3.3"; \
+	    echo ".include $(CURDIR)/build/csa.spice"; sed 1d tb/csa/power_up.sp; } > $(@D)/run.sp && \
+	  cd $(@D) && ngspice -b run.sp > run.log 2>&1 || { echo "ngspice failed on the power-up at $*; see $(@D)/run.log"; exit 1; }; \
+	  grep -E '^[a-z][a-z0-9_]* += +[-+0-9.eE]+$$' run.log > figures.txt || { echo "no figures in $(@D)/run.log"; exit 1; }
