@@ -124,4 +124,4 @@ Every crossing keeps the channel working and its gain inside the row. The peakin
 
 ## Operating point
 
-The kit's xhigh_po body is an equation resistor whose resistance turns negative some tens of volts across a stripe, so the circuit has spurious operating points with the shaper's nodes near 1 kV, and the output stage has one with OUT at the supply. In mismatch samples under ngspice's hsa mode, gmin stepping reached the first kind and source stepping the second. `make csa` therefore finds the cell's operating point at tt, checks that OUT, the pole-zero node and the CSA output sit near their design values, and writes it as nodesets to build/csa_nodeset.spice, which every bench includes. From there the direct iteration converges at every corner and sample of the run above, with no stepping in any run's log. On one mismatch sample at tt a 100 ns transient with its operating point took 1.1 s of analysis this way, against 9.5 s with gmin stepping. `make power-up` ramps the supply and the bias sink from zero in 10 us and runs 3 ms from that state (tb/csa/power_up.sp, outside CI). The channel settles at the designed point at every corner, with OUT at 0.605, 0.604 and 0.599 V at tt, ss and ff after 1 ms and the CSA output at 2.231, 2.246 and 2.241 V after 3 ms, the same as the nodesets' operating point, so the spurious points are not reached from a supply ramp.
+The kit's xhigh_po body is an equation resistor whose resistance turns negative some tens of volts across a stripe, so the circuit has spurious operating points with the shaper's nodes near 1 kV, and the output stage has one with OUT at the supply. In mismatch samples under ngspice's hsa mode, gmin stepping reached the first kind and source stepping the second. `make csa` therefore finds the cell's operating point at tt, checks that OUT, the pole-zero node and the CSA output sit near their design values, and writes it as nodesets to build/csa_nodeset.spice, which every bench includes. From there the direct iteration converges at every corner and sample of the run above, with no stepping in any run's log. On one mismatch sample at tt a 100 ns transient with its operating point took 1.1 s of analysis this way, against 9.5 s with gmin stepping. `make power-up` ramps the supply and the bias sink from zero in 10 us and runs 3 ms from that state (tb/csa/power_up.sp, outside CI). The channel settles at the designed point at every corner, with OUT at 0.605, 0.604 and 0.599 V at tt, ss and ff after 1 ms and the CSA output at 2.231, 2.246 and 2.241 V after 3 ms, the same as the nodesets' operating point, so this ramp reaches none of the spurious points.
