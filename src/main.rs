@@ -47,21 +47,8 @@ enum Block {
 
 #[derive(Args)]
 struct BlockCsaArgs {
-    /// Detector capacitance in F (SPICE suffixes allowed), such as 50p.
-    #[arg(long, allow_hyphen_values = true)]
-    cdet: String,
-    /// Peaking time in s, the centre of the window 0.75 tp to 1.25 tp, such as 100n.
-    #[arg(long, allow_hyphen_values = true)]
-    tp: String,
-    /// Drain current of the input device in A, a whole multiple of the 10 uA bias, such as 2m.
-    #[arg(long, allow_hyphen_values = true)]
-    ibias: String,
-    /// Input finger count, 100 to 300; without it `size csa` chooses the count of least ENC.
-    #[arg(long, allow_hyphen_values = true)]
-    fingers: Option<String>,
-    /// Folder of the device tables and passives.csv.
-    #[arg(long, default_value = sizing::DEFAULT_TABLES)]
-    tables: PathBuf,
+    #[command(flatten)]
+    channel: ChannelArgs,
     /// Prefix of the files written; the cell is always named csa.
     #[arg(short = 'o', long = "output", default_value = "build/csa")]
     prefix: PathBuf,
@@ -128,8 +115,9 @@ enum Size {
     Csa(CsaArgs),
 }
 
+/// The request that `size csa` and `block csa` share.
 #[derive(Args)]
-struct CsaArgs {
+struct ChannelArgs {
     /// Detector capacitance in F (SPICE suffixes allowed), such as 50p.
     #[arg(long, allow_hyphen_values = true)]
     cdet: String,
@@ -139,6 +127,33 @@ struct CsaArgs {
     /// Drain current of the input device in A, such as 2m.
     #[arg(long, allow_hyphen_values = true)]
     ibias: String,
+    /// Folder of the device tables and passives.csv.
+    #[arg(long, default_value = sizing::DEFAULT_TABLES)]
+    tables: PathBuf,
+    /// Input finger count, 100 to 300; without it the count of least ENC is chosen.
+    #[arg(long, allow_hyphen_values = true)]
+    fingers: Option<String>,
+}
+
+impl ChannelArgs {
+    fn arguments<'a>(&'a self, dev: &'a str, l: &'a str, corner: &'a str) -> CsaArguments<'a> {
+        CsaArguments {
+            cdet: &self.cdet,
+            tp: &self.tp,
+            ibias: &self.ibias,
+            dev,
+            l,
+            corner,
+            tables: &self.tables,
+            fingers: self.fingers.as_deref(),
+        }
+    }
+}
+
+#[derive(Args)]
+struct CsaArgs {
+    #[command(flatten)]
+    channel: ChannelArgs,
     /// Input device: pfet_g5v0d10v5 or nfet_g5v0d10v5.
     #[arg(long, default_value = sizing::DEFAULT_DEVICE)]
     dev: String,
@@ -148,12 +163,6 @@ struct CsaArgs {
     /// Corner at which the width is chosen and the ENC estimated: tt, ss or ff.
     #[arg(long, default_value = sizing::DEFAULT_CORNER)]
     corner: String,
-    /// Folder of the device tables and passives.csv.
-    #[arg(long, default_value = sizing::DEFAULT_TABLES)]
-    tables: PathBuf,
-    /// Input finger count, 100 to 300; without it the count of least ENC is chosen.
-    #[arg(long, allow_hyphen_values = true)]
-    fingers: Option<String>,
     /// Print the figures as one JSON object.
     #[arg(long)]
     json: bool,
@@ -297,29 +306,11 @@ fn run(cli: Cli) -> Result<String> {
     let rules = Rules::SKY130;
     match cli.command {
         Command::Size(Size::Csa(args)) => {
-            let arguments = CsaArguments {
-                cdet: &args.cdet,
-                tp: &args.tp,
-                ibias: &args.ibias,
-                dev: &args.dev,
-                l: &args.l,
-                corner: &args.corner,
-                tables: &args.tables,
-                fingers: args.fingers.as_deref(),
-            };
+            let arguments = args.channel.arguments(&args.dev, &args.l, &args.corner);
             Ok(sizing::size_csa(&arguments)?.report(args.json))
         }
         Command::Block(Block::Csa(args)) => {
-            let arguments = CsaArguments {
-                cdet: &args.cdet,
-                tp: &args.tp,
-                ibias: &args.ibias,
-                dev: sizing::DEFAULT_DEVICE,
-                l: sizing::DEFAULT_L,
-                corner: sizing::DEFAULT_CORNER,
-                tables: &args.tables,
-                fingers: args.fingers.as_deref(),
-            };
+            let arguments = args.channel.arguments(sizing::DEFAULT_DEVICE, sizing::DEFAULT_L, sizing::DEFAULT_CORNER);
             let built = csa::build(&arguments, &rules)?;
             let mut files = vec![(with_extension(&args.prefix, "spice"), spice::netlist(&built.cell).into_bytes())];
             if let Some(path) = &args.noise_view {
