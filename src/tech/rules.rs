@@ -76,6 +76,24 @@ pub struct Rules {
     pub m1_5_enclosure_one_way: Nm,
     /// m1.6: least met1 area, nm2
     pub m1_6_area: i64,
+    /// via.1a: via size
+    pub via_1a_size: Nm,
+    /// via.2: least via spacing
+    pub via_2_spacing: Nm,
+    /// via.4a: least enclosure of a via by met1
+    pub via_4a_met1_enclosure: Nm,
+    /// via.5a: least enclosure of a via by met1 on one pair of opposite sides
+    pub via_5a_met1_enclosure_one_way: Nm,
+    /// m2.1: least met2 width
+    pub m2_1_width: Nm,
+    /// m2.2: least met2 spacing
+    pub m2_2_spacing: Nm,
+    /// m2.4: least enclosure of a via by met2
+    pub m2_4_via_enclosure: Nm,
+    /// m2.5: least enclosure of a via by met2 on one pair of opposite sides
+    pub m2_5_via_enclosure_one_way: Nm,
+    /// m2.6: least met2 area, nm2
+    pub m2_6_area: i64,
     /// nsd.5a: least enclosure of n+ diffusion by nsdm (nsd.5b for n+ tap, psd.5a and .5b for psdm alike)
     pub nsd_5a_enclosure: Nm,
     /// nsd.1: least nsdm and psdm width
@@ -90,7 +108,8 @@ pub struct Rules {
     pub hvntm_3_enclosure: Nm,
     /// hvntm.6a: least spacing of hvntm to p+ tap
     pub hvntm_6a_to_ptap: Nm,
-    /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well
+    /// LU.2, LU.3: greatest distance from any diffusion to a tap of its well, which Magic's full
+    /// rules measure from the centre of the tap's contacts
     pub lu_2_tap_distance: Nm,
 
     /// nwell.1: least nwell width
@@ -243,6 +262,15 @@ impl Rules {
         m1_4_enclosure: 30,
         m1_5_enclosure_one_way: 60,
         m1_6_area: 83_000,
+        via_1a_size: 150,
+        via_2_spacing: 170,
+        via_4a_met1_enclosure: 55,
+        via_5a_met1_enclosure_one_way: 85,
+        m2_1_width: 140,
+        m2_2_spacing: 140,
+        m2_4_via_enclosure: 55,
+        m2_5_via_enclosure_one_way: 85,
+        m2_6_area: 67_600,
         nsd_5a_enclosure: 125,
         nsd_1_width: 380,
         hvdifftap_22_hvi_enclosure: 180,
