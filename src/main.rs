@@ -215,6 +215,9 @@ struct MirrorArgs {
     /// Leave the first device's gate apart from its drain, as port G.
     #[arg(long)]
     no_diode: bool,
+    /// Keep every unit one finger, never split into fingers of half width.
+    #[arg(long)]
+    whole_units: bool,
     /// Also write the bench view under a linear threshold gradient to this file.
     #[arg(long)]
     gradient_view: Option<PathBuf>,
@@ -330,7 +333,7 @@ fn run(cli: Cli) -> Result<String> {
             let dummies = value::count("--dummies", &args.dummies)?;
             let default_name = format!("mirror_{}_{}", kind.short_name(), args.ratio.replace(':', "_"));
             let (prefix, name) = output_prefix(args.output.prefix.as_deref(), &default_name)?;
-            let params = MirrorParams { name, kind, ratio, width, length, pattern, dummies, diode: !args.no_diode };
+            let params = MirrorParams { name, kind, ratio, width, length, pattern, dummies, diode: !args.no_diode, whole_units: args.whole_units };
             let built = mirror::draw(&params, &rules)?;
             // a PMOS body is its n-well, tied to the supply, so it is no ground pin
             let ground: &[&str] = if kind.is_pmos() { &[] } else { &["B"] };

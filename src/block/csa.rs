@@ -291,7 +291,7 @@ fn poly(name: &str, from: &str, to: &str, stripes: u32, length: Nm) -> PolyResis
 
 fn row(name: &str, kind: MosKind, ratio: &[u32], width: Nm, length: Nm, diode: bool, rules: &Rules) -> Result<Cell> {
     let pattern = if ratio.len() == 1 { Pattern::Interdigitated } else { Pattern::CommonCentroid };
-    let params = MirrorParams { name: name.into(), kind, ratio: ratio.to_vec(), width, length, pattern, dummies: 1, diode };
+    let params = MirrorParams { name: name.into(), kind, ratio: ratio.to_vec(), width, length, pattern, dummies: 1, diode, whole_units: false };
     Ok(mirror::draw(&params, rules)?.cell)
 }
 

@@ -15,6 +15,8 @@ pub struct MosRow<'a> {
     pub strip_reach: (Nm, Nm),
     /// Net names of the row: the source, each drain, the joined gates and the body.
     pub names: RowNames,
+    /// Contact every device gate below the diffusion as well as above it.
+    pub both_ends: bool,
 }
 
 #[derive(Clone, Debug)]
@@ -47,6 +49,8 @@ pub struct RowLayout {
     pub strips: Vec<Strip>,
     /// li over the contacts of the joined gates of the devices.
     pub gate_li: Rect,
+    /// li over the gate contacts below the diffusion, in a row contacted at both ends.
+    pub lower_gate_li: Option<Rect>,
     /// Bottom of the lowest li of the row, the contacts' strips included.
     pub li_bottom: Nm,
 }
@@ -85,6 +89,18 @@ impl MosRow<'_> {
         } else {
             clear
         }
+    }
+
+    /// Distance from the diffusion to the gate contacts of a row contacted at both ends, the
+    /// same above and below. The strips' li runs past the diffusion by at most li.5 less
+    /// licon.5a, since the contact column keeps licon.5a inside the diffusion.
+    pub fn end_contact_gap(kind: MosKind, rules: &Rules) -> Nm {
+        let strip_past = rules.li_5_enclosure_one_way - rules.licon_5a_diff_enclosure;
+        let mut gap = rules.licon_14_poly_licon_to_diff.max(strip_past + rules.li_3_spacing);
+        if kind.is_pmos() {
+            gap = gap.max(rules.nsd_5a_enclosure + rules.licon_9_poly_licon_to_psdm);
+        }
+        rules.grid_up(gap)
     }
 
     pub fn draw(&self, cell: &mut Cell, rules: &Rules) -> RowLayout {
@@ -142,7 +158,10 @@ impl MosRow<'_> {
         }
 
         // gate contacts
-        let contact_y = rules.grid_up(self.gate_contact_y(rules, strip_y1));
+        let end_gap = Self::end_contact_gap(self.kind, rules);
+        let contact_y = if self.both_ends { self.finger_width + end_gap } else { rules.grid_up(self.gate_contact_y(rules, strip_y1)) };
+        let lower_contact_y = -end_gap - rules.licon_1_size;
+        let poly_bottom = if self.both_ends { lower_contact_y - rules.licon_8_poly_enclosure } else { -rules.poly_8_endcap };
         let contact_top = contact_y + rules.licon_1_size;
         let first_active = gates.iter().position(|g| g.owner != Owner::Dummy);
         let last_active = gates.iter().rposition(|g| g.owner != Owner::Dummy);
@@ -156,7 +175,7 @@ impl MosRow<'_> {
                     let cx = (gate.x0 + gate.x1) / 2 - rules.licon_1_size / 2;
                     let licon = Rect::new(cx, contact_y, cx + rules.licon_1_size, contact_top);
                     gate_li_x = (gate_li_x.0.min(licon.x0 - rules.li_5_enclosure_one_way), gate_li_x.1.max(licon.x1 + rules.li_5_enclosure_one_way));
-                    cell.add(Layer::Poly, Rect::new(gate.x0, -rules.poly_8_endcap, gate.x1, contact_top + rules.licon_8_poly_enclosure));
+                    cell.add(Layer::Poly, Rect::new(gate.x0, poly_bottom, gate.x1, contact_top + rules.licon_8_poly_enclosure));
                     licons.push(licon);
                 }
                 Owner::Dummy => {
@@ -191,6 +210,23 @@ impl MosRow<'_> {
         cell.add(Layer::Npc, npc);
         let gate_li = Rect::new(gate_li_x.0, contact_y, gate_li_x.1, contact_top);
 
+        // gate contacts below the diffusion
+        let lower_gate_li = self.both_ends.then(|| {
+            let top = lower_contact_y + rules.licon_1_size;
+            let mut lower = Vec::new();
+            for Gate { poly: gate, .. } in gates.iter().filter(|g| g.owner != Owner::Dummy) {
+                let cx = (gate.x0 + gate.x1) / 2 - rules.licon_1_size / 2;
+                let licon = Rect::new(cx, lower_contact_y, cx + rules.licon_1_size, top);
+                cell.add_net(Layer::Licon, licon, &self.names.gate);
+                lower.push(licon);
+            }
+            let strap = Rect::new(gates[first_active].poly.x0, lower_contact_y - rules.licon_8_poly_enclosure, gates[last_active].poly.x1, top + rules.licon_8_poly_enclosure);
+            cell.add_net(Layer::Poly, strap, &self.names.gate);
+            let npc = bounding_box(&lower).expect("a row has a device finger").grow(rules.licon_15_npc_enclosure);
+            cell.add(Layer::Npc, npc);
+            Rect::new(gate_li_x.0, lower_contact_y, gate_li_x.1, top)
+        });
+
         for strip in &strips {
             cell.add_net(Layer::Li, strip.li, self.names.net(strip.net));
         }
@@ -222,7 +258,7 @@ impl MosRow<'_> {
             });
         }
 
-        RowLayout { diffusion, strips, gate_li, li_bottom: strip_y0 }
+        RowLayout { diffusion, strips, gate_li, lower_gate_li, li_bottom: strip_y0 }
     }
 }
 
@@ -280,6 +316,7 @@ pub fn lone_footprint(rules: &Rules, kind: MosKind, width: Nm, length: Nm) -> Re
         plan: &plan,
         strip_reach: (width / 2, width / 2),
         names: RowNames { source: "S".into(), drains: vec!["D".into()], gate: "G".into(), body: "B".into() },
+        both_ends: false,
     };
     let mut cell = Cell::new("lone");
     let layout = row.draw(&mut cell, rules);

@@ -1,6 +1,6 @@
 use crate::cell::Cell;
 use crate::device::mos::{lone_footprint, pmos_well, MosRow, RowNames};
-use crate::device::tap::{ntap_strip, ptap_strip};
+use crate::device::tap::{ntap_strip, ptap_height, ptap_strip, row_of};
 use crate::error::{Error, Result};
 use crate::geom::{bounding_box, Nm, Rect};
 use crate::route::{mcon, met1_tracks, track_width};
@@ -25,6 +25,8 @@ pub struct MirrorParams {
     /// Dummy fingers at each row end.
     pub dummies: u32,
     pub diode: bool,
+    /// Keep every unit one finger, never split into fingers of half width.
+    pub whole_units: bool,
 }
 
 pub struct Mirror {
@@ -46,12 +48,33 @@ impl MirrorParams {
             pattern: Pattern::CommonCentroid,
             dummies: 1,
             diode: true,
+            whole_units: false,
         }
     }
 
     /// The 1:1:4 PMOS mirror, `pmir114`, of the same units in an n-well.
     pub fn pmir114() -> MirrorParams {
         MirrorParams { name: "pmir114".into(), kind: MosKind::Pfet5v, ..MirrorParams::mir114() }
+    }
+
+    /// The 1:4 PMOS row of whole 25/0.5 um units, `pmir_wide`, with a tap on both sides.
+    pub fn pmir_wide() -> MirrorParams {
+        MirrorParams {
+            name: "pmir_wide".into(),
+            kind: MosKind::Pfet5v,
+            ratio: vec![1, 4],
+            width: 25_000,
+            length: 500,
+            pattern: Pattern::CommonCentroid,
+            dummies: 1,
+            diode: true,
+            whole_units: true,
+        }
+    }
+
+    /// The 1:4 NMOS row of whole 20/8 um units with its gate as a port, `mir_wide`.
+    pub fn mir_wide() -> MirrorParams {
+        MirrorParams { name: "mir_wide".into(), kind: MosKind::Nfet5v, width: 20_000, length: 8_000, diode: false, ..MirrorParams::pmir_wide() }
     }
 
     pub fn can_split(&self, rules: &Rules) -> bool {
@@ -92,21 +115,32 @@ impl MirrorParams {
             Pattern::Explicit(o) => o.iter().map(|&d| (b'A' + d as u8) as char).collect(),
         };
         let plans = plan_rows(&request).map_err(|why| Error::argument("--pattern", &pattern_text, why))?;
+        let plans: Vec<RowPlan> = plans.into_iter().filter(|p| !self.whole_units || p.fingers_per_unit == 1).collect();
+        if plans.is_empty() {
+            return Err(Error::argument("--pattern", &pattern_text, "the pattern places these units only as fingers of half width, and --whole-units keeps every unit one finger"));
+        }
         let fingers = plans.iter().map(|p| p.fingers().count() as u32).min().unwrap_or(0);
         if fingers > MAX_FINGERS {
             return Err(Error::argument("--ratio", &ratio_text, format!("the row would hold {fingers} fingers, allowed {MAX_FINGERS} at most")));
         }
-        // the tap runs under the row only, so the far edge of a finger must stay within LU.2 of it
-        let widest = rules.lu_2_tap_distance - diffusion_to_tap(self.kind, rules);
-        let plans: Vec<RowPlan> = plans
-            .into_iter()
-            .filter(|p| p.fingers().count() as u32 <= MAX_FINGERS && self.width / p.fingers_per_unit as Nm <= widest)
-            .collect();
+        let fits = |p: &RowPlan, widest: Nm| p.fingers().count() as u32 <= MAX_FINGERS && self.width / p.fingers_per_unit as Nm <= widest;
+        let single: Vec<RowPlan> = plans.iter().filter(|p| fits(p, single_tap_widest(kind, rules))).cloned().collect();
+        if !single.is_empty() {
+            return Ok(single);
+        }
+        // rows that one tap can't hold within LU.2 get a tap on both sides
+        let widest = two_tap_widest(kind, rules);
+        let plans: Vec<RowPlan> = plans.into_iter().filter(|p| fits(p, widest)).collect();
         if plans.is_empty() {
             return Err(Error::argument(
                 "--w",
                 &um(self.width),
-                format!("a finger wider than {} um puts diffusion beyond {} um of the {} tap (LU.2)", um(widest), um(rules.lu_2_tap_distance), if kind.is_pmos() { "well" } else { "substrate" }),
+                format!(
+                    "a finger wider than {} um puts diffusion beyond {} um of the {} taps on both sides of the row (LU.2)",
+                    um(widest),
+                    um(rules.lu_2_tap_distance),
+                    if kind.is_pmos() { "well" } else { "substrate" }
+                ),
             ));
         }
         Ok(plans)
@@ -117,6 +151,53 @@ impl MirrorParams {
         let units: u32 = self.ratio.iter().sum();
         lone_footprint(rules, self.kind, self.width, self.length).area() * units as i64
     }
+}
+
+/// Widest finger that the one tap under the row holds within LU.2. The reach is taken from the
+/// centres of the tap's contacts, as Magic's full rules grow it, not from the tap's edge.
+pub fn single_tap_widest(kind: MosKind, rules: &Rules) -> Nm {
+    rules.lu_2_tap_distance - diffusion_to_tap(kind, rules) - tap_contact_inset(rules)
+}
+
+/// Widest finger of a row with a tap on both sides, whose middle is furthest from the taps.
+pub fn two_tap_widest(kind: MosKind, rules: &Rules) -> Nm {
+    2 * (rules.lu_2_tap_distance - two_tap_gap(kind, rules) - tap_contact_inset(rules))
+}
+
+/// Distance from a tap strip's edge to the centre of its contacts.
+fn tap_contact_inset(rules: &Rules) -> Nm {
+    rules.licon_5a_diff_enclosure + rules.licon_1_size / 2
+}
+
+/// Distance from the diffusion to each tap of a row with a tap on both sides. Between them lie
+/// the gate contacts with their poly, npc, li and a met1 strap tall enough for a via.
+pub fn two_tap_gap(kind: MosKind, rules: &Rules) -> Nm {
+    let contacts = MosRow::end_contact_gap(kind, rules) + rules.licon_1_size;
+    let poly = rules.licon_8_poly_enclosure.max(rules.licon_8a_poly_enclosure_one_way) + rules.poly_5_to_tap;
+    let npc = rules.licon_15_npc_enclosure + rules.licon_4_to_npc - rules.licon_5a_diff_enclosure;
+    let li = rules.li_3_spacing - rules.licon_5a_diff_enclosure;
+    let tap_met1 = (via_pad_height(rules) / 2 - rules.licon_5a_diff_enclosure - rules.licon_1_size / 2).max(rules.m1_4_enclosure - rules.licon_5a_diff_enclosure);
+    let met1 = (strap_height(rules) - rules.licon_1_size) / 2 + rules.m1_2_spacing + tap_met1;
+    let mut past_contacts = poly.max(npc).max(li).max(met1);
+    if !kind.is_pmos() {
+        // Magic holds licon.9 with psdm.5a between a poly contact and p+ tap as well
+        past_contacts = past_contacts.max(rules.nsd_5a_enclosure + rules.licon_9_poly_licon_to_psdm);
+    }
+    let mut gap = (contacts + past_contacts).max(diffusion_to_tap(kind, rules));
+    if !kind.is_pmos() {
+        gap = gap.max(rules.hvntm_3_enclosure + rules.hvntm_6a_to_ptap);
+    }
+    rules.grid_up(gap)
+}
+
+/// Height of met1 round a via, enclosed by via.4a above and below and by via.5a at the sides.
+fn via_pad_height(rules: &Rules) -> Nm {
+    rules.via_1a_size + 2 * rules.via_4a_met1_enclosure
+}
+
+/// Height of the met1 strap over a row of gate contacts, which takes a via anywhere along it.
+fn strap_height(rules: &Rules) -> Nm {
+    via_pad_height(rules).max(rules.ct_1_size + 2 * rules.m1_4_enclosure)
 }
 
 /// Least spacing of the row's diffusion to its body tap.
@@ -143,6 +224,7 @@ pub fn draw(params: &MirrorParams, rules: &Rules) -> Result<Mirror> {
 
 fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     let finger_width = params.width / plan.fingers_per_unit as Nm;
+    let both_ends = finger_width > single_tap_widest(params.kind, rules);
     let drains: Vec<String> = (0..params.ratio.len()).map(|d| format!("D{d}")).collect();
     let names = RowNames {
         source: "S".into(),
@@ -159,19 +241,27 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     let reach = (tracks[0].centre_y() - half_cut, tracks[tracks.len() - 1].centre_y() + half_cut);
 
     let mut cell = Cell::new(&params.name);
-    let row = MosRow { kind: params.kind, finger_width, length: params.length, plan: &plan, strip_reach: reach, names: names.clone() };
+    let row = MosRow { kind: params.kind, finger_width, length: params.length, plan: &plan, strip_reach: reach, names: names.clone(), both_ends };
     let layout = row.draw(&mut cell, rules);
     let diffusion = bounding_box(&layout.diffusion).expect("a row has diffusion");
 
     // gate strap, and the diode tie of the first device
     let mut gate_li = layout.gate_li;
+    let mut lower_gate_li = layout.lower_gate_li;
     if params.diode {
         for strip in layout.strips.iter().filter(|s| names.net(s.net) == names.gate) {
             cell.add_net(Layer::Li, Rect::new(strip.li.x0, strip.li.y1 - rules.li_1_width, strip.li.x1, gate_li.y1), &names.gate);
             gate_li = gate_li.union(&Rect::new(strip.li.x0, gate_li.y0, strip.li.x1, gate_li.y1));
+            if let Some(lower) = &mut lower_gate_li {
+                cell.add_net(Layer::Li, Rect::new(strip.li.x0, lower.y0, strip.li.x1, strip.li.y0 + rules.li_1_width), &names.gate);
+                *lower = lower.union(&Rect::new(strip.li.x0, lower.y0, strip.li.x1, lower.y1));
+            }
         }
     }
     cell.add_net(Layer::Li, gate_li, &names.gate);
+    if let Some(lower) = lower_gate_li {
+        cell.add_net(Layer::Li, lower, &names.gate);
+    }
 
     // tracks along the row and their drops
     for track in &mut tracks {
@@ -186,8 +276,8 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     for track in &tracks {
         cell.add_pin(&track.net, Layer::Met1, track.rect);
     }
-    if !params.diode {
-        let cuts = crate::device::tap::row_of(rules.ct_1_size, rules.ct_2_spacing, gate_li.x0, gate_li.x1, rules.x_1b_grid);
+    if !both_ends && !params.diode {
+        let cuts = row_of(rules.ct_1_size, rules.ct_2_spacing, gate_li.x0, gate_li.x1, rules.x_1b_grid);
         let y = (gate_li.y0 + gate_li.y1) / 2;
         for &x in &cuts {
             mcon(&mut cell, rules, x + half_cut, y, &names.gate);
@@ -202,6 +292,7 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     }
 
     // body tap below the row, substrate for an NMOS and n-well for a PMOS
+    let tap_strip = if params.kind.is_pmos() { ntap_strip } else { ptap_strip };
     let lowest_track = tracks[0].rect.y0;
     let tap_li_drop = rules.licon_5a_diff_enclosure;
     let tap_met1_drop = crate::device::tap::ptap_met1_drop(rules);
@@ -216,10 +307,17 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     }
     let top = bounds.into_iter().min().expect("four bounds at least");
     let top = top - top.rem_euclid(rules.x_1b_grid);
-    let tap_met1 = if params.kind.is_pmos() {
-        ntap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body)
-    } else {
-        ptap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body)
+    let tap_met1 = match lower_gate_li {
+        None => tap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, top, &names.body),
+        Some(lower) => {
+            // a tap on both sides, past the gate straps
+            let gap = two_tap_gap(params.kind, rules);
+            let below = tap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, diffusion.y0 - gap, &names.body);
+            let above = tap_strip(&mut cell, rules, diffusion.x0, diffusion.x1, diffusion.y1 + gap + ptap_height(rules), &names.body);
+            cell.add_net(Layer::Met1, above, &names.body);
+            join_straps(&mut cell, rules, &names, params.diode, (gate_li, lower), (above, below));
+            below
+        }
     };
     cell.add_pin(&names.body, Layer::Met1, tap_met1);
 
@@ -228,8 +326,8 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     let difftap_box = bounding_box(&difftap).expect("diffusion is drawn");
     let poly = bounding_box(&cell.rects_on(Layer::Poly)).expect("gates are drawn");
     if params.kind.is_pmos() {
-        let tap = cell.shapes.iter().find(|s| s.layer == Layer::Tap).expect("the tap is drawn").rect;
-        let well = pmos_well(rules, &diffusion, &tap);
+        let taps = bounding_box(&cell.rects_on(Layer::Tap)).expect("the tap is drawn");
+        let well = pmos_well(rules, &diffusion, &taps);
         cell.add(Layer::Nwell, well);
         let marker = difftap_box.grow(rules.hvdifftap_22_hvi_enclosure).union(&well.grow(rules.nwell_9_hvi_enclosure));
         cell.add(Layer::Hvi, marker.union(&poly));
@@ -247,6 +345,97 @@ fn draw_row(params: &MirrorParams, rules: &Rules, plan: RowPlan) -> Mirror {
     cell.normalise();
     let pitch = params.length + MosRow::inner_region(rules);
     Mirror { cell, plan, pitch }
+}
+
+/// Put met1 on the gate straps above and below the row and join them through met2 at their
+/// ends, and join the taps through met2 at the row's ends, outside the gate's columns. The
+/// upper strap carries G where the gate is a port.
+fn join_straps(cell: &mut Cell, rules: &Rules, names: &RowNames, diode: bool, gate_li: (Rect, Rect), taps: (Rect, Rect)) {
+    let upper = gate_strap(cell, rules, gate_li.0, &names.gate);
+    let lower = gate_strap(cell, rules, gate_li.1, &names.gate);
+    if diode {
+        cell.add_net(Layer::Met1, upper, &names.gate);
+    } else {
+        cell.add_pin(&names.gate, Layer::Met1, upper);
+    }
+    cell.add_net(Layer::Met1, lower, &names.gate);
+    let gate_vias = via_places(rules, &upper);
+    for &x in &gate_vias {
+        via_column(cell, rules, x, &lower, &upper, &names.gate);
+    }
+
+    // tap columns outside the gate's
+    let (above, below) = taps;
+    let clear = rules.via_1a_size + 2 * rules.m2_4_via_enclosure + rules.m2_2_spacing;
+    let left = (below.x0 + rules.via_5a_met1_enclosure_one_way).min(gate_vias[0] - clear);
+    let right = (below.x1 - rules.via_5a_met1_enclosure_one_way - rules.via_1a_size).max(gate_vias[gate_vias.len() - 1] + clear);
+    for x in [left, right] {
+        for tap in [below, above] {
+            let pad = via_pad(rules, x, centre_y(&tap));
+            cell.add_net(Layer::Met1, pad, &names.body);
+            if pad.x0 < tap.x0 || pad.x1 > tap.x1 {
+                cell.add_net(Layer::Met1, Rect::new(pad.x0.min(tap.x0), tap.y0, pad.x1.max(tap.x1), tap.y1), &names.body);
+            }
+        }
+        via_column(cell, rules, x, &below, &above, &names.body);
+    }
+}
+
+/// mcons along a gate strap's li and the met1 over them, at least a via's pad long.
+fn gate_strap(cell: &mut Cell, rules: &Rules, li: Rect, net: &str) -> Rect {
+    let cuts = row_of(rules.ct_1_size, rules.ct_2_spacing, li.x0, li.x1, rules.x_1b_grid);
+    let y = centre_y(&li);
+    for &x in &cuts {
+        mcon(cell, rules, x + rules.ct_1_size / 2, y, net);
+    }
+    let half = strap_height(rules) / 2;
+    let mut met1 = Rect::new(cuts[0] - rules.m1_5_enclosure_one_way, y - half, cuts[cuts.len() - 1] + rules.ct_1_size + rules.m1_5_enclosure_one_way, y + half);
+    let pad = rules.via_1a_size + 2 * rules.via_5a_met1_enclosure_one_way;
+    if met1.width() < pad {
+        let x0 = (met1.x0 + met1.x1 - pad) / 2;
+        met1.x0 = x0 - x0.rem_euclid(rules.x_1b_grid);
+        met1.x1 = met1.x0 + pad;
+    }
+    met1
+}
+
+/// Left edges of the vias on a strap: one at each end, or one in the middle of a short strap.
+fn via_places(rules: &Rules, strap: &Rect) -> Vec<Nm> {
+    let first = strap.x0 + rules.via_5a_met1_enclosure_one_way;
+    let last = strap.x1 - rules.via_5a_met1_enclosure_one_way - rules.via_1a_size;
+    let apart = (rules.via_1a_size + 2 * rules.m2_4_via_enclosure + rules.m2_2_spacing).max(rules.via_1a_size + rules.via_2_spacing);
+    if last - first >= apart {
+        vec![first, last]
+    } else {
+        let x = (strap.x0 + strap.x1 - rules.via_1a_size) / 2;
+        vec![x - x.rem_euclid(rules.x_1b_grid)]
+    }
+}
+
+/// met1 round a via whose left edge is at x, centred on y.
+fn via_pad(rules: &Rules, x: Nm, y: Nm) -> Rect {
+    let half = via_pad_height(rules) / 2;
+    Rect::new(x - rules.via_5a_met1_enclosure_one_way, y - half, x + rules.via_1a_size + rules.via_5a_met1_enclosure_one_way, y + half)
+}
+
+/// A via at x on each of two met1 shapes, and the met2 between them.
+fn via_column(cell: &mut Cell, rules: &Rules, x: Nm, low: &Rect, high: &Rect, net: &str) {
+    let half = rules.via_1a_size / 2;
+    let vias = [low, high].map(|m| Rect::new(x, centre_y(m) - half, x + rules.via_1a_size, centre_y(m) - half + rules.via_1a_size));
+    for via in vias {
+        cell.add_net(Layer::Via, via, net);
+    }
+    let met2 = Rect::new(
+        x - rules.m2_4_via_enclosure,
+        vias[0].y0 - rules.m2_5_via_enclosure_one_way,
+        x + rules.via_1a_size + rules.m2_4_via_enclosure,
+        vias[1].y1 + rules.m2_5_via_enclosure_one_way,
+    );
+    cell.add_net(Layer::Met2, met2, net);
+}
+
+fn centre_y(r: &Rect) -> Nm {
+    (r.y0 + r.y1) / 2
 }
 
 #[cfg(test)]

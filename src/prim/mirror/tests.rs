@@ -1,4 +1,5 @@
 use super::*;
+use crate::geom::bounding_box;
 use crate::geom::Rect;
 use crate::test_support::{
     assert_meets_every_rule, assert_on_grid, assert_rules_set_the_drawing, enclosure, enclosure_one_way, min_width, rects, same_layer_spacing, spacing, RuleRow,
@@ -209,15 +210,27 @@ fn poly_lies_inside_hvi() {
 }
 
 #[test]
-fn fingers_stay_within_latch_up_reach_of_the_tap() {
+fn a_finger_past_one_taps_reach_gets_a_tap_on_both_sides() {
     let rules = Rules::SKY130;
     let mut p = MirrorParams::mir114();
-    p.width = 2 * (rules.lu_2_tap_distance - rules.difftap_15b_mv_ndiff_to_ptap);
-    assert!(draw(&p, &rules).is_ok());
+    p.width = 2 * single_tap_widest(p.kind, &rules);
+    assert_eq!(rects(&drawn(&p, &rules), Layer::Tap).len(), 1);
     p.width += 2 * rules.x_1b_grid;
-    let e = draw(&p, &rules).err().expect("a finger past LU.2 is refused");
-    assert_eq!(e.exit_code(), 2);
-    assert!(e.to_string().starts_with("--w ") && e.to_string().contains("LU.2"), "{e}");
+    assert_eq!(rects(&drawn(&p, &rules), Layer::Tap).len(), 2);
+}
+
+#[test]
+fn a_finger_past_the_reach_of_two_taps_is_refused() {
+    let rules = Rules::SKY130;
+    for mut p in [MirrorParams::mir114(), MirrorParams::pmir114()] {
+        p.width = 2 * two_tap_widest(p.kind, &rules);
+        assert_eq!(rects(&drawn(&p, &rules), Layer::Tap).len(), 2);
+        p.width += 2 * rules.x_1b_grid;
+        let e = draw(&p, &rules).err().expect("a finger past LU.2 is refused");
+        assert_eq!(e.exit_code(), 2);
+        let tap = if p.kind.is_pmos() { "well taps" } else { "substrate taps" };
+        assert!(e.to_string().starts_with("--w ") && e.to_string().contains(&format!("{tap} on both sides of the row (LU.2)")), "{e}");
+    }
 }
 
 /// Rows of `table` whose measure or value holds only for an NMOS row.
@@ -297,15 +310,13 @@ fn pmos_devices_follow_the_ratio_with_the_pmos_model() {
 }
 
 #[test]
-fn pmos_fingers_stay_within_latch_up_reach_of_the_well_tap() {
+fn a_pmos_finger_past_one_well_taps_reach_gets_a_tap_on_both_sides() {
     let rules = Rules::SKY130;
     let mut p = MirrorParams::pmir114();
-    p.width = 2 * (rules.lu_2_tap_distance - rules.difftap_3_spacing);
-    assert!(draw(&p, &rules).is_ok());
+    p.width = 2 * single_tap_widest(p.kind, &rules);
+    assert_eq!(rects(&drawn(&p, &rules), Layer::Tap).len(), 1);
     p.width += 2 * rules.x_1b_grid;
-    let e = draw(&p, &rules).err().expect("a finger past LU.2 is refused");
-    assert_eq!(e.exit_code(), 2);
-    assert!(e.to_string().starts_with("--w ") && e.to_string().contains("well tap (LU.2)"), "{e}");
+    assert_eq!(rects(&drawn(&p, &rules), Layer::Tap).len(), 2);
 }
 
 #[test]
@@ -331,4 +342,270 @@ fn pmos_rows_with_breaks_or_interdigitated_keep_every_rule() {
         assert_on_grid(&m.cell, &rules, &context);
         assert_meets_every_rule(&pmos_table(), &m.cell, &rules, &context);
     }
+}
+
+/// The rows of a kind's table, and those of the vias and met2 that join the straps and the taps
+/// of a row with a tap on both sides.
+fn wide_table(kind: MosKind) -> Vec<RuleRow> {
+    let mut rows = if kind.is_pmos() { pmos_table() } else { table() };
+    let own: Vec<RuleRow> = vec![
+        ("via.1a", |r| r.via_1a_size, |r| &mut r.via_1a_size, |c| min_width(&rects(c, Layer::Via))),
+        ("via.2", |r| r.via_2_spacing, |r| &mut r.via_2_spacing, |c| same_layer_spacing(&rects(c, Layer::Via))),
+        ("via.4a", |r| r.via_4a_met1_enclosure, |r| &mut r.via_4a_met1_enclosure, |c| enclosure(&rects(c, Layer::Met1), &rects(c, Layer::Via))),
+        ("via.5a", |r| r.via_5a_met1_enclosure_one_way, |r| &mut r.via_5a_met1_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Met1), &rects(c, Layer::Via))),
+        ("m2.1", |r| r.m2_1_width, |r| &mut r.m2_1_width, |c| min_width(&rects(c, Layer::Met2))),
+        ("m2.2", |r| r.m2_2_spacing, |r| &mut r.m2_2_spacing, |c| same_layer_spacing(&rects(c, Layer::Met2))),
+        ("m2.4", |r| r.m2_4_via_enclosure, |r| &mut r.m2_4_via_enclosure, |c| enclosure(&rects(c, Layer::Met2), &rects(c, Layer::Via))),
+        ("m2.5", |r| r.m2_5_via_enclosure_one_way, |r| &mut r.m2_5_via_enclosure_one_way, |c| enclosure_one_way(&rects(c, Layer::Met2), &rects(c, Layer::Via))),
+        ("licon.4 tap", |r| r.licon_4_to_npc, |r| &mut r.licon_4_to_npc, |c| spacing(&tap_licons(c), &rects(c, Layer::Npc))),
+    ];
+    rows.extend(own);
+    if !kind.is_pmos() {
+        // Magic's rules hold a poly contact off p+ tap as off p+ diffusion
+        let p_tap: RuleRow = ("licon.9 ptap", |r| r.licon_9_poly_licon_to_psdm + r.nsd_5a_enclosure, |r| &mut r.licon_9_poly_licon_to_psdm, |c| {
+            let psdm = rects(c, Layer::Psdm);
+            let taps: Vec<Rect> = rects(c, Layer::Tap).into_iter().filter(|t| inside_any(t, &psdm)).collect();
+            spacing(&poly_licons(c), &taps)
+        });
+        rows.push(p_tap);
+    }
+    rows
+}
+
+fn wide_rows() -> [MirrorParams; 4] {
+    let mut pmos_gate = MirrorParams::pmir_wide();
+    pmos_gate.diode = false;
+    let mut nmos_diode = MirrorParams::mir_wide();
+    nmos_diode.diode = true;
+    [MirrorParams::pmir_wide(), MirrorParams::mir_wide(), pmos_gate, nmos_diode]
+}
+
+#[test]
+fn wide_rows_meet_every_rule_they_draw_against() {
+    let kit = Rules::SKY130;
+    for p in wide_rows() {
+        let m = draw(&p, &kit).unwrap();
+        let context = format!("{} with diode {}", p.name, p.diode);
+        assert_eq!(m.plan.fingers_per_unit, 1, "{context}");
+        assert_on_grid(&m.cell, &kit, &context);
+        assert_meets_every_rule(&wide_table(p.kind), &m.cell, &kit, &context);
+        for (layer, least) in [(Layer::Met1, kit.m1_6_area), (Layer::Met2, kit.m2_6_area)] {
+            assert!(rects(&m.cell, layer).iter().all(|r| r.area() >= least), "{layer:?} area in {context}");
+        }
+    }
+}
+
+/// As for the rows of one tap: each rule 5 nm under the kit's value either moves the drawing
+/// one grid step past the kit's limit or leaves it legal.
+#[test]
+fn a_rule_moved_just_past_its_limit_moves_a_wide_row() {
+    let expected = ["via.1a", "via.4a", "via.5a", "m2.4", "m2.5", "licon.9 ptap"];
+    assert_rules_set_the_drawing(&wide_table(MosKind::Nfet5v), &[MirrorParams::mir_wide()], drawn, &expected);
+    let expected = ["via.1a", "via.4a", "via.5a", "m2.4", "m2.5", "m1.2", "licon.9"];
+    assert_rules_set_the_drawing(&wide_table(MosKind::Pfet5v), &[MirrorParams::pmir_wide()], drawn, &expected);
+}
+
+/// Cut layers and the conductors that each joins.
+const CUTS: [(Layer, [Layer; 3]); 3] =
+    [(Layer::Licon, [Layer::Poly, Layer::Li, Layer::Tap]), (Layer::Mcon, [Layer::Li, Layer::Met1, Layer::Met1]), (Layer::Via, [Layer::Met1, Layer::Met2, Layer::Met2])];
+
+fn joins(a: &(Layer, Rect), b: &(Layer, Rect)) -> bool {
+    if a.0 == b.0 {
+        return !CUTS.iter().any(|(cut, _)| *cut == a.0) && a.1.touches(&b.1);
+    }
+    let across = |cut: &(Layer, Rect), other: &(Layer, Rect)| CUTS.iter().any(|(c, sides)| *c == cut.0 && sides.contains(&other.0)) && cut.1.overlaps(&other.1);
+    across(a, b) || across(b, a)
+}
+
+/// Every shape on `layers` that a chain of touching shapes and cuts joins to `start`.
+fn joined_to(cell: &Cell, start: (Layer, Rect), layers: &[Layer]) -> Vec<(Layer, Rect)> {
+    let shapes: Vec<(Layer, Rect)> = cell.shapes.iter().filter(|s| layers.contains(&s.layer)).map(|s| (s.layer, s.rect)).collect();
+    let mut reached = vec![false; shapes.len()];
+    let mut queue = vec![start];
+    let mut out = Vec::new();
+    while let Some(shape) = queue.pop() {
+        for (i, other) in shapes.iter().enumerate() {
+            if !reached[i] && joins(&shape, other) {
+                reached[i] = true;
+                queue.push(*other);
+                out.push(*other);
+            }
+        }
+    }
+    out
+}
+
+fn pin(cell: &Cell, net: &str) -> (Layer, Rect) {
+    let pin = cell.pins.iter().find(|p| p.net == net).unwrap_or_else(|| panic!("no pin {net}"));
+    (pin.layer, pin.rect)
+}
+
+#[test]
+fn every_active_gate_is_contacted_at_both_ends_and_the_straps_are_joined_by_metal() {
+    let rules = Rules::SKY130;
+    let metal = [Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Via, Layer::Met2];
+    for p in wide_rows() {
+        let cell = drawn(&p, &rules);
+        let gate = if p.diode { "D0" } else { "G" };
+        let diffusion = bounding_box(&rects(&cell, Layer::Diff)).unwrap();
+        let contacts = poly_licons(&cell);
+        // through li and metal alone, so that neither strap feeds the other through the gates
+        let reached = joined_to(&cell, pin(&cell, gate), &metal);
+        let active: Vec<_> = cell.devices.iter().filter(|d| !d.dummy).collect();
+        assert_eq!(active.len(), 5, "{}", p.name);
+        for device in active {
+            let x = device.at.x;
+            for (end, above) in [("upper", true), ("lower", false)] {
+                let beyond = |c: &Rect| if above { c.y0 >= diffusion.y1 } else { c.y1 <= diffusion.y0 };
+                let contact = contacts.iter().find(|c| beyond(c) && c.x0 < x && x < c.x1);
+                let contact = contact.unwrap_or_else(|| panic!("{}: the gate at x = {x} has no {end} contact", p.name));
+                assert!(reached.contains(&(Layer::Licon, *contact)), "{}: the {end} contact of the gate at x = {x} is not joined to {gate}", p.name);
+            }
+        }
+        for other in cell.ports.iter().filter(|q| *q != gate) {
+            let other_pin = pin(&cell, other);
+            assert!(!reached.iter().any(|s| s.0 == other_pin.0 && s.1.touches(&other_pin.1)), "{}: {gate} is joined to {other}", p.name);
+        }
+    }
+}
+
+#[test]
+fn straps_without_their_vias_are_joined_only_through_the_gates() {
+    let mut cell = drawn(&MirrorParams::mir_wide(), &Rules::SKY130);
+    cell.shapes.retain(|s| s.layer != Layer::Via);
+    let metal = [Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Met2];
+    let reached = joined_to(&cell, pin(&cell, "G"), &metal);
+    let diffusion = bounding_box(&rects(&cell, Layer::Diff)).unwrap();
+    let lower: Vec<Rect> = poly_licons(&cell).into_iter().filter(|c| c.y1 <= diffusion.y0).collect();
+    assert_eq!(lower.len(), 5);
+    assert!(lower.iter().all(|c| !reached.contains(&(Layer::Licon, *c))));
+    let through_poly = joined_to(&cell, pin(&cell, "G"), &[Layer::Poly, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1]);
+    assert!(lower.iter().all(|c| through_poly.contains(&(Layer::Licon, *c))));
+}
+
+#[test]
+fn wide_rows_have_a_tap_on_both_sides_joined_to_b() {
+    let rules = Rules::SKY130;
+    let conductors = [Layer::Tap, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Via, Layer::Met2];
+    for p in wide_rows() {
+        let cell = drawn(&p, &rules);
+        let diffusion = bounding_box(&rects(&cell, Layer::Diff)).unwrap();
+        let taps = rects(&cell, Layer::Tap);
+        assert_eq!(taps.len(), 2, "{}", p.name);
+        assert!(taps.iter().any(|t| t.y1 < diffusion.y0) && taps.iter().any(|t| t.y0 > diffusion.y1), "{}: {taps:?}", p.name);
+        for tap in &taps {
+            assert!(tap.x0 <= diffusion.x0 && tap.x1 >= diffusion.x1, "{}: the tap {tap:?} is shorter than the row", p.name);
+        }
+        let reached = joined_to(&cell, pin(&cell, "B"), &conductors);
+        for tap in &taps {
+            assert!(reached.contains(&(Layer::Tap, *tap)), "{}: the tap {tap:?} is not joined to B by metal", p.name);
+        }
+        for other in cell.ports.iter().filter(|q| *q != "B") {
+            let other_pin = pin(&cell, other);
+            assert!(!reached.iter().any(|s| s.0 == other_pin.0 && s.1.touches(&other_pin.1)), "{}: B is joined to {other}", p.name);
+        }
+    }
+}
+
+fn subtract(r: Rect, cut: &Rect) -> Vec<Rect> {
+    if !r.overlaps(cut) {
+        return vec![r];
+    }
+    let mut out = Vec::new();
+    if r.y0 < cut.y0 {
+        out.push(Rect::new(r.x0, r.y0, r.x1, cut.y0));
+    }
+    if cut.y1 < r.y1 {
+        out.push(Rect::new(r.x0, cut.y1, r.x1, r.y1));
+    }
+    let (y0, y1) = (r.y0.max(cut.y0), r.y1.min(cut.y1));
+    if r.x0 < cut.x0 {
+        out.push(Rect::new(r.x0, y0, cut.x0, y1));
+    }
+    if cut.x1 < r.x1 {
+        out.push(Rect::new(cut.x1, y0, r.x1, y1));
+    }
+    out
+}
+
+/// Parts of the diffusion further than LU.2 from the centre of every tap contact, measured as
+/// Magic's full rules grow the contacts, in squares.
+fn beyond_latch_up_reach(diffusion: &[Rect], tap_contacts: &[Rect], rules: &Rules) -> Vec<Rect> {
+    let reach = rules.lu_2_tap_distance;
+    let mut left = diffusion.to_vec();
+    for contact in tap_contacts {
+        let c = contact.center();
+        let square = Rect::new(c.x - reach, c.y - reach, c.x + reach, c.y + reach);
+        left = left.into_iter().flat_map(|r| subtract(r, &square)).collect();
+    }
+    left
+}
+
+#[test]
+fn latch_up_reach_sees_diffusion_beyond_it() {
+    let rules = Rules::SKY130;
+    let contact = [Rect::new(0, 0, 170, 170)];
+    let near = [Rect::new(-14_915, 170, 15_085, 15_085)];
+    assert!(beyond_latch_up_reach(&near, &contact, &rules).is_empty());
+    let far = [Rect::new(0, 170, 500, 15_090)];
+    assert_eq!(beyond_latch_up_reach(&far, &contact, &rules), [Rect::new(0, 15_085, 500, 15_090)]);
+    assert_eq!(beyond_latch_up_reach(&far, &[], &rules), far);
+}
+
+#[test]
+fn every_diffusion_point_is_within_latch_up_reach_of_a_tap() {
+    let rules = Rules::SKY130;
+    let mut rows = wide_rows().to_vec();
+    for kind in [MosKind::Nfet5v, MosKind::Pfet5v] {
+        for width in [single_tap_widest(kind, &rules), two_tap_widest(kind, &rules)] {
+            let base = if kind.is_pmos() { MirrorParams::pmir_wide() } else { MirrorParams::mir_wide() };
+            rows.push(MirrorParams { width, length: 500, ..base });
+        }
+    }
+    for p in rows {
+        let cell = drawn(&p, &rules);
+        let diffusion = rects(&cell, Layer::Diff);
+        let contacts = tap_licons(&cell);
+        let beyond = beyond_latch_up_reach(&diffusion, &contacts, &rules);
+        assert!(beyond.is_empty(), "{} with w = {} nm: {beyond:?}", p.name, p.width);
+        // a row of two taps with the upper one's contacts gone leaves its top out of reach
+        let top = bounding_box(&diffusion).unwrap().y1;
+        let lower: Vec<Rect> = contacts.into_iter().filter(|c| c.y1 < top).collect();
+        if p.width > single_tap_widest(p.kind, &rules) {
+            assert!(!beyond_latch_up_reach(&diffusion, &lower, &rules).is_empty(), "{}", p.name);
+        }
+    }
+}
+
+#[test]
+fn whole_units_keep_one_finger_per_unit() {
+    let rules = Rules::SKY130;
+    let mut p = MirrorParams::pmir_wide();
+    p.whole_units = false;
+    assert!(p.can_split(&rules));
+    let split = draw(&p, &rules).unwrap();
+    assert_eq!(split.plan.fingers_per_unit, 2);
+    assert_eq!(rects(&split.cell, Layer::Tap).len(), 1);
+    p.whole_units = true;
+    let whole = draw(&p, &rules).unwrap();
+    assert_eq!(whole.plan.fingers_per_unit, 1);
+    let active: Vec<_> = whole.cell.devices.iter().filter(|d| !d.dummy).collect();
+    assert_eq!(active.len(), 5);
+    assert!(active.iter().all(|d| d.params[0] == ("w".to_string(), "25".to_string())), "{active:?}");
+
+    // a row of one tap keeps its units whole as well
+    let mut narrow = MirrorParams::mir114();
+    narrow.ratio = vec![1, 4];
+    narrow.whole_units = true;
+    let m = draw(&narrow, &rules).unwrap();
+    assert_eq!((m.plan.fingers_per_unit, m.cell.devices.iter().filter(|d| !d.dummy).count()), (1, 5));
+}
+
+#[test]
+fn whole_units_refuse_a_pattern_that_needs_split_units() {
+    let mut p = MirrorParams::mir114();
+    p.whole_units = true;
+    let e = draw(&p, &Rules::SKY130).err().expect("1:1:4 in ABBA needs split units");
+    assert_eq!(e.exit_code(), 2);
+    assert!(e.to_string().starts_with("--pattern ABBA: ") && e.to_string().contains("--whole-units"), "{e}");
 }
