@@ -13,12 +13,14 @@ CORNERS ?= $(SPEC_CORNERS)
 MC ?= $(SPEC_MC)
 
 CONFIGS := prims csa
-CELLS := mir114 pmir114 rarray_xhigh_12_ab carray_mim_4 mir114_ring mir114_nwring mir114_dnwring rarray_xhigh_12_ab_ring carray_mim_4_ring
+CELLS := mir114 pmir114 pmir_wide mir_wide rarray_xhigh_12_ab carray_mim_4 mir114_ring mir114_nwring mir114_dnwring rarray_xhigh_12_ab_ring carray_mim_4_ring
 
 # each cell with the ring and the dummies it was drawn with; carray_mim_4 has neither
 LAYOUT_CHECKS := \
 	build/mir114.gds --dummies 1 \
 	build/pmir114.gds --dummies 1 \
+	build/pmir_wide.gds --dummies 1 \
+	build/mir_wide.gds --dummies 1 \
 	build/rarray_xhigh_12_ab.gds --dummies 1 \
 	build/mir114_ring.gds --ring ptap --dummies 1 \
 	build/mir114_nwring.gds --ring ntap --dummies 1 \
@@ -43,6 +45,8 @@ $(BIN): $(SOURCES)
 prims: $(BIN)
 	$(BIN) prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/mir114 --gradient-view build/mir114_gradient.spice
 	$(BIN) prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/pmir114 --gradient-view build/pmir114_gradient.spice
+	$(BIN) prim mirror --dev pfet_g5v0d10v5 --ratio 1:4 --w 25 --l 0.5 --pattern ABBA --dummies 1 --whole-units -o build/pmir_wide
+	$(BIN) prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --w 20 --l 8 --pattern ABBA --dummies 1 --whole-units --no-diode -o build/mir_wide
 	$(BIN) prim rarray --dev res_xhigh_po --units 12 --interleave AB -o build/rarray_xhigh_12_ab
 	$(BIN) prim carray --dev cap_mim_m3_1 --units 4 -o build/carray_mim_4
 	$(BIN) prim ring --kind ptap --around build/mir114

@@ -36,6 +36,8 @@ fn main() {
     };
     let mir114 = mirror_row(MirrorParams::mir114(), "prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1");
     let pmir114 = mirror_row(MirrorParams::pmir114(), "prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1");
+    let pmir_wide = mirror_row(MirrorParams::pmir_wide(), "prim mirror --dev pfet_g5v0d10v5 --ratio 1:4 --w 25 --l 0.5 --pattern ABBA --dummies 1 --whole-units");
+    let mir_wide = mirror_row(MirrorParams::mir_wide(), "prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --w 20 --l 8 --pattern ABBA --dummies 1 --whole-units --no-diode");
     let rarray_params = RarrayParams::rarray_xhigh_12_ab();
     let resistors = Row {
         lone_nm2: rarray_params.lone_footprint_nm2(&rules).expect("the stripe draws"),
@@ -63,7 +65,7 @@ fn main() {
     println!("A cell's area is its bounding box, the figure `CELL.area_um2` of its sign-off run. The lone-device sum draws each unit device by itself under the same rules and adds them up. A MOS unit is drawn as one finger with its own contacts, gate contact, implants, well and thick-oxide marker, a resistor unit as one stripe with its heads and markers, and a capacitor unit as one plate with its met3 and met4 and their contacts. The sum holds no tap, dummy, ring or wiring, so the ratio of the two is the cost of the array's matching, routing and guard ring. A ringed cell's sum is that of its inner cell.\n");
     println!("| cell | call | width (um) | height (um) | area (um2) | lone devices (um2) | area over lone devices |");
     println!("|---|---|---|---|---|---|---|");
-    for row in [&mir114, &pmir114, &resistors, &capacitors].into_iter().chain(rings.iter()) {
+    for row in [&mir114, &pmir114, &pmir_wide, &mir_wide, &resistors, &capacitors].into_iter().chain(rings.iter()) {
         let cell = &row.cell;
         let area = um(cell.width()) * um(cell.height());
         let lone = row.lone_nm2 as f64 / 1e6;

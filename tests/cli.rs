@@ -3,6 +3,9 @@ use std::path::{Path, PathBuf};
 use std::process::Output;
 
 use serde_json::Value;
+use wacstriptile::device::mos::format_um;
+use wacstriptile::prim::mirror::two_tap_widest;
+use wacstriptile::tech::{MosKind, Rules};
 
 #[allow(dead_code)]
 mod common;
@@ -265,9 +268,9 @@ fn report_reader_refuses_missing_or_garbled_reports() {
     assert_eq!(area_from_report(r#"{"figures": {"mir114.area_um2": 60.6637}}"#, "mir114"), Ok(60.6637));
 }
 
-/// The printed area of `cell`, drawn with mir114's settings and the given changes, is within 1 %
-/// of the sign-off report's.
-fn assert_area_matches_signoff_report(cell: &str, changes: &[(&str, &str)]) {
+/// The printed area of `cell`, drawn with mir114's settings, the given changes and switches, is
+/// within 1 % of the sign-off report's.
+fn assert_area_matches_signoff_report(cell: &str, changes: &[(&str, &str)], switches: &[&str]) {
     let path = report_path();
     let expected = area_from_report_file(&path, cell)
         .unwrap_or_else(|why| panic!("{why}; run `make signoff-area` or `make signoff` first, which writes {}", path.display()));
@@ -275,7 +278,7 @@ fn assert_area_matches_signoff_report(cell: &str, changes: &[(&str, &str)]) {
     let prefix = text(&scratch.join(cell));
     let mut changes = changes.to_vec();
     changes.push(("-o", &prefix));
-    let summary = summary_of(&mirror(&changes, &[]));
+    let summary = summary_of(&mirror(&changes, switches));
     let printed = number(&summary.area);
     assert!(
         (printed - expected).abs() <= 0.01 * expected,
@@ -286,12 +289,20 @@ fn assert_area_matches_signoff_report(cell: &str, changes: &[(&str, &str)]) {
 
 #[test]
 fn area_matches_signoff_report() {
-    assert_area_matches_signoff_report("mir114", &[]);
+    assert_area_matches_signoff_report("mir114", &[], &[]);
 }
 
 #[test]
 fn pmos_area_matches_signoff_report() {
-    assert_area_matches_signoff_report("pmir114", &[("--dev", "pfet_g5v0d10v5")]);
+    assert_area_matches_signoff_report("pmir114", &[("--dev", "pfet_g5v0d10v5")], &[]);
+}
+
+#[test]
+fn wide_area_matches_signoff_report() {
+    let pmos = [("--dev", "pfet_g5v0d10v5"), ("--ratio", "1:4"), ("--w", "25"), ("--l", "0.5")];
+    assert_area_matches_signoff_report("pmir_wide", &pmos, &["--whole-units"]);
+    let nmos = [("--ratio", "1:4"), ("--w", "20"), ("--l", "8")];
+    assert_area_matches_signoff_report("mir_wide", &nmos, &["--whole-units", "--no-diode"]);
 }
 
 /// FNV-1a over a GDS stream's records, leaving out the write times of BGNLIB and BGNSTR, so
@@ -364,4 +375,56 @@ fn pmos_device_draws_and_the_nmos_cell_is_unchanged() {
     let digest = gds_digest(&fs::read(nmos.with_extension("gds")).unwrap()).unwrap();
     assert_eq!(digest, MIR114_GDS_DIGEST, "mir114's GDS moved: digest {digest:#x}");
     assert!(number(&p.width) > 18.58 && number(&p.height) > 3.265, "the well round the PMOS row makes it larger: {p:?}");
+}
+
+/// Device lines' w, one a finger.
+fn finger_widths(path: &Path) -> Vec<String> {
+    let lines = spice_lines(path);
+    lines.iter().filter(|t| t.first().is_some_and(|w| w.starts_with('x'))).map(|t| t[6].clone()).collect()
+}
+
+#[test]
+fn whole_units_give_one_finger_a_unit_where_a_split_is_legal() {
+    let scratch = Scratch::new("cli-whole");
+    let wide = [("--dev", "pfet_g5v0d10v5"), ("--ratio", "1:4"), ("--w", "25"), ("--l", "0.5")];
+    for (name, switches, devices, width) in [("split", &[][..], 12, "w=12.5"), ("whole", &["--whole-units"][..], 7, "w=25")] {
+        let prefix = scratch.join(name);
+        let output = text(&prefix);
+        let mut changes = wide.to_vec();
+        changes.push(("-o", &output));
+        assert_eq!(summary_of(&mirror(&changes, switches)).devices, devices, "{name}");
+        assert_eq!(finger_widths(&prefix.with_extension("spice")), vec![width; devices], "{name}");
+    }
+}
+
+#[test]
+fn whole_units_with_a_value_is_refused_and_nothing_is_written() {
+    let scratch = Scratch::new("cli-whole-value");
+    let out = scratch.join("out");
+    fs::create_dir_all(&out).unwrap();
+    for value in ["--whole-units=yes", "--whole-units=1"] {
+        let output = mirror(&[("-o", &text(&out.join("mir114")))], &[value]);
+        assert_eq!(output.status.code(), Some(2), "{value}: {}", stderr(&output));
+        assert!(stderr(&output).contains("--whole-units"), "{value}: {}", stderr(&output));
+        assert!(output.stdout.is_empty() && entries(&out).is_empty(), "{value}: left {:?}", entries(&out));
+    }
+}
+
+#[test]
+fn a_finger_past_the_reach_of_two_taps_is_refused_and_one_at_it_is_drawn() {
+    let rules = Rules::SKY130;
+    for (dev, kind) in [("nfet_g5v0d10v5", MosKind::Nfet5v), ("pfet_g5v0d10v5", MosKind::Pfet5v)] {
+        let widest = two_tap_widest(kind, &rules);
+        let scratch = Scratch::new("cli-two-taps");
+        let out = scratch.join("out");
+        fs::create_dir_all(&out).unwrap();
+        let prefix = text(&out.join("wide"));
+        let past = format_um(widest + rules.x_1b_grid);
+        let output = mirror(&[("--dev", dev), ("--ratio", "1:4"), ("--w", &past), ("-o", &prefix)], &["--whole-units"]);
+        refused(&output, "--w", "on both sides of the row (LU.2)").unwrap_or_else(|why| panic!("{dev} --w {past}: {why}"));
+        assert!(entries(&out).is_empty(), "{dev} --w {past}: left {:?}", entries(&out));
+        let at = format_um(widest);
+        assert_eq!(summary_of(&mirror(&[("--dev", dev), ("--ratio", "1:4"), ("--w", &at), ("-o", &prefix)], &["--whole-units"])).devices, 7);
+        assert_eq!(finger_widths(&out.join("wide.spice")), vec![format!("w={at}"); 7]);
+    }
 }

@@ -8,6 +8,8 @@ The primitives are a current mirror, a guard ring, a resistor array and a capaci
 |---|---|---|
 | mir114 | `prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/mir114` | a 1:1:4 mirror of thick-oxide NMOS units of W = 4 um and L = 1 um in one common-centroid row, a dummy finger at each end, a substrate tap along the row |
 | pmir114 | `prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1 -o build/pmir114` | the same mirror of thick-oxide PMOS units in an nwell with its tap |
+| pmir_wide | `prim mirror --dev pfet_g5v0d10v5 --ratio 1:4 --w 25 --l 0.5 --pattern ABBA --dummies 1 --whole-units -o build/pmir_wide` | a 1:4 PMOS mirror of whole units of W = 25 um and L = 0.5 um, one finger each, with a tap on both sides of the row and every gate contacted at both ends |
+| mir_wide | `prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --w 20 --l 8 --pattern ABBA --dummies 1 --whole-units --no-diode -o build/mir_wide` | a 1:4 NMOS row of whole units of W = 20 um and L = 8 um with its gate as port G, drawn as pmir_wide |
 | rarray_xhigh_12_ab | `prim rarray --dev res_xhigh_po --units 12 --interleave AB` | two resistors of six xhigh_po stripes each, interleaved, a dummy stripe at each end |
 | carray_mim_4 | `prim carray --dev cap_mim_m3_1 --units 4` | four MIM plates of 5 um by 5 um in parallel |
 | mir114_ring | `prim ring --kind ptap --around build/mir114` | mir114 in a closed ring of substrate tap |

@@ -8,6 +8,8 @@ A cell's area is its bounding box, the figure `CELL.area_um2` of its sign-off ru
 |---|---|---|---|---|---|---|
 | mir114 | `prim mirror --dev nfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1` | 18.580 | 3.265 | 60.66 | 6 x 9.04 = 54.24 | 1.12 |
 | pmir114 | `prim mirror --dev pfet_g5v0d10v5 --ratio 1:1:4 --w 4 --l 1 --pattern ABBA --dummies 1` | 18.870 | 3.355 | 63.31 | 6 x 10.78 = 64.69 | 0.98 |
+| pmir_wide | `prim mirror --dev pfet_g5v0d10v5 --ratio 1:4 --w 25 --l 0.5 --pattern ABBA --dummies 1 --whole-units` | 7.000 | 27.350 | 191.45 | 5 x 44.69 = 223.47 | 0.86 |
+| mir_wide | `prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --w 20 --l 8 --pattern ABBA --dummies 1 --whole-units --no-diode` | 59.210 | 22.100 | 1308.54 | 5 x 184.61 = 923.05 | 1.42 |
 | rarray_xhigh_12_ab | `prim rarray --dev res_xhigh_po --units 12 --interleave AB` | 11.540 | 15.215 | 175.58 | 12 x 18.49 = 221.89 | 0.79 |
 | carray_mim_4 | `prim carray --dev cap_mim_m3_1 --units 4` | 11.120 | 11.120 | 123.65 | 4 x 27.88 = 111.51 | 1.11 |
 | mir114_ring | `prim ring --kind ptap --around build/mir114` | 20.150 | 4.350 | 87.65 | 6 x 9.04 = 54.24 | 1.62 |

@@ -78,3 +78,27 @@ The figures come from `make signoff`, which runs `signoff run signoff/prims.toml
 The gradient error is a quarter of mir114's because the PMOS runs at a lower gm/Id. The square-law estimate of the NMOS section gives 0.023 % for D1 at tt, 30 % above the simulated 0.018 %, because this device has less curvature than the square law. Its measured curvature, I''/I = (gm/Id)² + d(gm/Id)/dVsg, was found from two further runs at 8 uA and 12 uA (`signoff sim signoff/prims.toml pmirror --corner tt --at iref=8u`, and `iref=12u`), which give d(gm/Id)/dVsg = -18.1 /V² and I''/I = 12.25 /V². That predicts 0.0184 % for D1 and 0.0061 % for D2, against 0.0176 % and 0.0059 % simulated.
 
 `signoff sim signoff/prims.toml pmirror --corner tt --samples 40` gives a sigma of 3.08 % for the ratio error, and signed sigmas of 5.82 % for D1 and 4.40 % for D2, whose ratio of 1.32 is near the 1.26 that the finger counts predict. The kit's PMOS model has no threshold term in its mismatch (its mismatch is in toxe, voff and nfactor), so the square-law estimate of the NMOS section does not apply. No row of the specification holds the PMOS mirror's mismatch. The reasons of the NMOS section for its miss of the 0.5 % stretch row hold here too.
+
+## Rows of wide fingers
+
+A finger of the row needs a body tap within 15 um (LU.2 for the substrate, LU.3 for the well). Magic's full rules grow that distance from the centre of each tap contact, which sits 0.125 um inside the tap, so the single tap under a row holds NMOS fingers up to 14.505 um and PMOS fingers up to 14.605 um. A row of wider fingers is drawn with a second tap above the row and with every device gate contacted at both ends. A second row of gate contacts with its own poly bar and li lies between the diffusion and the lower tap. Each of the two gate straps carries met1 along its length, and a met2 column with a via on each strap joins them at both ends of the strap, so each finger is fed from both ends. The taps are joined by met2 columns at the ends of the row, outside the gate's columns, and the lower tap carries B. The upper strap carries G where the gate is a port, and in a diode-connected row the D0 strips run to both straps. Dummy fingers are tied off above the row as in a row of one tap.
+
+Each tap lies 0.615 um from an NMOS diffusion and 0.595 um from a PMOS diffusion. The NMOS figure is set by Magic's licon.9 with psdm.5a, which holds a poly contact 0.235 um from p+ tap as from p+ diffusion, and the PMOS figure by the met1 strap's spacing to the met1 round the tap's vias. The middle of the finger is then the furthest point from a tap, and the limit is 28.52 um for an NMOS finger and 28.56 um for a PMOS finger. A wider finger is refused, with a message that names `--w` and LU.2.
+
+The tiler keeps the row of least area among those that one tap holds, so a unit that splits into fingers within one tap's reach is split. Two taps are drawn only where no row of one tap exists, or where `--whole-units` keeps every unit one finger. That option cuts the device lines of a row in half where the split was legal, and it refuses a pattern that can place the units only as split fingers.
+
+| cell | call | size | devices |
+|---|---|---|---|
+| pmir_wide | `prim mirror --dev pfet_g5v0d10v5 --ratio 1:4 --w 25 --l 0.5 --pattern ABBA --dummies 1 --whole-units -o build/pmir_wide` | 7.000 um by 27.350 um, 191.45 um2 | 5 fingers of 25/0.5 um and 2 dummies |
+| mir_wide | `prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --w 20 --l 8 --pattern ABBA --dummies 1 --whole-units --no-diode -o build/mir_wide` | 59.210 um by 22.100 um, 1308.54 um2 | 5 fingers of 20/8 um and 2 dummies |
+
+Without `--whole-units`, the pmir_wide call gives ten fingers of 12.5 um under one tap, 10.310 um by 13.855 um.
+
+`signoff run signoff/prims.toml` passes drc, lvs, pex and lef on both cells, with 53.27 fF of wiring in pmir_wide and 67.53 fF in mir_wide, and `make implant-check` and `make layout-check` pass on them. No bench measures either cell. The limits were checked with Magic's full rules (`drc style drc(full)`) on rows of one finger drawn by `prim mirror --ratio 1 --pattern ABAB --whole-units`. Rows of two taps at 28.52 um (NMOS) and 28.56 um (PMOS) and rows of one tap at 14.505 um and 14.605 um have no error. The NMOS row of two taps with its upper tap moved 20 nm further out, and rows of one tap at 14.63 um and 14.73 um, fail LU.2 or LU.3.
+
+The gate resistance of a finger follows from the kit's poly sheet resistance, 48.2 ohm/sq at typical res (rp1 of the kit's typical res corner for ngspice, 44 to 55.8 ohm/sq over its res corners). A gate of W/L squares fed from one end has a distributed resistance of R W / (3 L), and fed from both ends R W / (12 L). These are hand figures, and they leave out the poly contact at each gate end, which Magic's extraction rules put at 152 ohm.
+
+| gate | one end | both ends |
+|---|---|---|
+| one finger of 25/0.5 um | 803 ohm | 201 ohm |
+| 80 such fingers in parallel | 10.0 ohm | 2.51 ohm |
