@@ -46,8 +46,10 @@ const FOLLOWER_GM_ID: f64 = 10.0;
 const FOLLOWER_GMB_OVER_GM: f64 = 0.2;
 
 // amplifier delays in the peaking time
-/// Cascode drains and the follower's gate at the CSA output, an estimate until extraction.
-const CSA_OUTPUT_PARASITIC_C: f64 = 1e-12;
+/// Capacitance at the CSA output beside Cf: the cascodes' drains and the follower's gate, found at
+/// 1.6 MHz with the input held at AC ground on the cell of 80 input fingers of 25 um and the
+/// 1000/2 um cascode at tt (tb/csa/output_capacitance.sp, before extraction).
+const CSA_OUTPUT_PARASITIC_C: f64 = 1.17e-12;
 /// A1's delay after the RC at tt, ss and ff, the midpoint of the 10 mV and 150 mV steps of the
 /// shaper_amp_pulse bench in "Stages after the preamplifier and the channel's current budget",
 /// section Shaper amplifier A1.
@@ -68,24 +70,26 @@ const SHAPER_AMPLIFIER_NOISE: [f64; 3] = [20.1e-9, 21.7e-9, 19.2e-9];
 const OUTPUT_STAGE_DELAY: [f64; 3] = [7.0e-9, 8.0e-9, 6.7e-9];
 /// Delay that the channel adds beyond the three terms above, at tt, ss and ff on the requested
 /// strip: the pulse bench's peaking time on the channel cell (tb/csa/pulse.sp at 50 pF, with the
-/// cell of 200 input fingers at 2 mA that `make csa` built before the short strip entered tau)
-/// less its drawn Rs Cs at the corner's RC factor and less these terms.
-const CHANNEL_REST_DELAY: [f64; 3] = [6.94e-9, 4.33e-9, 8.80e-9];
+/// cell of 80 input fingers of 25 um at 2 mA and the 1000/2 um cascode that `make csa` built
+/// before this fit) less its drawn Rs Cs at the corner's RC factor and less these terms.
+const CHANNEL_REST_DELAY: [f64; 3] = [4.88e-9, 2.51e-9, 6.76e-9];
 /// The shortest strip of the specification, at which the peaking time is lowest at ff.
 const SHORT_STRIP_C: f64 = 20e-12;
-/// The same rest at ff on the short strip, from the same bench at 20 pF. It is 2.2 ns under the
+/// The same rest at ff on the short strip, from the same bench at 20 pF. It is 0.9 ns under the
 /// 50 pF figure, so the CSA's rise changes with Cdet more than the two-pole term above says.
-const CHANNEL_REST_DELAY_SHORT_FF: f64 = 6.57e-9;
+const CHANNEL_REST_DELAY_SHORT_FF: f64 = 5.80e-9;
 /// Charge gain that the channel keeps beyond the terms above, at tt, ss and ff: the pulse bench's
-/// gain on the channel cell (tb/csa/pulse.sp, `make csa` before this factor) over this estimate's
-/// for the cell as drawn. It holds the CSA's charge fraction, Cf's own corner, which the shaper's
-/// ratios don't cancel, and the loading of the follower and A1.
-const CHANNEL_REST_GAIN: [f64; 3] = [0.8265, 0.7192, 0.9431];
+/// gain on the channel cell (tb/csa/pulse.sp at 50 pF, on the same cell as the delays above) over
+/// this estimate's for the cell as drawn. It holds the CSA's charge fraction, Cf's own corner,
+/// which the shaper's ratios don't cancel, and the loading of the follower and A1.
+const CHANNEL_REST_GAIN: [f64; 3] = [0.8274, 0.7193, 0.9453];
 
-// cascodes of the noise study's chosen design, each carrying the input current
-const CASCODE_FINGERS: u32 = 200;
-const CASCODE_L_UM: f64 = 1.0;
-const LOAD_CASCODE_FINGERS: u32 = 40;
+// Cascodes, each carrying the input current, sized for their job and not for the input's width:
+// their drains and gate-drain overlap load the CSA output, which slows the CSA's rise on the long
+// strip more than on the short one.
+const CASCODE_W_UM: f64 = 1000.0;
+const CASCODE_L_UM: f64 = 2.0;
+const LOAD_CASCODE_W_UM: f64 = 200.0;
 const LOAD_CASCODE_L_UM: f64 = 0.5;
 /// Length and gm/Id of the load current source. The CSA noise study chose 200 units of 2/8 um
 /// at gm/Id 1.98 for 2 mA, a long device at low gm/Id whose drain noise is small against the
@@ -93,9 +97,13 @@ const LOAD_CASCODE_L_UM: f64 = 0.5;
 const LOAD_L_UM: f64 = 8.0;
 const LOAD_GM_ID: f64 = 2.0;
 
-/// The load's gate: one unit of the load's device at its length and gm/Id, so that the load
-/// mirrors it, and the RC filter of the noise study's chosen design, a corner near 970 Hz.
-const BIAS_DIODE_CURRENT: f64 = 10e-6;
+/// The load's gate: a diode of the load's device at its length and gm/Id, so that the load
+/// mirrors it by width, and the RC filter of the noise study's chosen design, a corner near
+/// 970 Hz. The diode takes two units of the 10 uA bias, so that it is one finger about twice the
+/// narrowest width and its model bin stays near the load's. The two units deliver 17.4 uA, not
+/// 20 uA, because their drain sits at the load cascode's gate, 0.86 V under the supply, where the
+/// reference diode has 1.19 V (the cell's operating point at tt).
+pub const LOAD_DIODE_CURRENT: f64 = 17.4e-6;
 pub const BIAS_FILTER_R: f64 = 13.27e6;
 pub const BIAS_FILTER_C: f64 = 12.36e-12;
 
@@ -528,16 +536,15 @@ fn branch(kit: &Kit, request: &Request, args: &CsaArguments) -> Result<Branch> {
     let corner = request.corner;
     let load_kind = other_polarity(request.device);
     let load_table = kit.table(load_kind);
-    let cascode = |name: &str, kind: MosKind, fingers: u32, l_um: f64| -> Result<Transistor> {
+    let cascode = |name: &str, kind: MosKind, w_um: f64, l_um: f64| -> Result<Transistor> {
         let table = kit.table(kind);
-        let w_um = fingers as f64 * FINGER_WIDTH_UM;
         Transistor::at_width(table, kind, corner, l_um, w_um, request.ibias)?.ok_or_else(|| {
             let (low, high) = density_span(table, corner, l_um);
             Error::argument(
                 "--ibias",
                 args.ibias,
                 format!(
-                    "the {name} of {fingers} fingers of {FINGER_WIDTH_UM}/{l_um} um would carry {:.4e} A/um, outside the {low:.4e} to \
+                    "the {name} of {w_um}/{l_um} um would carry {:.4e} A/um, outside the {low:.4e} to \
                      {high:.4e} A/um that {} has at L = {l_um} um at corner {corner}",
                     request.ibias / w_um,
                     table.path.display()
@@ -546,10 +553,10 @@ fn branch(kit: &Kit, request: &Request, args: &CsaArguments) -> Result<Branch> {
         })
     };
     Ok(Branch {
-        cascode: cascode("input cascode", request.device, CASCODE_FINGERS, CASCODE_L_UM)?,
+        cascode: cascode("input cascode", request.device, CASCODE_W_UM, CASCODE_L_UM)?,
         load: Transistor::at_gm_id(load_table, load_kind, corner, LOAD_L_UM, LOAD_GM_ID, request.ibias)?,
-        load_cascode: cascode("load cascode", load_kind, LOAD_CASCODE_FINGERS, LOAD_CASCODE_L_UM)?,
-        diode: Transistor::at_gm_id(load_table, load_kind, corner, LOAD_L_UM, LOAD_GM_ID, BIAS_DIODE_CURRENT)?,
+        load_cascode: cascode("load cascode", load_kind, LOAD_CASCODE_W_UM, LOAD_CASCODE_L_UM)?,
+        diode: Transistor::at_gm_id(load_table, load_kind, corner, LOAD_L_UM, LOAD_GM_ID, LOAD_DIODE_CURRENT)?,
         follower: Follower::new(Transistor::at_gm_id(kit.table(FOLLOWER), FOLLOWER, corner, FOLLOWER_L_UM, FOLLOWER_GM_ID, FOLLOWER_CURRENT)?),
     })
 }
@@ -824,7 +831,7 @@ impl Sizing {
             Number("bias_diode_w", branch.diode.w_um, "um"),
             Number("bias_diode_l", branch.diode.l_um, "um"),
             Number("bias_diode_gm_id", branch.diode.gm_id, "/V"),
-            Number("bias_mirror_ratio", request.ibias / BIAS_DIODE_CURRENT, ""),
+            Number("bias_mirror_ratio", request.ibias / LOAD_DIODE_CURRENT, ""),
             Number("bias_filter_r", BIAS_FILTER_R * megohm, "MOhm"),
             Number("bias_filter_c", BIAS_FILTER_C * pf, "pF"),
             Text("follower_device", follower.device.device.to_string()),

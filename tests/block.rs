@@ -45,6 +45,11 @@ fn kit_model(name: &str) -> bool {
     name.starts_with("sky130_fd_pr__")
 }
 
+/// The subcircuit or model of an element line, ahead of its parameters.
+fn model_of(tokens: &[String]) -> &str {
+    tokens.iter().rev().find(|t| !t.contains('=')).expect("a model")
+}
+
 fn build(scratch: &Scratch) -> (String, Value) {
     let prefix = text(&scratch.join("csa"));
     let noise = text(&scratch.join("noise.spice"));
@@ -52,6 +57,30 @@ fn build(scratch: &Scratch) -> (String, Value) {
     args.extend(["-o", &prefix, "--noise-view", &noise, "--json"]);
     let line = succeeded(&run(&args, None));
     (prefix, serde_json::from_str(&line).unwrap_or_else(|e| panic!("{line}: {e}")))
+}
+
+/// Device lines of a subcircuit with those of its own instances, one per kit device.
+fn device_lines(cells: &BTreeMap<String, Subckt>, name: &str) -> usize {
+    cells[name]
+        .lines
+        .iter()
+        .map(|tokens| {
+            let model = model_of(tokens);
+            if kit_model(model) { 1 } else { device_lines(cells, model) }
+        })
+        .sum()
+}
+
+/// The nets of a subcircuit's element lines, each with its count of connections.
+fn connections(cell: &Subckt) -> BTreeMap<String, usize> {
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for tokens in &cell.lines {
+        let nodes: Vec<&String> = tokens[1..].iter().filter(|t| !t.contains('=')).collect();
+        for node in &nodes[..nodes.len() - 1] {
+            *count.entry(node.to_string()).or_default() += 1;
+        }
+    }
+    count
 }
 
 #[test]
@@ -77,7 +106,7 @@ fn netlist_holds_kit_devices_one_line_per_finger_with_every_port_connected() {
             if kit_model(model) {
                 if model.contains("fet") {
                     let w: f64 = params.iter().find(|p| p.starts_with("w=")).map(|p| p[2..].parse().unwrap()).expect("w");
-                    assert!(w <= 12.0, "{name}: a finger of {w} um: {tokens:?}");
+                    assert!(w <= 25.0, "{name}: a finger of {w} um: {tokens:?}");
                 }
             } else {
                 let callee = cells.get(model.as_str()).unwrap_or_else(|| panic!("{name}: {model} is neither a kit model nor defined"));
@@ -89,28 +118,85 @@ fn netlist_holds_kit_devices_one_line_per_finger_with_every_port_connected() {
         for port in &cell.ports {
             assert!(used.contains(port), "{name}: port {port} reaches no device");
         }
-    }
-
-    // every inner net of csa has two connections at least
-    let mut count: BTreeMap<String, usize> = BTreeMap::new();
-    for tokens in &csa.lines {
-        let nodes: Vec<&String> = tokens[1..tokens.len() - 1].iter().collect();
-        for node in nodes {
-            *count.entry(node.clone()).or_default() += 1;
+        // every inner net has two connections at least
+        for (net, n) in connections(cell) {
+            assert!(n >= 2 || cell.ports.contains(&net), "{name}: net {net} has one connection");
         }
     }
-    for (net, n) in &count {
-        assert!(*n >= 2 || PORTS.contains(&net.as_str()), "csa: net {net} has one connection");
-    }
+}
 
-    // the input row: 200 fingers of 10/0.5 on IN, the amplifier output named for the loop bench
+#[test]
+fn channel_holds_at_most_500_device_lines() {
+    let scratch = Scratch::new("block-count");
+    let (prefix, summary) = build(&scratch);
+    let cells = subckts(Path::new(&format!("{prefix}.spice")));
+    let lines = device_lines(&cells, "csa");
+    assert!(lines <= 500, "{lines} device lines, dummies included");
+    assert_eq!(summary["devices"].as_u64(), Some(lines as u64), "{summary}");
+    let stages: u64 = summary["stage_devices"].as_object().expect("stage_devices").values().map(|v| v.as_u64().unwrap()).sum();
+    assert_eq!(stages, lines as u64, "{summary}");
+}
+
+#[test]
+fn channel_is_four_stages_of_kit_devices_and_own_cells() {
+    let scratch = Scratch::new("block-stages");
+    let (prefix, _) = build(&scratch);
+    let cells = subckts(Path::new(&format!("{prefix}.spice")));
+    let csa = &cells["csa"];
+    let placed: Vec<(String, String)> = csa.lines.iter().map(|t| (t[0].clone(), t.last().unwrap().clone())).collect();
+    let stages = [("xpre", "csa_pre"), ("xshaper", "csa_shaper"), ("xbuffer", "csa_buffer"), ("xbias", "csa_bias")];
+    assert_eq!(placed, stages.map(|(i, c)| (i.to_string(), c.to_string())).to_vec(), "the top places the four stages alone");
+    // each stage holds kit devices and instances of cells that hold kit devices alone
+    for (_, stage) in stages {
+        for tokens in &cells[stage].lines {
+            let model = model_of(tokens);
+            if kit_model(model) {
+                continue;
+            }
+            let callee = cells.get(model).unwrap_or_else(|| panic!("{stage}: {model} is no cell of the netlist"));
+            for inner in &callee.lines {
+                assert!(kit_model(model_of(inner)), "{stage}: {model} holds {inner:?}, not a kit device");
+            }
+        }
+    }
+    // every net between stages is a port of each stage on it, by the same name
+    for tokens in &csa.lines {
+        let stage = &cells[tokens.last().unwrap()];
+        assert_eq!(tokens[1..tokens.len() - 1].to_vec(), stage.ports, "{} joins its ports to the nets of their names", tokens[0]);
+    }
+}
+
+#[test]
+fn amplifier_output_is_named_and_reaches_the_cascode_drains() {
+    let scratch = Scratch::new("block-output");
+    let (prefix, _) = build(&scratch);
+    let cells = subckts(Path::new(&format!("{prefix}.spice")));
+    let on = |cell: &str, net: &str| -> Vec<String> {
+        cells[cell].lines.iter().filter(|t| t[1..t.len() - 1].contains(&net.to_string())).map(|t| t[0].clone()).collect()
+    };
+    assert_eq!(on("csa", "csa_out"), ["xpre", "xshaper"]);
+    // in the preamplifier: both cascodes' drains, Cf's bottom plate and Rf's A end
+    let pre = &cells["csa_pre"];
+    let port_of = |instance: &str, net: &str| -> Vec<String> {
+        let tokens = pre.lines.iter().find(|t| t[0] == instance).unwrap_or_else(|| panic!("csa_pre places no {instance}"));
+        let callee = &cells[tokens.last().unwrap()];
+        tokens[1..tokens.len() - 1].iter().zip(&callee.ports).filter(|(n, _)| *n == net).map(|(_, p)| p.clone()).collect()
+    };
+    assert_eq!(on("csa_pre", "csa_out"), ["xcascode", "xload_cascode", "xcf", "xfeedback_r"]);
+    assert_eq!(port_of("xcascode", "csa_out"), ["D0"]);
+    assert_eq!(port_of("xload_cascode", "csa_out"), ["D0"]);
+    assert_eq!(port_of("xcf", "csa_out"), ["C1"]);
+    assert_eq!(port_of("xfeedback_r", "csa_out"), ["A1"]);
+    assert_eq!(port_of("xinput", "IN"), ["G"]);
+    // the drains of the rows on csa_out
+    for row in ["csa_cascode", "csa_load_cascode"] {
+        assert!(cells[row].lines.iter().filter(|t| t[2] == "G").all(|t| t[1] == "D0"), "{row}: every active finger drains to D0");
+    }
+    // the input row: 80 fingers of 25/0.5 um on IN, 2000 um as the sizing asks
     let input = &cells["csa_input"];
-    let active = input.lines.iter().filter(|t| t[2] == "G").count();
-    assert_eq!(active, 200);
-    assert!(input.lines.iter().all(|t| t.contains(&"w=10".to_string()) && t.contains(&"l=0.5".to_string())));
-    let on_input: Vec<&Vec<String>> = csa.lines.iter().filter(|t| t.contains(&"IN".to_string())).collect();
-    assert!(on_input.iter().any(|t| t.last().unwrap() == "csa_input"));
-    assert!(csa.lines.iter().any(|t| t[0] == "xcascode" && t[1] == "csa_out"), "the cascode's drain on csa_out");
+    let active: Vec<&Vec<String>> = input.lines.iter().filter(|t| t[2] == "G").collect();
+    assert_eq!(active.len(), 80);
+    assert!(active.iter().all(|t| t.contains(&"w=25".to_string()) && t.contains(&"l=0.5".to_string())));
 }
 
 #[test]
@@ -125,11 +211,16 @@ fn noise_view_covers_every_poly_resistor() {
     let sources: Vec<&str> = view.lines().filter(|l| l.starts_with("gnoise_")).collect();
     assert_eq!(resistors.len(), 12, "{view}");
     assert_eq!(sources.len(), resistors.len());
-    let csa = &cells["csa"];
-    let nets: BTreeSet<String> = csa.lines.iter().flat_map(|t| t[1..t.len() - 1].iter().cloned()).collect();
+    let nets_of = |cell: &str| -> BTreeSet<String> { connections(&cells[cell]).into_keys().collect() };
+    let top = nets_of("csa");
+    let stages = [("xpre", "csa_pre"), ("xshaper", "csa_shaper"), ("xbuffer", "csa_buffer"), ("xbias", "csa_bias")];
     for line in &resistors {
         for node in line.split_whitespace().skip(1).take(2) {
-            let known = ["in", "out", "ibias", "vdd", "0"].contains(&node) || node.strip_prefix("xdut.").is_some_and(|n| nets.contains(n));
+            let inner = |path: &str| match path.split_once('.') {
+                None => top.contains(path),
+                Some((instance, net)) => stages.iter().any(|(i, c)| *i == instance && nets_of(c).contains(net) && !cells[*c].ports.contains(&net.to_string())),
+            };
+            let known = ["in", "out", "ibias", "vdd", "0"].contains(&node) || node.strip_prefix("xdut.").is_some_and(inner);
             assert!(known, "{line}: {node} is no net of the cell");
         }
     }
@@ -162,7 +253,7 @@ fn input_cgg_pf(prefix: &str, scratch: &Scratch) -> f64 {
     deck += "vdd vdd 0 3.3\nibias ibias 0 10u\ncdet in 0 50p\ncload out 0 10p\nxdut in out ibias vdd 0 csa\n";
     deck += ".control\nset num_threads=1\nop\nlet total = 0\n";
     for finger in &fingers {
-        let device = format!("@m.xdut.xinput.{finger}.msky130_fd_pr__pfet_g5v0d10v5");
+        let device = format!("@m.xdut.xpre.xinput.{finger}.msky130_fd_pr__pfet_g5v0d10v5");
         deck += &format!("let total = total + {device}[cgg] + {device}[cgso] + {device}[cgdo]\n");
     }
     deck += "echo \"cgg_total = $&total\"\n.endc\n.end\n";

@@ -88,23 +88,23 @@ fn enc_matches_a_hand_calculation() {
     near("r_sf", figure(&object, "r_sf_kohm") * 1e3, r_sf, 1e-6);
     near("g_sf from the formula", g_sf, 0.8299, 1e-4);
 
-    // delays: the CSA with Cin = Cdet + Cgg + 1 pF and Cout = 1 pF, A1 and the output stage as
-    // the stages study measured them, and the rest that the channel's pulse bench saw; MIM x1.1
+    // delays: the CSA with Cin = Cdet + Cgg + 1 pF and Cout = 1.17 pF, A1 and the output stage
+    // as the stages study measured them, and the rest that the channel's pulse bench saw; MIM x1.1
     // at ss, x0.9 at ff; ff also on the 20 pF strip, with its own rest
     let csa = |cdet: f64, gm: f64, cgg: f64, cap: f64| {
-        let (cin, cout, cf) = (cdet + cgg + 1e-12, 1e-12, 1e-12 * cap);
+        let (cin, cout, cf) = (cdet + cgg + 1e-12, 1.17e-12, 1e-12 * cap);
         (cin * cout + cf * (cin + cout)) / (gm * cf)
     };
     let csa_tt = csa(50e-12, 20e-3, 4e-12, 1.0);
-    let d_ss = csa(50e-12, 16e-3, 4.4e-12, 1.1) + 14.35e-9 + 8.0e-9 + 4.33e-9;
-    let d_ff = csa(50e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 8.80e-9;
-    let d_ff_short = csa(20e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 6.57e-9;
+    let d_ss = csa(50e-12, 16e-3, 4.4e-12, 1.1) + 14.35e-9 + 8.0e-9 + 2.51e-9;
+    let d_ff = csa(50e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 6.76e-9;
+    let d_ff_short = csa(20e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 5.80e-9;
     near("delay_csa_tt", figure(&object, "delay_csa_tt_ns") * 1e-9, csa_tt, 1e-6);
     let (rc_ss, rc_ff) = (1.05 * 1.1, 0.95 * 0.9);
     // 125 ns - (rc_ss tau + d_ss) = (rc_ff tau + d_ff_short) - 75 ns
     let tau = (200e-9 - d_ss - d_ff_short) / (rc_ss + rc_ff);
     near("tau", figure(&object, "tau_ns") * 1e-9, tau, 1e-6);
-    near("tp_tt", figure(&object, "tp_tt_ns") * 1e-9, tau + csa_tt + 11.05e-9 + 7.0e-9 + 6.94e-9, 1e-6);
+    near("tp_tt", figure(&object, "tp_tt_ns") * 1e-9, tau + csa_tt + 11.05e-9 + 7.0e-9 + 4.88e-9, 1e-6);
     near("tp_ss", figure(&object, "tp_ss_ns") * 1e-9, rc_ss * tau + d_ss, 1e-6);
     near("tp_ff", figure(&object, "tp_ff_ns") * 1e-9, rc_ff * tau + d_ff, 1e-6);
     near("tp_ff_short_strip", figure(&object, "tp_ff_short_strip_ns") * 1e-9, rc_ff * tau + d_ff_short, 1e-6);
@@ -112,8 +112,8 @@ fn enc_matches_a_hand_calculation() {
     let fc = 1.0 / (2.0 * PI * tau);
 
     // k: the CR-RC behind the CSA's rise, times A1's peak over an ideal amplifier, 1.068 at tt,
-    // times the channel's rest, 0.8265 at tt
-    let k = peak_behind_one_pole(tau, csa_tt) * 1.068 * 0.8265;
+    // times the channel's rest, 0.8274 at tt
+    let k = peak_behind_one_pole(tau, csa_tt) * 1.068 * 0.8274;
     near("peak_fraction", figure(&object, "peak_fraction"), k, 1e-5);
     // Cpz from 4.7 mV/fC = (g_sf / Cf) (Cpz / Cs) (1 - tau / Rf Cf) (k / e), Cs = 0.25 pF
     let cpz = 4.7e12 * E * 1e-12 * 0.25e-12 / (g_sf * k * (1.0 - tau / 5e-6));
@@ -138,11 +138,11 @@ fn enc_matches_a_hand_calculation() {
     near("load_w", figure(&object, "load_w_um"), 400.0, 1e-9);
     let load_af = 4e-22 * (1e6 / fc).powf(0.8) * fc / (gm1 * gm1);
     let drain = (E * E / 8.0 * ctot * ctot * (4e-23 / (gm1 * gm1)) / tau + E * E / 2.0 * ctot * ctot * load_af).sqrt() / q;
-    // load gate: the diode is one unit of the load, 2 um at 10 uA, 20 uS, Sid 2e-25 A2/Hz white and
-    // 2e-24 A2/Hz at 1 MHz with slope 0.8; with 4kT x 13.27 MOhm it is filtered above
-    // fb = 1 / (2 pi 13.27 MOhm 12.36 pF) = 970.3 Hz
-    near("bias_diode_w", figure(&object, "bias_diode_w_um"), 2.0, 1e-9);
-    let gate = (2e-25 + 2e-24 * (1e6 / fc).powf(0.8)) / (20e-6 * 20e-6) + kt4 * 13.27e6;
+    // load gate: the diode is the load's device at 17.4 uA, 3.48 um, 34.8 uS, Sid 3.48e-25 A2/Hz
+    // white and 3.48e-24 A2/Hz at 1 MHz with slope 0.8; with 4kT x 13.27 MOhm it is filtered
+    // above fb = 1 / (2 pi 13.27 MOhm 12.36 pF) = 970.3 Hz
+    near("bias_diode_w", figure(&object, "bias_diode_w_um"), 3.48, 1e-9);
+    let gate = (3.48e-25 + 3.48e-24 * (1e6 / fc).powf(0.8)) / (34.8e-6 * 34.8e-6) + kt4 * 13.27e6;
     let fb = 1.0 / (2.0 * PI * 13.27e6 * 12.36e-12);
     near("fb", fb, 970.35, 1e-4);
     let a2 = gate * fb * fb * (4e-3 / gm1).powi(2);
@@ -180,12 +180,12 @@ fn enc_matches_a_hand_calculation() {
         }
     }
 
-    // open-loop gain: 20 mS over the input side, 20 uS x 50 uS / 18 mS with the input cascode of
-    // 2000 um at 1 uA/um and gm/Id 9, the load side, 4 uS x 120 uS / 12 mS with the load cascode of
-    // 400 um at 5 uA/um and gm/Id 6, and 1/Rf
+    // open-loop gain: 20 mS over the input side, 20 uS x 25 uS / 9 mS with the input cascode of
+    // 1000/2 um at 2 uA/um and gm/Id 9, the load side, 4 uS x 60 uS / 6 mS with the load cascode of
+    // 200/0.5 um at 10 uA/um and gm/Id 6, and 1/Rf
     near("cascode_gm_id", figure(&object, "cascode_gm_id_per_v"), 9.0, 1e-9);
     near("load_cascode_gm_id", figure(&object, "load_cascode_gm_id_per_v"), 6.0, 1e-9);
-    let gout = 20e-6 * 50e-6 / 18e-3 + 4e-6 * 120e-6 / 12e-3 + 1.0 / 5e6;
+    let gout = 20e-6 * 25e-6 / 9e-3 + 4e-6 * 60e-6 / 6e-3 + 1.0 / 5e6;
     let gain = gm1 / gout;
     near("open-loop gain", figure(&object, "open_loop_gain"), gain, 0.01);
     assert_eq!(object.get("open_loop_gain_ok"), Some(&Value::Bool(true)));
@@ -209,9 +209,9 @@ fn margins_are_equal_at_ss_and_ff() {
 #[test]
 fn peaking_time_window_flag_follows_the_margins() {
     // the spread table's RC of 1.3225 at ss and 0.7225 at ff and the amplifiers' delays leave
-    // equal margins, at ss on 50 pF and at ff on 20 pF, that cross zero near 94.1 ns
+    // equal margins, at ss on 50 pF and at ff on 20 pF, that cross zero near 96.4 ns
     let spread = "tests/cases/sizing/spread";
-    for (tp, inside) in [("93.5n", true), ("95n", false), ("150n", false)] {
+    for (tp, inside) in [("96n", true), ("97n", false), ("150n", false)] {
         let object = figures(&[("--tables", spread), ("--tp", tp)]);
         let (ss, ff) = (figure(&object, "margin_ss_ns"), figure(&object, "margin_ff_ns"));
         assert!((ss - ff).abs() < 1e-6 && (ss > 0.0) == inside, "{tp}: margin at ss {ss} ns, at ff {ff} ns");
@@ -245,23 +245,23 @@ fn bad_input_is_refused() {
         (&[("--tp", "-1n")], "--tp", "positive time"),
         (&[("--ibias", "2x")], "--ibias", "not a number"),
         (&[("--dev", "nokit_fet")], "--dev", "allowed nfet_g5v0d10v5, pfet_g5v0d10v5"),
-        (&[("--l", "0.7")], "--l", "has L = 0.5, 1 um at corner tt"),
+        (&[("--l", "0.7")], "--l", "has L = 0.5, 2 um at corner tt"),
         (&[("--l", "x")], "--l", "give a length in um"),
         (&[("--corner", "hot")], "--corner", "allowed tt, ss, ff"),
         (&[("--tables", "tests/cases/sizing/absent")], "--tables", "can't read"),
         // the round table holds 0.998 to 1.002 uA/um, which only 200 fingers reach near 2 mA
         (&[("--ibias", "2.005m")], "--ibias", "no input width of 100 to 300 fingers"),
         (&[("--ibias", "1.995m")], "--ibias", "no input width of 100 to 300 fingers"),
-        // the load cascode of 400 um takes 4.5 to 5.5 uA/um, the input cascode of 2000 um 0.7 to
-        // 1.3 uA/um; the input cascode is sized first
-        (&[("--ibias", "2.21m")], "--ibias", "the load cascode of 40 fingers of 10/0.5 um would carry 5.5250e-6 A/um"),
-        (&[("--ibias", "1.79m")], "--ibias", "the load cascode of 40 fingers of 10/0.5 um would carry 4.4750e-6 A/um"),
-        (&[("--ibias", "2.59m")], "--ibias", "the load cascode of 40 fingers of 10/0.5 um would carry 6.4750e-6 A/um"),
-        (&[("--ibias", "2.61m")], "--ibias", "the input cascode of 200 fingers of 10/1 um would carry 1.3050e-6 A/um"),
-        (&[("--ibias", "1.39m")], "--ibias", "the input cascode of 200 fingers of 10/1 um would carry 6.9500e-7 A/um"),
+        // the load cascode of 200 um takes 9 to 11 uA/um, the input cascode of 1000 um 1.4 to
+        // 2.6 uA/um; the input cascode is sized first
+        (&[("--ibias", "2.21m")], "--ibias", "the load cascode of 200/0.5 um would carry 1.1050e-5 A/um"),
+        (&[("--ibias", "1.79m")], "--ibias", "the load cascode of 200/0.5 um would carry 8.9500e-6 A/um"),
+        (&[("--ibias", "2.59m")], "--ibias", "the load cascode of 200/0.5 um would carry 1.2950e-5 A/um"),
+        (&[("--ibias", "2.61m")], "--ibias", "the input cascode of 1000/2 um would carry 2.6100e-6 A/um"),
+        (&[("--ibias", "1.39m")], "--ibias", "the input cascode of 1000/2 um would carry 1.3900e-6 A/um"),
         (&[("--tp", "30n")], "--tp", "too short for the amplifiers' delays"),
-        // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 36.94 ns on the round table
-        (&[("--tp", "36.9n")], "--tp", "too short for the amplifiers' delays"),
+        // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 36.15 ns on the round table
+        (&[("--tp", "36.1n")], "--tp", "too short for the amplifiers' delays"),
         // tau before the delays, 2 tp / (1.155 + 0.855), reaches Rf Cf = 5 us at 5.025 us
         (&[("--tp", "5.026u")], "--tp", "too long for the pole-zero network"),
         (&[("--cdet", "")], "--cdet", "not a number"),
@@ -279,7 +279,7 @@ fn bad_input_is_refused() {
     for (ibias, fingers) in [("2.19m", 219.0), ("1.81m", 181.0)] {
         assert_eq!(figure(&figures(&[("--ibias", ibias)]), "fingers"), fingers, "{ibias}");
     }
-    for tp in ["37.0n", "5.024u"] {
+    for tp in ["36.2n", "5.024u"] {
         assert!(figure(&figures(&[("--tp", tp)]), "rin_kohm") > 0.0, "{tp}");
     }
 }
@@ -309,7 +309,7 @@ fn fingers_given_fix_the_input_width() {
         (&[WIDE, ("--fingers", "")], "--fingers", "give a whole number of input fingers from 100 to 300"),
         (&[("--fingers", "199")], "--fingers", "199 fingers of 10 um carry 1.0050e-6 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
         (&[("--fingers", "201")], "--fingers", "201 fingers of 10 um carry 9.9502e-7 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
-        (&[("--fingers", "200"), ("--tp", "36.9n")], "--tp", "too short for the amplifiers' delays at 200 fingers"),
+        (&[("--fingers", "200"), ("--tp", "36.1n")], "--tp", "too short for the amplifiers' delays at 200 fingers"),
     ];
     let mut failures = Vec::new();
     for (changes, argument, allowed) in cases {

@@ -12,11 +12,25 @@ use crate::tech::{CapKind, MosKind, ResKind, Rules};
 use crate::tile::Pattern;
 
 pub const PORTS: [&str; 5] = ["IN", "OUT", "IBIAS", "VDD", "VSS"];
+/// Ports of the four stages, each named after the net of the top cell that it joins.
+pub const PRE_PORTS: [&str; 9] = ["IN", "csa_out", "sf_out", "x", "gl", "gci", "gcl", "VDD", "VSS"];
+pub const SHAPER_PORTS: [&str; 8] = ["csa_out", "sf_out", "x", "sout", "IBIAS", "nbias_csa", "VDD", "VSS"];
+pub const BUFFER_PORTS: [&str; 6] = ["sout", "OUT", "IBIAS", "nbias", "VDD", "VSS"];
+pub const BIAS_PORTS: [&str; 8] = ["IBIAS", "nbias", "nbias_csa", "gl", "gci", "gcl", "VDD", "VSS"];
+/// The stages as the top cell places them: instance and cell.
+pub const STAGES: [(&str, &str); 4] = [("pre", "csa_pre"), ("shaper", "csa_shaper"), ("buffer", "csa_buffer"), ("bias", "csa_bias")];
 /// The amplifier output, which the loop bench splits at the cascodes' drains.
 pub const AMPLIFIER_OUTPUT: &str = "csa_out";
 
 const BIAS_CURRENT: f64 = 10e-6;
 const FINGER_UM: f64 = 10.0;
+/// Widest finger of the input, its cascode and the load's cascode. Each gate is contacted at both
+/// ends, which keeps a finger's gate resistance at a twelfth of its poly's end to end.
+const WIDE_FINGER_UM: f64 = 25.0;
+/// Widest finger of the load, which stays inside the model bin of the 10 um fingers of the tables.
+const LOAD_FINGER_UM: f64 = 20.0;
+const LOAD_L_UM: f64 = 8.0;
+const SINK_UNIT_UM: f64 = 5.0;
 
 // xhigh_po of 0.35 um at typical: 2000 ohm/sq over the width less its offset and the narrow-stripe
 // term, plus two heads, as in the kit's model
@@ -43,18 +57,24 @@ const NBIAS_FILTER_R: f64 = 2e6;
 const NBIAS_FILTER_C: f64 = 1.8e-12;
 const LOAD_CASCODE_DECOUPLING_C: f64 = 9e-12;
 const LEVEL_UNIT_R: f64 = 6.3e3;
-/// Stripes of the input cascode's gate drop and of the load cascode's gate drop.
-const LEVEL_STRIPES: (u32, u32) = (11, 10);
+/// Stripes of the input cascode's gate drop, and the load cascode's gate above the load's.
+const GATE_LEVEL_STRIPES: u32 = 11;
+const LOAD_CASCODE_LEVEL_DROP: f64 = 0.77;
 // A1's reference, 7 / 34 of the supply for a 0.6 V baseline at OUT
 const REFERENCE_STRIPES: (u32, u32) = (27, 7);
 const REFERENCE_UNIT_R: f64 = 303.9e3;
 const REFERENCE_C: f64 = 1.8e-12;
-const FOLLOWER_SINK_UNIT_CURRENT: f64 = 5e-6;
-const CASCODE_GATE_FOLLOWER_FINGERS: u32 = 6;
+/// The follower's sink in a few wide units at the current density of the NMOS bias diode, A/um.
+const FOLLOWER_SINK_UNITS: u32 = 5;
+const SINK_DENSITY: f64 = 1e-6;
+const GATE_FOLLOWER_UNITS: u32 = 3;
+const GATE_FOLLOWER_UNIT_UM: f64 = 20.0;
 
 /// A poly resistor of the cell, from one net to another, for the noise view.
 #[derive(Clone, Debug, PartialEq)]
 pub struct PolyResistor {
+    /// Instance of the stage that holds it, such as `pre`.
+    pub stage: String,
     pub name: String,
     pub from: String,
     pub to: String,
@@ -71,8 +91,12 @@ impl PolyResistor {
 /// The values the cell was built to, at typical.
 #[derive(Clone, Debug)]
 pub struct Values {
+    /// Input width in fingers of the sizing's 10 um.
     pub fingers: u32,
-    pub load_ratio: u32,
+    /// Input fingers as drawn, and the width of one in um.
+    pub input_fingers: u32,
+    pub input_finger_um: f64,
+    pub load_ratio: f64,
     pub cf: f64,
     pub cpz: f64,
     pub cs: f64,
@@ -83,7 +107,8 @@ pub struct Values {
     pub filter_r: f64,
     pub filter_c: f64,
     pub follower_fingers: u32,
-    pub follower_sink_units: u32,
+    /// Width of the follower's sink in um.
+    pub follower_sink_um: f64,
 }
 
 pub struct Csa {
@@ -119,24 +144,30 @@ fn um_of(nm: Nm) -> f64 {
     nm as f64 / 1000.0
 }
 
-/// The channel as one cell of kit devices, sized by `size csa`.
+/// The channel as four stage cells of kit devices under the top cell, sized by `size csa`.
 pub fn build(args: &CsaArguments, rules: &Rules) -> Result<Csa> {
     if MosKind::from_name(args.dev) != Some(MosKind::Pfet5v) {
         return Err(Error::argument("--dev", args.dev, "the channel is drawn for a pfet_g5v0d10v5 input"));
     }
     let sizing = sizing::size_csa(args)?;
     let request = &sizing.request;
-    let load_ratio = (request.ibias / BIAS_CURRENT).round() as u32;
+    let design = &sizing.design;
+    let branch = &sizing.branch;
+    let um = |v: f64| snap(v, rules);
+
+    // the load and its diode, mirrored by width
+    let load_ratio = request.ibias / sizing::LOAD_DIODE_CURRENT;
+    let (load_fingers, load_finger) = fingers_of(branch.load.w_um, LOAD_FINGER_UM, rules);
     let load_limit = mirror::MAX_FINGERS - 2;
-    if !(1..=load_limit).contains(&load_ratio) {
+    if !(1..=load_limit).contains(&load_fingers) || load_ratio < 1.0 {
         return Err(Error::argument(
             "--ibias",
             args.ibias,
-            format!("the load mirrors {BIAS_CURRENT:e} A; give 1 to {load_limit} times that, such as 2m"),
+            format!("the load mirrors {:e} A in rows of at most {load_limit} fingers; give 1 to about 800 times that, such as 2m", sizing::LOAD_DIODE_CURRENT),
         ));
     }
-    let design = &sizing.design;
-    let branch = &sizing.branch;
+    let diode_width = um(branch.load.w_um / load_ratio);
+    let diode_units = (sizing::LOAD_DIODE_CURRENT / BIAS_CURRENT).ceil() as u32;
 
     // Cf and Cpz in one plate, so that Cpz / Cf is a ratio of plate counts
     let signal_side = plate_side_nm(SIGNAL_PLATE_F, rules);
@@ -145,11 +176,13 @@ pub fn build(args: &CsaArguments, rules: &Rules) -> Result<Csa> {
     let pole_zero_plates = (design.cpz / unit_c).round().max(1.0) as u32;
     let (cf, cpz) = (feedback_plates as f64 * unit_c, pole_zero_plates as f64 * unit_c);
 
-    // Rf and Rpz in stripes of one length, Rpz Cpz = Rf Cf by the counts
+    // Rf and Rpz in stripes of one length, Rpz Cpz = Rf Cf by the counts over their common factor
+    let common = gcd(pole_zero_plates, feedback_plates);
+    let (rf_stripes, rpz_stripes) = (pole_zero_plates / common, feedback_plates / common);
     let rf_target = sizing::FEEDBACK_RC / sizing::FEEDBACK_C;
-    let feedback_length = stripe_length_nm(rf_target / pole_zero_plates as f64, rules);
+    let feedback_length = stripe_length_nm(rf_target / rf_stripes as f64, rules);
     let feedback_unit = stripe_ohm(um_of(feedback_length));
-    let (rf, rpz) = (pole_zero_plates as f64 * feedback_unit, feedback_plates as f64 * feedback_unit);
+    let (rf, rpz) = (rf_stripes as f64 * feedback_unit, rpz_stripes as f64 * feedback_unit);
 
     // Rin for tau = Cpz ((Rin + r_sf) || Rpz), Rs in whole stripes of Rin's, and Cs for tau = Rs Cs
     let rs_target = design.tau / sizing::SHAPER_C;
@@ -176,86 +209,101 @@ pub fn build(args: &CsaArguments, rules: &Rules) -> Result<Csa> {
     let filter_plates = plates(sizing::BIAS_FILTER_C);
 
     let follower_fingers = (branch.follower.device.w_um / FINGER_UM).ceil().max(1.0) as u32;
-    let follower_sink_units = (branch.follower.device.id / FOLLOWER_SINK_UNIT_CURRENT).round().max(1.0) as u32;
-    let fingers = design.fingers;
-    let cascode_fingers = (branch.cascode.w_um / FINGER_UM).round() as u32;
-    let load_cascode_fingers = (branch.load_cascode.w_um / FINGER_UM).round() as u32;
-    let load_unit = snap(branch.diode.w_um, rules);
-    let um = |v: f64| snap(v, rules);
-
-    let mut top = Cell::new("csa");
-    top.ports = PORTS.iter().map(|p| p.to_string()).collect();
+    let follower_sink_width = um(branch.follower.device.id / FOLLOWER_SINK_UNITS as f64 / SINK_DENSITY);
+    let (input_fingers, input_finger) = fingers_of(design.input[0].w_um, WIDE_FINGER_UM, rules);
+    let (cascode_fingers, cascode_finger) = fingers_of(branch.cascode.w_um, WIDE_FINGER_UM, rules);
+    let (load_cascode_fingers, load_cascode_finger) = fingers_of(branch.load_cascode.w_um, WIDE_FINGER_UM, rules);
     let mut resistors = Vec::new();
 
-    // bias from IBIAS
-    let pdiode = row("csa_pdiode", MosKind::Pfet5v, &[1], um(10.0), um(1.0), true, rules)?;
-    place(&mut top, "bias_p", row("csa_bias_p", MosKind::Pfet5v, &[1, 1], um(10.0), um(1.0), true, rules)?, &[("D0", "IBIAS"), ("D1", "nbias"), ("S", "VDD"), ("B", "VDD")])?;
-    place(&mut top, "bias_n", row("csa_bias_n", MosKind::Nfet5v, &[2], um(5.0), um(2.0), true, rules)?, &[("D0", "nbias"), ("S", "VSS"), ("B", "VSS")])?;
-    place(&mut top, "source_p", row("csa_source_p", MosKind::Pfet5v, &[1, 3], um(10.0), um(1.0), false, rules)?, &[("D0", "gcl"), ("D1", "gci"), ("S", "VDD"), ("G", "pbias_csa"), ("B", "VDD")])?;
-    place(&mut top, "sink_n", row("csa_sink_n", MosKind::Nfet5v, &[2, follower_sink_units], um(5.0), um(2.0), false, rules)?, &[("D0", "vg"), ("D1", "sf_out"), ("S", "VSS"), ("G", "nbias_csa"), ("B", "VSS")])?;
-
-    // filters of the quiet bias lines and of the load's gate
-    let filter_r = resistor_pair("csa_filter_r", filter_length, filter_stripes, quiet_stripes, rules)?;
-    place(&mut top, "filter_r", filter_r, &[("A1", "nb"), ("A2", "gl"), ("B1", "IBIAS"), ("B2", "pbias_csa"), ("SUB", "VSS")])?;
-    resistors.push(poly("rfilter", "nb", "gl", filter_stripes, filter_length));
-    resistors.push(poly("rquiet_p", "IBIAS", "pbias_csa", quiet_stripes, filter_length));
-    let quiet_r = resistor_pair("csa_quiet_r", filter_length, quiet_stripes, nbias_stripes, rules)?;
-    place(&mut top, "quiet_r", quiet_r, &[("A1", "vg"), ("A2", "vg_filtered"), ("B1", "nbias"), ("B2", "nbias_csa"), ("SUB", "VSS")])?;
-    resistors.push(poly("rquiet_gate", "vg", "vg_filtered", quiet_stripes, filter_length));
-    resistors.push(poly("rbias_n", "nbias", "nbias_csa", nbias_stripes, filter_length));
-    place(&mut top, "cfilter", capacitors("csa_cfilter", filter_plates, filter_plate, rules)?, &[("C0", "gl"), ("C1", "VSS")])?;
-    let quiet_c = capacitors("csa_cquiet", plates(QUIET_C), filter_plate, rules)?;
-    place(&mut top, "cbias_p", quiet_c.clone(), &[("C0", "pbias_csa"), ("C1", "VDD")])?;
-    place(&mut top, "cgate", quiet_c, &[("C0", "vg_filtered"), ("C1", "VSS")])?;
-    place(&mut top, "cbias_n", capacitors("csa_cbias_n", plates(NBIAS_FILTER_C), filter_plate, rules)?, &[("C0", "nbias_csa"), ("C1", "VSS")])?;
-
-    // load reference and the cascodes' gates
-    let level_length = stripe_length_nm(LEVEL_UNIT_R, rules);
-    let level_r = resistor_pair("csa_level_r", level_length, LEVEL_STRIPES.0, LEVEL_STRIPES.1, rules)?;
-    place(&mut top, "level_r", level_r, &[("A1", "gb"), ("A2", "vg"), ("B1", "gcl"), ("B2", "nb"), ("SUB", "VSS")])?;
-    resistors.push(poly("rgate", "gb", "vg", LEVEL_STRIPES.0, level_length));
-    resistors.push(poly("rload_cascode", "gcl", "nb", LEVEL_STRIPES.1, level_length));
-    place(&mut top, "load_diode", row("csa_load_diode", MosKind::Nfet5v, &[1], load_unit, um(8.0), true, rules)?, &[("D0", "nb"), ("S", "VSS"), ("B", "VSS")])?;
-    place(&mut top, "cdec_load", capacitors("csa_cdec_load", plates(LOAD_CASCODE_DECOUPLING_C), filter_plate, rules)?, &[("C0", "gcl"), ("C1", "VSS")])?;
-    place(&mut top, "gate_diode", pdiode.clone(), &[("D0", "ga"), ("S", "VDD"), ("B", "VDD")])?;
-    place(&mut top, "gate_replica", pdiode, &[("D0", "gb"), ("S", "ga"), ("B", "ga")])?;
-    let gate_follower = row("csa_gate_follower", MosKind::Pfet5v, &[CASCODE_GATE_FOLLOWER_FINGERS], um(10.0), um(1.0), false, rules)?;
-    place(&mut top, "gate_follower", gate_follower, &[("D0", "VSS"), ("S", "gci"), ("G", "vg_filtered"), ("B", "gci")])?;
-
     // preamplifier
-    place(&mut top, "input", row("csa_input", MosKind::Pfet5v, &[fingers], um(FINGER_UM), um(request.l_um), false, rules)?, &[("D0", "n1"), ("S", "VDD"), ("G", "IN"), ("B", "VDD")])?;
-    place(&mut top, "cascode", row("csa_cascode", MosKind::Pfet5v, &[cascode_fingers], um(FINGER_UM), um(branch.cascode.l_um), false, rules)?, &[("D0", AMPLIFIER_OUTPUT), ("S", "n1"), ("G", "gci"), ("B", "VDD")])?;
-    let load_cascode = row("csa_load_cascode", MosKind::Nfet5v, &[load_cascode_fingers], um(FINGER_UM), um(branch.load_cascode.l_um), false, rules)?;
-    place(&mut top, "load_cascode", load_cascode, &[("D0", AMPLIFIER_OUTPUT), ("S", "n2"), ("G", "gcl"), ("B", "VSS")])?;
-    place(&mut top, "load", row("csa_load", MosKind::Nfet5v, &[load_ratio], load_unit, um(8.0), false, rules)?, &[("D0", "n2"), ("S", "VSS"), ("G", "gl"), ("B", "VSS")])?;
-    place(&mut top, "cf", capacitors("csa_cf", feedback_plates, signal_side, rules)?, &[("C0", "IN"), ("C1", AMPLIFIER_OUTPUT)])?;
-    let feedback_r = resistor_pair("csa_feedback_r", feedback_length, pole_zero_plates, feedback_plates, rules)?;
-    place(&mut top, "feedback_r", feedback_r, &[("A1", AMPLIFIER_OUTPUT), ("A2", "IN"), ("B1", "sf_out"), ("B2", "x"), ("SUB", "VSS")])?;
-    resistors.push(poly("rf", AMPLIFIER_OUTPUT, "IN", pole_zero_plates, feedback_length));
-    resistors.push(poly("rpz", "sf_out", "x", feedback_plates, feedback_length));
+    let mut pre = Cell::new("csa_pre");
+    pre.ports = PRE_PORTS.map(String::from).to_vec();
+    let input = wide_row("csa_input", MosKind::Pfet5v, input_fingers, input_finger, um(request.l_um), rules)?;
+    place(&mut pre, "input", input, &[("D0", "n1"), ("S", "VDD"), ("G", "IN"), ("B", "VDD")])?;
+    let cascode = wide_row("csa_cascode", MosKind::Pfet5v, cascode_fingers, cascode_finger, um(branch.cascode.l_um), rules)?;
+    place(&mut pre, "cascode", cascode, &[("D0", AMPLIFIER_OUTPUT), ("S", "n1"), ("G", "gci"), ("B", "VDD")])?;
+    let load_cascode = wide_row("csa_load_cascode", MosKind::Nfet5v, load_cascode_fingers, load_cascode_finger, um(branch.load_cascode.l_um), rules)?;
+    place(&mut pre, "load_cascode", load_cascode, &[("D0", AMPLIFIER_OUTPUT), ("S", "n2"), ("G", "gcl"), ("B", "VSS")])?;
+    let load = wide_row("csa_load", MosKind::Nfet5v, load_fingers, load_finger, um(LOAD_L_UM), rules)?;
+    place(&mut pre, "load", load, &[("D0", "n2"), ("S", "VSS"), ("G", "gl"), ("B", "VSS")])?;
+    place(&mut pre, "cf", capacitors("csa_cf", feedback_plates, signal_side, rules)?, &[("C0", "IN"), ("C1", AMPLIFIER_OUTPUT)])?;
+    let feedback_r = resistor_pair("csa_feedback_r", feedback_length, rf_stripes, rpz_stripes, rules)?;
+    place(&mut pre, "feedback_r", feedback_r, &[("A1", AMPLIFIER_OUTPUT), ("A2", "IN"), ("B1", "sf_out"), ("B2", "x"), ("SUB", "VSS")])?;
+    resistors.push(poly("pre", "rf", AMPLIFIER_OUTPUT, "IN", rf_stripes, feedback_length));
+    resistors.push(poly("pre", "rpz", "sf_out", "x", rpz_stripes, feedback_length));
 
     // follower, pole-zero and shaper
-    place(&mut top, "follower", row("csa_follower", MosKind::Nfet5v, &[follower_fingers], um(FINGER_UM), um(branch.follower.device.l_um), false, rules)?, &[("D0", "VDD"), ("S", "sf_out"), ("G", AMPLIFIER_OUTPUT), ("B", "VSS")])?;
-    place(&mut top, "cpz", capacitors("csa_cpz", pole_zero_plates, signal_side, rules)?, &[("C0", "sf_out"), ("C1", "x")])?;
+    let mut shaper = Cell::new("csa_shaper");
+    shaper.ports = SHAPER_PORTS.map(String::from).to_vec();
+    let follower = row("csa_follower", MosKind::Nfet5v, &[follower_fingers], um(FINGER_UM), um(branch.follower.device.l_um), false, true, rules)?;
+    place(&mut shaper, "follower", follower, &[("D0", "VDD"), ("S", "sf_out"), ("G", AMPLIFIER_OUTPUT), ("B", "VSS")])?;
+    let follower_sink = row("csa_follower_sink", MosKind::Nfet5v, &[FOLLOWER_SINK_UNITS], follower_sink_width, um(2.0), false, true, rules)?;
+    place(&mut shaper, "follower_sink", follower_sink, &[("D0", "sf_out"), ("S", "VSS"), ("G", "nbias_csa"), ("B", "VSS")])?;
+    place(&mut shaper, "cpz", capacitors("csa_cpz", pole_zero_plates, signal_side, rules)?, &[("C0", "sf_out"), ("C1", "x")])?;
     let shaper_r = resistor_pair("csa_shaper_r", shaper_length, input_stripes, shaper_stripes, rules)?;
-    place(&mut top, "shaper_r", shaper_r, &[("A1", "x"), ("A2", "sin"), ("B1", "sin"), ("B2", "sout"), ("SUB", "VSS")])?;
-    resistors.push(poly("rin", "x", "sin", input_stripes, shaper_length));
-    resistors.push(poly("rs", "sin", "sout", shaper_stripes, shaper_length));
-    place(&mut top, "cs", capacitors("csa_cs", 1, shaper_side, rules)?, &[("C0", "sin"), ("C1", "sout")])?;
-    place(&mut top, "shaper_amp", shaper_amplifier(), &[("inn", "sin"), ("inp", "ref"), ("out", "sout"), ("vdd", "VDD"), ("vss", "VSS"), ("pbias", "IBIAS")])?;
+    place(&mut shaper, "shaper_r", shaper_r, &[("A1", "x"), ("A2", "sin"), ("B1", "sin"), ("B2", "sout"), ("SUB", "VSS")])?;
+    resistors.push(poly("shaper", "rin", "x", "sin", input_stripes, shaper_length));
+    resistors.push(poly("shaper", "rs", "sin", "sout", shaper_stripes, shaper_length));
+    place(&mut shaper, "cs", capacitors("csa_cs", 1, shaper_side, rules)?, &[("C0", "sin"), ("C1", "sout")])?;
+    place(&mut shaper, "shaper_amp", shaper_amplifier(), &[("inn", "sin"), ("inp", "ref"), ("out", "sout"), ("vdd", "VDD"), ("vss", "VSS"), ("pbias", "IBIAS")])?;
     let reference_length = stripe_length_nm(REFERENCE_UNIT_R, rules);
     let reference_r = resistor_pair("csa_reference_r", reference_length, REFERENCE_STRIPES.0, REFERENCE_STRIPES.1, rules)?;
-    place(&mut top, "reference_r", reference_r, &[("A1", "VDD"), ("A2", "ref"), ("B1", "ref"), ("B2", "VSS"), ("SUB", "VSS")])?;
-    resistors.push(poly("rref_top", "VDD", "ref", REFERENCE_STRIPES.0, reference_length));
-    resistors.push(poly("rref_bottom", "ref", "VSS", REFERENCE_STRIPES.1, reference_length));
-    place(&mut top, "cref", capacitors("csa_cref", plates(REFERENCE_C), filter_plate, rules)?, &[("C0", "ref"), ("C1", "VSS")])?;
+    place(&mut shaper, "reference_r", reference_r, &[("A1", "VDD"), ("A2", "ref"), ("B1", "ref"), ("B2", "VSS"), ("SUB", "VSS")])?;
+    resistors.push(poly("shaper", "rref_top", "VDD", "ref", REFERENCE_STRIPES.0, reference_length));
+    resistors.push(poly("shaper", "rref_bottom", "ref", "VSS", REFERENCE_STRIPES.1, reference_length));
+    place(&mut shaper, "cref", capacitors("csa_cref", plates(REFERENCE_C), filter_plate, rules)?, &[("C0", "ref"), ("C1", "VSS")])?;
 
-    // output stage as a unity follower
-    let stage_ports = [("in", "sout"), ("fb", "OUT"), ("out", "OUT"), ("vdd", "VDD"), ("vss", "VSS"), ("pbias", "IBIAS"), ("nbias", "nbias")];
-    place(&mut top, "output_stage", output_stage(), &stage_ports)?;
+    // bias from IBIAS, the filters of the quiet lines and the cascodes' gates
+    let mut bias = Cell::new("csa_bias");
+    bias.ports = BIAS_PORTS.map(String::from).to_vec();
+    let pdiode = row("csa_pdiode", MosKind::Pfet5v, &[1], um(10.0), um(1.0), true, true, rules)?;
+    place(&mut bias, "bias_p", row("csa_bias_p", MosKind::Pfet5v, &[1, 1], um(10.0), um(1.0), true, false, rules)?, &[("D0", "IBIAS"), ("D1", "nbias"), ("S", "VDD"), ("B", "VDD")])?;
+    place(&mut bias, "bias_n", row("csa_bias_n", MosKind::Nfet5v, &[2], um(SINK_UNIT_UM), um(2.0), true, false, rules)?, &[("D0", "nbias"), ("S", "VSS"), ("B", "VSS")])?;
+    let source_p = row("csa_source_p", MosKind::Pfet5v, &[diode_units, 3], um(10.0), um(1.0), false, true, rules)?;
+    place(&mut bias, "source_p", source_p, &[("D0", "gcl"), ("D1", "gci"), ("S", "VDD"), ("G", "pbias_csa"), ("B", "VDD")])?;
+    place(&mut bias, "sink_n", row("csa_sink_n", MosKind::Nfet5v, &[2], um(SINK_UNIT_UM), um(2.0), false, true, rules)?, &[("D0", "vg"), ("S", "VSS"), ("G", "nbias_csa"), ("B", "VSS")])?;
+    let filter_r = resistor_pair("csa_filter_r", filter_length, filter_stripes, quiet_stripes, rules)?;
+    place(&mut bias, "filter_r", filter_r, &[("A1", "nb"), ("A2", "gl"), ("B1", "IBIAS"), ("B2", "pbias_csa"), ("SUB", "VSS")])?;
+    resistors.push(poly("bias", "rfilter", "nb", "gl", filter_stripes, filter_length));
+    resistors.push(poly("bias", "rquiet_p", "IBIAS", "pbias_csa", quiet_stripes, filter_length));
+    let quiet_r = resistor_pair("csa_quiet_r", filter_length, quiet_stripes, nbias_stripes, rules)?;
+    place(&mut bias, "quiet_r", quiet_r, &[("A1", "vg"), ("A2", "vg_filtered"), ("B1", "nbias"), ("B2", "nbias_csa"), ("SUB", "VSS")])?;
+    resistors.push(poly("bias", "rquiet_gate", "vg", "vg_filtered", quiet_stripes, filter_length));
+    resistors.push(poly("bias", "rbias_n", "nbias", "nbias_csa", nbias_stripes, filter_length));
+    place(&mut bias, "cfilter", capacitors("csa_cfilter", filter_plates, filter_plate, rules)?, &[("C0", "gl"), ("C1", "VSS")])?;
+    let quiet_c = capacitors("csa_cquiet", plates(QUIET_C), filter_plate, rules)?;
+    place(&mut bias, "cbias_p", quiet_c.clone(), &[("C0", "pbias_csa"), ("C1", "VDD")])?;
+    place(&mut bias, "cgate", quiet_c, &[("C0", "vg_filtered"), ("C1", "VSS")])?;
+    place(&mut bias, "cbias_n", capacitors("csa_cbias_n", plates(NBIAS_FILTER_C), filter_plate, rules)?, &[("C0", "nbias_csa"), ("C1", "VSS")])?;
+    let level_length = stripe_length_nm(LEVEL_UNIT_R, rules);
+    let load_cascode_stripes = (LOAD_CASCODE_LEVEL_DROP / sizing::LOAD_DIODE_CURRENT / stripe_ohm(um_of(level_length))).round().max(1.0) as u32;
+    let level_r = resistor_pair("csa_level_r", level_length, GATE_LEVEL_STRIPES, load_cascode_stripes, rules)?;
+    place(&mut bias, "level_r", level_r, &[("A1", "gb"), ("A2", "vg"), ("B1", "gcl"), ("B2", "nb"), ("SUB", "VSS")])?;
+    resistors.push(poly("bias", "rgate", "gb", "vg", GATE_LEVEL_STRIPES, level_length));
+    resistors.push(poly("bias", "rload_cascode", "gcl", "nb", load_cascode_stripes, level_length));
+    place(&mut bias, "load_diode", row("csa_load_diode", MosKind::Nfet5v, &[1], diode_width, um(LOAD_L_UM), true, true, rules)?, &[("D0", "nb"), ("S", "VSS"), ("B", "VSS")])?;
+    place(&mut bias, "cdec_load", capacitors("csa_cdec_load", plates(LOAD_CASCODE_DECOUPLING_C), filter_plate, rules)?, &[("C0", "gcl"), ("C1", "VSS")])?;
+    place(&mut bias, "gate_diode", pdiode.clone(), &[("D0", "ga"), ("S", "VDD"), ("B", "VDD")])?;
+    place(&mut bias, "gate_replica", pdiode, &[("D0", "gb"), ("S", "ga"), ("B", "ga")])?;
+    let gate_follower = row("csa_gate_follower", MosKind::Pfet5v, &[GATE_FOLLOWER_UNITS], um(GATE_FOLLOWER_UNIT_UM), um(1.0), false, true, rules)?;
+    place(&mut bias, "gate_follower", gate_follower, &[("D0", "VSS"), ("S", "gci"), ("G", "vg_filtered"), ("B", "gci")])?;
+
+    // the stages under the top cell
+    let mut top = Cell::new("csa");
+    top.ports = PORTS.map(String::from).to_vec();
+    let pre_nets: Vec<(&str, &str)> = PRE_PORTS.iter().map(|p| (*p, *p)).collect();
+    place(&mut top, "pre", pre, &pre_nets)?;
+    let shaper_nets: Vec<(&str, &str)> = SHAPER_PORTS.iter().map(|p| (*p, *p)).collect();
+    place(&mut top, "shaper", shaper, &shaper_nets)?;
+    let buffer_nets: Vec<(&str, &str)> = BUFFER_PORTS.iter().map(|p| (*p, *p)).collect();
+    place(&mut top, "buffer", output_stage(), &buffer_nets)?;
+    let bias_nets: Vec<(&str, &str)> = BIAS_PORTS.iter().map(|p| (*p, *p)).collect();
+    place(&mut top, "bias", bias, &bias_nets)?;
 
     let values = Values {
-        fingers,
+        fingers: design.fingers,
+        input_fingers,
+        input_finger_um: um_of(input_finger),
         load_ratio,
         cf,
         cpz,
@@ -267,9 +315,19 @@ pub fn build(args: &CsaArguments, rules: &Rules) -> Result<Csa> {
         filter_r: filter_stripes as f64 * filter_unit,
         filter_c: filter_plates as f64 * plate_farad(FILTER_PLATE_UM),
         follower_fingers,
-        follower_sink_units,
+        follower_sink_um: um_of(follower_sink_width) * FOLLOWER_SINK_UNITS as f64,
     };
     Ok(Csa { cell: top, values, resistors, sizing })
+}
+
+/// Fingers of at most `widest` um that make up `total` um, and the width of one.
+fn fingers_of(total_um: f64, widest_um: f64, rules: &Rules) -> (u32, Nm) {
+    let count = (total_um / widest_um - 1e-9).ceil().max(1.0) as u32;
+    (count, snap(total_um / count as f64, rules))
+}
+
+fn gcd(a: u32, b: u32) -> u32 {
+    if b == 0 { a.max(1) } else { gcd(b, a % b) }
 }
 
 /// Stripe counts of Rin and Rs closest to the ratio Rs / Rin, with Rin in one to three stripes of
@@ -285,14 +343,22 @@ fn stripe_split(ratio: f64, rin: f64) -> (u32, u32) {
         .expect("three splits")
 }
 
-fn poly(name: &str, from: &str, to: &str, stripes: u32, length: Nm) -> PolyResistor {
-    PolyResistor { name: name.into(), from: from.into(), to: to.into(), stripes, length_um: um_of(length) }
+fn poly(stage: &str, name: &str, from: &str, to: &str, stripes: u32, length: Nm) -> PolyResistor {
+    PolyResistor { stage: stage.into(), name: name.into(), from: from.into(), to: to.into(), stripes, length_um: um_of(length) }
 }
 
-fn row(name: &str, kind: MosKind, ratio: &[u32], width: Nm, length: Nm, diode: bool, rules: &Rules) -> Result<Cell> {
+/// A mirror row with a dummy at each end; `whole_units` keeps each unit one finger, which the
+/// rows of many units take for fewer device lines.
+#[allow(clippy::too_many_arguments)]
+fn row(name: &str, kind: MosKind, ratio: &[u32], width: Nm, length: Nm, diode: bool, whole_units: bool, rules: &Rules) -> Result<Cell> {
     let pattern = if ratio.len() == 1 { Pattern::Interdigitated } else { Pattern::CommonCentroid };
-    let params = MirrorParams { name: name.into(), kind, ratio: ratio.to_vec(), width, length, pattern, dummies: 1, diode, whole_units: false };
+    let params = MirrorParams { name: name.into(), kind, ratio: ratio.to_vec(), width, length, pattern, dummies: 1, diode, whole_units };
     Ok(mirror::draw(&params, rules)?.cell)
+}
+
+/// One device of `fingers` whole fingers of `width`.
+fn wide_row(name: &str, kind: MosKind, fingers: u32, width: Nm, length: Nm, rules: &Rules) -> Result<Cell> {
+    row(name, kind, &[fingers], width, length, false, true, rules)
 }
 
 fn resistor_pair(name: &str, length: Nm, a: u32, b: u32, rules: &Rules) -> Result<Cell> {
@@ -370,19 +436,20 @@ fn shaper_amplifier() -> Cell {
             ("load1", N, ["load", "load", "vss", "vss"], 10.0, 2.0, 1),
             ("load2", N, ["stage", "load", "vss", "vss"], 10.0, 2.0, 1),
             ("drive", N, ["out", "stage", "vss", "vss"], 10.0, 2.0, 7),
-            ("pullup", P, ["out", "pbias", "vdd", "vdd"], 10.0, 1.0, 10),
+            ("pullup", P, ["out", "pbias", "vdd", "vdd"], 20.0, 1.0, 5),
         ],
     );
     mim(&mut cell, "comp", "out", "stage", 8.8);
     cell
 }
 
-/// Class-AB output stage: complementary degenerated input pairs with current switches, a folded
-/// cascode summing circuit, floating class-AB control and common-source output devices.
+/// Class-AB output stage as a unity follower: complementary degenerated input pairs with current
+/// switches, a folded cascode summing circuit, floating class-AB control and common-source output
+/// devices.
 fn output_stage() -> Cell {
     use MosKind::{Nfet5v as N, Pfet5v as P};
-    let mut cell = Cell::new("csa_output_stage");
-    cell.ports = ["in", "fb", "out", "vdd", "vss", "pbias", "nbias"].map(String::from).to_vec();
+    let mut cell = Cell::new("csa_buffer");
+    cell.ports = BUFFER_PORTS.map(String::from).to_vec();
     devices(
         &mut cell,
         &[
@@ -414,8 +481,8 @@ fn output_stage() -> Cell {
             ("class_p", P, ["gate_n", "class_p", "gate_p", "vdd"], 5.0, 0.5, 1),
             ("class_n", N, ["gate_p", "class_n", "gate_n", "vss"], 5.0, 0.5, 1),
             // output devices
-            ("out_p", P, ["out", "gate_p", "vdd", "vdd"], 10.0, 0.5, 10),
-            ("out_n", N, ["out", "gate_n", "vss", "vss"], 10.0, 0.5, 4),
+            ("out_p", P, ["out", "gate_p", "vdd", "vdd"], 20.0, 0.5, 5),
+            ("out_n", N, ["out", "gate_n", "vss", "vss"], 20.0, 0.5, 2),
             // class-AB and cascode bias
             ("stack_p1", P, ["stack_p", "stack_p", "vdd", "vdd"], 10.0, 0.5, 1),
             ("stack_p2", P, ["class_p", "class_p", "stack_p", "vdd"], 5.0, 0.5, 1),
@@ -449,6 +516,20 @@ fn output_stage() -> Cell {
     }
     mim(&mut cell, "comp_p", "out", "fold_t2", 7.5);
     mim(&mut cell, "comp_n", "out", "fold_b2", 7.5);
+    // a unity follower: the feedback input on the output, and the stage's nets on its ports
+    for device in &mut cell.devices {
+        for terminal in &mut device.terminals {
+            let net = match terminal.as_str() {
+                "in" => "sout",
+                "fb" | "out" => "OUT",
+                "pbias" => "IBIAS",
+                "vdd" => "VDD",
+                "vss" => "VSS",
+                _ => continue,
+            };
+            *terminal = net.into();
+        }
+    }
     cell
 }
 
@@ -469,37 +550,44 @@ pub fn noise_view(csa: &Csa) -> String {
             resistor.stripes,
             resistor.length_um
         );
-        let (from, to) = (deck_net(&resistor.from), deck_net(&resistor.to));
+        let (from, to) = (deck_net(&resistor.stage, &resistor.from), deck_net(&resistor.stage, &resistor.to));
         let _ = writeln!(out, "rnoise_{name} {from} {to} {{ohm_{name}}}");
         let _ = writeln!(out, "gnoise_{name} {from} {to} {from} {to} {{-1/ohm_{name}}}");
     }
     out
 }
 
-fn deck_net(net: &str) -> String {
+fn deck_net(stage: &str, net: &str) -> String {
+    let top = PRE_PORTS.iter().chain(&SHAPER_PORTS).chain(&BUFFER_PORTS).chain(&BIAS_PORTS).any(|p| *p == net);
     match net {
         "IN" => "in".into(),
         "OUT" => "out".into(),
         "IBIAS" => "ibias".into(),
         "VDD" => "vdd".into(),
         "VSS" => "0".into(),
-        inner => format!("xdut.{inner}"),
+        _ if top => format!("xdut.{net}"),
+        inner => format!("xdut.x{stage}.{inner}"),
     }
 }
 
 
-/// One line, or one JSON object, that names the view written and says that the layout is not
-/// drawn yet.
+/// One line, or one JSON object, that names the view written, gives the device lines of the
+/// channel and of each stage, and says that the layout is not drawn yet.
 pub fn summary(csa: &Csa, spice: &std::path::Path, json: bool) -> String {
     let v = &csa.values;
     let devices = csa.cell.device_count();
+    let stages: Vec<(String, usize)> = csa.cell.instances.iter().map(|i| (i.cell.name.clone(), i.cell.device_count())).collect();
     if json {
+        let counts: serde_json::Map<String, serde_json::Value> = stages.iter().map(|(name, count)| (name.clone(), (*count).into())).collect();
         serde_json::json!({
             "cell": csa.cell.name,
             "spice": spice.display().to_string(),
             "layout": "none yet; the SPICE view alone is written",
             "devices": devices,
+            "stage_devices": counts,
             "input_fingers": v.fingers,
+            "input_drawn_fingers": v.input_fingers,
+            "input_finger_um": v.input_finger_um,
             "load_ratio": v.load_ratio,
             "cf_pf": v.cf * 1e12,
             "cpz_pf": v.cpz * 1e12,
@@ -511,14 +599,17 @@ pub fn summary(csa: &Csa, spice: &std::path::Path, json: bool) -> String {
             "filter_r_megohm": v.filter_r * 1e-6,
             "filter_c_pf": v.filter_c * 1e12,
             "follower_fingers": v.follower_fingers,
-            "follower_sink_units": v.follower_sink_units,
+            "follower_sink_um": v.follower_sink_um,
         })
         .to_string()
     } else {
+        let listed: Vec<String> = stages.iter().map(|(name, count)| format!("{name} {count}")).collect();
         format!(
-            "csa spice {} devices {devices} (SPICE view alone, no layout yet) input {} fingers load 1:{} Cf {:.4} pF Cpz {:.4} pF Cs {:.4} pF Rf {:.4} MOhm Rpz {:.4} MOhm Rin {:.4} kOhm Rs {:.4} kOhm",
+            "csa spice {} devices {devices} ({}) (SPICE view alone, no layout yet) input {} fingers of {} um load 1:{:.1} Cf {:.4} pF Cpz {:.4} pF Cs {:.4} pF Rf {:.4} MOhm Rpz {:.4} MOhm Rin {:.4} kOhm Rs {:.4} kOhm",
             spice.display(),
-            v.fingers,
+            listed.join(", "),
+            v.input_fingers,
+            v.input_finger_um,
             v.load_ratio,
             v.cf * 1e12,
             v.cpz * 1e12,
