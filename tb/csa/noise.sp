@@ -24,7 +24,7 @@ set rndseed=1
 
 * input FET current of one active finger (xm0 and xm201 are the row's dummies)
 op
-let input_finger_ua = 1e6*abs(@m.xdut.xinput.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let input_finger_ua = 1e6*abs(@m.xdut.xpre.xinput.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
 echo "input_finger_ua = $&input_finger_ua"
 * the cell's active input fingers, which the post script checks against the netlist
 echo "input_fingers = 200"

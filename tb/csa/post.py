@@ -18,31 +18,34 @@ PULSE_CHARGE_FC = 144
 # the linearity bench's charges are 25 us apart in one record
 LIN_SPACING = "25u"
 
-# The noise parts of each group, from the instance names of the csa cell and the resistor names of
+# The noise parts of each group, from the instance paths of the csa cell and the resistor names of
 # its noise view. The kit heads of a resistor array's units join the group of their side, found in
 # the netlist, and those of its dummies join side A's.
 GROUPS = [
-    ("input", [r"^\.m\.xdut\.xinput\."]),
-    ("cascode", [r"^\.m\.xdut\.xcascode\."]),
-    ("load", [r"^\.m\.xdut\.xload(_diode|_cascode)?\.", r"^_rnoise_r(filter|load_cascode)_"]),
+    ("input", [r"^\.m\.xdut\.xpre\.xinput\."]),
+    ("cascode", [r"^\.m\.xdut\.xpre\.xcascode\."]),
+    ("load", [r"^\.m\.xdut\.xpre\.xload(_cascode)?\.", r"^\.m\.xdut\.xbias\.xload_diode\.",
+              r"^_rnoise_r(filter|load_cascode)_"]),
     ("rf", [r"^_rnoise_rf_"]),
     ("rpz", [r"^_rnoise_rpz_"]),
     ("rin", [r"^_rnoise_rin_"]),
     ("rs", [r"^_rnoise_rs_"]),
-    ("follower", [r"^\.m\.xdut\.xfollower\."]),
-    ("a1", [r"^(\.m|_r)\.xdut\.xshaper_amp\."]),
-    ("output_stage", [r"^(\.m|_r)\.xdut\.xoutput_stage\."]),
-    ("bias", [r"^\.m\.xdut\.x(bias|source|sink|gate)_\w+\.", r"^_rnoise_r(bias_n|quiet_p|quiet_gate|gate|ref_top|ref_bottom)_"]),
+    ("follower", [r"^\.m\.xdut\.xshaper\.xfollower\."]),
+    ("a1", [r"^(\.m|_r)\.xdut\.xshaper\.xshaper_amp\."]),
+    ("output_stage", [r"^(\.m|_r)\.xdut\.xbuffer\."]),
+    ("bias", [r"^\.m\.xdut\.xbias\.(?!xload_diode\.)", r"^\.m\.xdut\.xshaper\.xfollower_sink\.",
+              r"^_rnoise_r(bias_n|quiet_p|quiet_gate|gate|ref_top|ref_bottom)_"]),
 ]
-# the groups of the A and B sides of each resistor array
+# the groups of the A and B sides of each resistor array, by its path below csa
 SIDES = {
-    "xfeedback_r": ("rf", "rpz"),
-    "xshaper_r": ("rin", "rs"),
-    "xfilter_r": ("load", "bias"),
-    "xlevel_r": ("bias", "load"),
-    "xquiet_r": ("bias", "bias"),
-    "xreference_r": ("bias", "bias"),
+    "xpre.xfeedback_r": ("rf", "rpz"),
+    "xshaper.xshaper_r": ("rin", "rs"),
+    "xbias.xfilter_r": ("load", "bias"),
+    "xbias.xlevel_r": ("bias", "load"),
+    "xbias.xquiet_r": ("bias", "bias"),
+    "xshaper.xreference_r": ("bias", "bias"),
 }
+INPUT_ROW = "xpre.xinput"
 # a MOSFET's parts and a resistor's thermal and 1/f parts; their totals repeat them
 PART = re.compile(r"^\.m\..+\.msky130_fd_pr__\w+\.\w+$|_(thermal|1overf)$")
 
@@ -56,6 +59,10 @@ def folder():
     if not place:
         raise PostError("SIGNOFF_DIR is not set; signoff sets it to the run's folder")
     return Path(place)
+
+
+def netlist():
+    return Path(os.environ.get("SIGNOFF_NETLIST", folder() / "cells.spice"))
 
 
 def logged(log, names):
@@ -147,27 +154,34 @@ def subcircuits(netlist):
     return found
 
 
+def placed(cells, path, what, netlist):
+    """The subcircuit that an instance path below csa places."""
+    name = "csa"
+    for instance in path.split("."):
+        children = {child: model for child, _, model in cells[name][1]}
+        if children.get(instance) not in cells:
+            raise PostError(f"{netlist}: csa places no {what} {path}")
+        name = children[instance]
+    return name
+
+
 def cell_layout(netlist):
     """The input's active finger count and the group patterns of each resistor array's units."""
     cells = subcircuits(netlist)
     if "csa" not in cells:
         raise PostError(f"{netlist}: no .subckt csa")
-    placed = {instance: model for instance, _, model in cells["csa"][1]}
-    if placed.get("xinput") not in cells:
-        raise PostError(f"{netlist}: csa places no input row xinput")
+    row = placed(cells, INPUT_ROW, "input row", netlist)
     # a finger is active where its gate is the row's port G, and a dummy ties its gate to the source
-    ports, devices = cells[placed["xinput"]]
+    ports, devices = cells[row]
     if "g" not in ports:
-        raise PostError(f"{netlist}: the input row {placed['xinput']} has no port G")
+        raise PostError(f"{netlist}: the input row {row} has no port G")
     fingers = sum(1 for _, nodes, _ in devices if len(nodes) == 4 and nodes[1] == "g")
     units = {}
-    for instance, (group_a, group_b) in SIDES.items():
-        if placed.get(instance) not in cells:
-            raise PostError(f"{netlist}: csa places no resistor array {instance}")
-        for unit, nodes, _ in cells[placed[instance]][1]:
+    for path, (group_a, group_b) in SIDES.items():
+        for unit, nodes, _ in cells[placed(cells, path, "resistor array", netlist)][1]:
             side_b = any(node == "b1" or node == "b2" or node.startswith("b_") for node in nodes)
             group = group_b if side_b else group_a
-            units.setdefault(group, []).append(rf"^_r\.xdut\.{instance}\.{unit}\.")
+            units.setdefault(group, []).append(rf"^_r\.xdut\.{re.escape(path)}\.{unit}\.")
     return fingers, units
 
 
@@ -193,7 +207,7 @@ def noise():
         if not math.isfinite(rms) or rms < 0:
             # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise.
             raise PostError(f"{parts}: the noise part onoise_total{key} is {rms:g}")
-    fingers, units = cell_layout(Path(os.environ.get("SIGNOFF_NETLIST", place / "cells.spice")))
+    fingers, units = cell_layout(netlist())
     if fingers != figures["input_fingers"]:
         raise PostError(f"{log} counts {figures['input_fingers']:g} input fingers, and the cell has {fingers}")
     groups = [(name, "|".join(patterns + units.get(name, []))) for name, patterns in GROUPS]

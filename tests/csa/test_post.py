@@ -75,6 +75,10 @@ class Folder(unittest.TestCase):
         scratch = tempfile.TemporaryDirectory()
         self.addCleanup(scratch.cleanup)
         self.folder = Path(scratch.name)
+        self.cell(200)
+
+    def cell(self, active):
+        (self.folder / "cells.spice").write_text((CASES / "cells.spice").read_text() + input_row(active))
 
     def case(self, name, as_name):
         shutil.copy(CASES / name, self.folder / as_name)
@@ -198,10 +202,6 @@ class Noise(Folder):
         super().setUp()
         self.case("noise_run.out", "run.log")
         self.case("noise_parts.txt", "noise_parts.txt")
-        self.cell(200)
-
-    def cell(self, active):
-        (self.folder / "cells.spice").write_text((CASES / "cells.spice").read_text() + input_row(active))
 
     def estimate(self, cdet):
         done = subprocess.run([str(BINARY), "size", "csa", "--cdet", cdet, "--tp", "100n", "--ibias", "2m", "--fingers", "200",
@@ -215,15 +215,15 @@ class Noise(Folder):
         expected = {
             "input": math.hypot(3e-4, 2e-4),
             "cascode": 1e-5,
-            "load": math.sqrt(1.2e-4**2 + 2e-5**2 + 2e-6**2),
+            "load": math.sqrt(1.2e-4**2 + 2e-5**2 + 2e-6**2 + 3e-6**2),
             "rf": math.hypot(4e-5, 1e-6),
             "rpz": math.hypot(3e-5, 2e-6),
             "rin": 1e-4,
-            "rs": 5e-5,
+            "rs": math.hypot(5e-5, 1e-6),
             "follower": 6e-5,
             "a1": 1.5e-4,
             "output_stage": math.hypot(2.5e-4, 1e-5),
-            "bias": math.sqrt(5e-5**2 + 8e-5**2 + 3e-6**2 + 1e-6**2),
+            "bias": math.sqrt(5e-5**2 + 8e-5**2 + 3e-6**2 + 1e-6**2 + 4e-6**2),
         }
         for name, volts in expected.items():
             self.assertAlmostEqual(values[f"enc_{name}_e"], volts / VOLTS_PER_ELECTRON, delta=0.01, msg=name)
@@ -272,6 +272,13 @@ class Noise(Folder):
         result = run("noise", self.folder)
         self.assertEqual(result.returncode, 1)
         self.assertIn("the cell has 199", result.stderr)
+
+    def test_cell_without_the_first_stage_fails(self):
+        (self.folder / "cells.spice").write_text(".subckt csa IN OUT IBIAS VDD VSS\nxinput n1 VDD IN VDD csa_input\n.ends\n"
+                                                 + input_row(200))
+        result = run("noise", self.folder)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("csa places no input row xpre.xinput", result.stderr)
 
     def test_missing_parts_fail(self):
         (self.folder / "noise_parts.txt").unlink()
@@ -332,9 +339,9 @@ class Claims(unittest.TestCase):
         spec = importlib.util.spec_from_file_location("post", SCRIPT)
         post = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(post)
-        groups = [("a1", r"^\.m\.xdut\.xshaper_amp\."), ("amplifiers", r"^\.m\.xdut\.xshaper_")]
+        groups = [("a1", r"^\.m\.xdut\.xshaper\.xshaper_amp\."), ("amplifiers", r"^\.m\.xdut\.xshaper\.xshaper_")]
         with self.assertRaisesRegex(post.PostError, "a1 and amplifiers"):
-            post.claimed({".m.xdut.xshaper_amp.xin_n0.msky130_fd_pr__pfet_g5v0d10v5.id": 1e-4}, groups)
+            post.claimed({".m.xdut.xshaper.xshaper_amp.xin_n0.msky130_fd_pr__pfet_g5v0d10v5.id": 1e-4}, groups)
 
 
 if __name__ == "__main__":
