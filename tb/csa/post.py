@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tb" / "study"))
+sys.path.insert(0, str(ROOT / "tb" / "csa"))
+from nodes import NodeError, check_files  # noqa: E402
 from study import Q_E, StudyError, grouped, read_values  # noqa: E402
 
 BINARY = ROOT / "target" / "release" / "wacstriptile"
@@ -233,14 +235,18 @@ def noise():
 
 def main():
     parser = argparse.ArgumentParser(prog="post.py", description="figures of the csa benches from their run folder, $SIGNOFF_DIR")
-    parser.add_argument("bench", choices=["pulse", "lin", "noise"])
+    parser.add_argument("bench", choices=["pulse", "lin", "noise", "supply", "overload"])
     args = parser.parse_args()
     try:
-        figures = {"pulse": pulse, "lin": lin, "noise": noise}[args.bench]()
-    except (PostError, StudyError, OSError) as error:
+        # Check the nodesets first, since ngspice drops one on a missing node and warns only where a
+        # tran or an ac follows.
+        check_files(folder() / "run.sp", netlist())
+        figures = {"pulse": pulse, "lin": lin, "noise": noise, "supply": lambda: [], "overload": lambda: []}[args.bench]()
+    except (PostError, NodeError, StudyError, OSError) as error:
         print(f"post.py {args.bench}: {error}", file=sys.stderr)
         sys.exit(1)
-    print("\n".join(f"{name} = {value:.6g}" for name, value in figures))
+    if figures:
+        print("\n".join(f"{name} = {value:.6g}" for name, value in figures))
 
 
 if __name__ == "__main__":

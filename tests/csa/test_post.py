@@ -71,10 +71,13 @@ def input_row(active):
 
 
 class Folder(unittest.TestCase):
+    """A run folder as signoff leaves it: the deck as run.sp, with its nodesets, and the cell as cells.spice."""
+
     def setUp(self):
         scratch = tempfile.TemporaryDirectory()
         self.addCleanup(scratch.cleanup)
         self.folder = Path(scratch.name)
+        self.case("run.sp", "run.sp")
         self.cell(200)
 
     def cell(self, active):
@@ -274,6 +277,9 @@ class Noise(Folder):
         self.assertIn("the cell has 199", result.stderr)
 
     def test_cell_without_the_first_stage_fails(self):
+        top = "".join(line for line in (CASES / "run.sp").read_text().splitlines(keepends=True)
+                      if not line.startswith((".nodeset v(xdut", "+")))
+        (self.folder / "run.sp").write_text(top)
         (self.folder / "cells.spice").write_text(".subckt csa IN OUT IBIAS VDD VSS\nxinput n1 VDD IN VDD csa_input\n.ends\n"
                                                  + input_row(200))
         result = run("noise", self.folder)
@@ -332,6 +338,82 @@ class Noise(Folder):
         result = run("noise", self.folder, SIGNOFF_CORNER="nokit")
         self.assertEqual(result.returncode, 1)
         self.assertIn("--corner", result.stderr)
+
+
+class Nodesets(Folder):
+    def nodeset(self, line, deck="run.sp"):
+        text = (CASES / deck).read_text().replace(".param cdet=50p\n", f".param cdet=50p\n{line}\n")
+        (self.folder / "run.sp").write_text(text)
+
+    def extracted(self):
+        self.case("run_flat.sp", "run.sp")
+        self.case("cells_flat.spice", "cells.spice")
+
+    def refused(self, bench, *words):
+        result = run(bench, self.folder)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertEqual(len(result.stderr.splitlines()), 1)
+        for word in words:
+            self.assertIn(word, result.stderr)
+
+    def test_schematic_names_on_the_schematic(self):
+        result = run("supply", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_flat_names_on_the_extracted_netlist(self):
+        self.extracted()
+        result = run("overload", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_schematic_names_on_the_extracted_netlist_fail(self):
+        self.case("cells_flat.spice", "cells.spice")
+        self.refused("supply", "8 of 15 nodesets find no node", "v(xdut.xpre.n1) (xdut places no xpre)")
+
+    def test_missing_node_fails_on_the_schematic(self):
+        self.nodeset(".nodeset v(xdut.xpre.n9)=1")
+        self.refused("supply", "run.sp: 1 of 16 nodesets find no node", "cells.spice", "v(xdut.xpre.n9) (csa_pre has no net n9)")
+
+    def test_missing_node_fails_on_the_extracted_netlist(self):
+        self.extracted()
+        self.nodeset(".nodeset v(xdut.xpre_n9)=1", deck="run_flat.sp")
+        self.refused("overload", "1 of 16 nodesets find no node", "v(xdut.xpre_n9) (csa has no net xpre_n9)")
+
+    def test_missing_top_level_node_fails(self):
+        self.nodeset(".nodeset v(test2)=0")
+        self.refused("supply", "v(test2) (the top level has no net test2)")
+
+    def test_port_fails(self):
+        self.nodeset(".nodeset v(xdut.xpre.csa_out)=2.2")
+        self.refused("supply", "v(xdut.xpre.csa_out) (csa_out is a port of csa_pre")
+
+    def test_node_inside_a_kit_device_fails(self):
+        self.nodeset(".nodeset v(xdut.xpre.xfeedback_r.xr1.x0.t1)=2.2")
+        self.refused("supply", "v(xdut.xpre.xfeedback_r.xr1.x0.t1) (xdut.xpre.xfeedback_r.xr1 is a kit device)")
+
+    def test_every_bench_checks(self):
+        self.nodeset(".nodeset v(xdut.xpre.n9)=1")
+        for bench in ("pulse", "lin", "noise", "supply", "overload"):
+            with self.subTest(bench=bench):
+                self.refused(bench, "v(xdut.xpre.n9)")
+
+    def test_missing_netlist_fails(self):
+        (self.folder / "cells.spice").unlink()
+        self.refused("supply", "cells.spice: no such file")
+
+    def test_missing_deck_fails(self):
+        (self.folder / "run.sp").unlink()
+        self.refused("overload", "run.sp: no such file")
+
+    def test_deck_without_nodesets_fails(self):
+        text = (CASES / "run.sp").read_text()
+        (self.folder / "run.sp").write_text("\n".join(line for line in text.splitlines() if not line.startswith((".nodeset", "+"))))
+        self.refused("supply", "no .nodeset")
+
+    def test_garbled_nodeset_fails(self):
+        self.nodeset(".nodeset v(xdut.xpre.n1)=2.9 xdut.x=0.9")
+        self.refused("supply", "is not a list of v(NODE)=VALUE")
 
 
 class Claims(unittest.TestCase):
