@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from nodes import KIT_DEVICE, NodeError, cards, check, comment, instance_parts, nodesets, scopes, tokens  # noqa: E402
+
 CELL = "csa"
 NET = "csa_out"
 DRIVE = "csa_drive"
@@ -21,92 +24,12 @@ class LoopError(Exception):
     pass
 
 
-class Card:
-    def __init__(self, line):
-        self.lines = [line]
-        self.text = None if comment(line) else strip_comment(line)
-
-
 class Subcircuit:
     def __init__(self, name, ports):
         self.name = name
         self.ports = ports
         self.end = None
         self.body = []
-
-
-def comment(line):
-    stripped = line.strip()
-    return not stripped or stripped.startswith("*")
-
-
-def scanned(text):
-    """Each character with whether it stands outside quotes and braces."""
-    depth = 0
-    quote = None
-    for index, char in enumerate(text):
-        if quote:
-            quote = None if char == quote else quote
-        elif char in "'\"":
-            quote = char
-        elif char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-        else:
-            yield index, char, depth == 0
-            continue
-        yield index, char, False
-
-
-def strip_comment(line):
-    for index, char, outside in scanned(line):
-        if outside and (char == ";" or (char == "$" and (index == 0 or line[index - 1].isspace()))):
-            return line[:index]
-    return line
-
-
-def tokens(text):
-    # join "w = 10" into "w=10" so that every parameter is one token
-    text = re.sub(r"\s*=\s*", "=", text.strip())
-    out = []
-    current = ""
-    for _, char, outside in scanned(text):
-        if char.isspace() and outside:
-            if current:
-                out.append(current)
-            current = ""
-            continue
-        current += char
-    if current:
-        out.append(current)
-    return out
-
-
-def cards(text):
-    out = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and any(card.text is not None for card in out):
-            # Comment lines between continuation lines belong to the card they sit in.
-            owner = max(index for index, card in enumerate(out) if card.text is not None)
-            for card in out[owner + 1:]:
-                out[owner].lines += card.lines
-            del out[owner + 1:]
-            out[owner].lines.append(line)
-            out[owner].text += " " + strip_comment(line.lstrip()[1:])
-        else:
-            out.append(Card(line))
-    return out
-
-
-def instance_parts(words):
-    # the nodes and the subcircuit of an x line, ahead of its parameters
-    args = []
-    for word in words[1:]:
-        if "=" in word or word.lower() == "params:":
-            break
-        args.append(word)
-    return args[:-1], (args[-1].lower() if args else "")
 
 
 def subcircuits(deck):
@@ -180,47 +103,88 @@ def reach(found, deck, role, memo, active=frozenset()):
     return kinds
 
 
+def connections(deck, found, subcircuit, net, memo):
+    """Each element of a subcircuit on a net with what its terminals there reach, and the element
+    names and nets of the subcircuit."""
+    on = []
+    names = set()
+    nets = set()
+    for index in subcircuit.body:
+        words = tokens(deck[index].text)
+        if not words:
+            continue
+        names.add(words[0].lower())
+        positions = []
+        kinds = set()
+        for position, node, role in terminals(words, found):
+            nets.add(node)
+            if node != net:
+                continue
+            positions.append(position)
+            kinds |= reach(found, deck, role, memo)
+        if positions:
+            on.append((index, words, positions, kinds))
+    return on, names, nets
+
+
+def placements(deck, name):
+    count = 0
+    for card in deck:
+        words = tokens(card.text) if card.text is not None else []
+        if words and words[0][0].lower() == "x" and instance_parts(words)[1] == name:
+            count += 1
+    return count
+
+
 def split(text, source):
+    """The netlist with the amplifier output split where the drains on it sit, the elements moved
+    and kept, and the instance path of the subcircuit that holds the probe."""
     deck = cards(text)
     found = subcircuits(deck)
     cell = found.get(CELL)
     if cell is None or cell.end is None:
         raise LoopError(f"{source}: no .subckt {CELL} whose net {NET} could be split")
     memo = {}
-    moved = []
-    kept = []
-    names = set()
-    nets = set()
-    for index in cell.body:
-        words = tokens(deck[index].text)
-        if not words:
-            continue
-        names.add(words[0].lower())
-        on_net = []
-        kinds = set()
-        for position, node, role in terminals(words, found):
-            nets.add(node)
-            if node != NET:
-                continue
-            on_net.append(position)
-            kinds |= reach(found, deck, role, memo)
-        if not on_net:
-            continue
-        if kinds == {"drain"}:
-            moved.append((index, words, on_net))
-        else:
-            kept.append(words[0])
-    if NET not in nets:
-        raise LoopError(f"{source}: .subckt {CELL} has no net {NET}")
+    subcircuit, net, path = cell, NET, []
+
+    # follow the net down to the subcircuit where the drains sit
+    while True:
+        on, names, nets = connections(deck, found, subcircuit, net, memo)
+        if net not in nets:
+            raise LoopError(f"{source}: .subckt {subcircuit.name} has no net {net}")
+        moved = [(index, words, positions) for index, words, positions, kinds in on if kinds == {"drain"}]
+        kept = [words[0] for _, words, _, kinds in on if kinds != {"drain"}]
+        inner = [(words, positions) for _, words, positions, kinds in on
+                 if "drain" in kinds and words[0][0].lower() == "x" and instance_parts(words)[1] in found]
+        if moved or not inner:
+            break
+        if len(inner) > 1:
+            listed = " and ".join(words[0] for words, _ in inner)
+            raise LoopError(f"{source}: the MOSFET drains on {net} in .subckt {subcircuit.name} sit in {listed}, "
+                            f"so {NET} can't be split in one place")
+        words, positions = inner[0]
+        target = found[instance_parts(words)[1]]
+        if len(positions) > 1:
+            raise LoopError(f"{source}: {words[0]} in .subckt {subcircuit.name} has {len(positions)} ports on {net}, "
+                            f"so {NET} can't be split inside it")
+        if target.end is None:
+            raise LoopError(f"{source}: .subckt {target.name} has no .ends, so {NET} can't be split inside it")
+        if placements(deck, target.name) > 1:
+            raise LoopError(f"{source}: .subckt {target.name} is placed more than once, so {NET} can't be split inside it")
+        path.append(words[0].lower())
+        net = target.ports[positions[0] - 1]
+        subcircuit = target
+
     if DRIVE in nets:
-        raise LoopError(f"{source}: .subckt {CELL} already has a net {DRIVE}, so {NET} can't be split into it")
+        raise LoopError(f"{source}: .subckt {subcircuit.name} already has a net {DRIVE}, so {NET} can't be split into it")
     for probe in (VOLTAGE_PROBE, CURRENT_PROBE):
         if probe in names:
-            raise LoopError(f"{source}: .subckt {CELL} already has an element {probe}, the name of the probe on {NET}")
+            raise LoopError(f"{source}: .subckt {subcircuit.name} already has an element {probe}, "
+                            f"the name of the probe on {NET}")
     if not moved:
-        raise LoopError(f"{source}: no connection of {NET} in .subckt {CELL} reaches only MOSFET drains")
+        raise LoopError(f"{source}: no connection of {NET} in .subckt {subcircuit.name} reaches only MOSFET drains")
     if not kept:
-        raise LoopError(f"{source}: every connection of {NET} in .subckt {CELL} reaches only MOSFET drains, "
+        raise LoopError(f"{source}: every connection of {NET} in .subckt {subcircuit.name} reaches only MOSFET drains, "
                         "so nothing would stay on the load side")
 
     # rewrite the moved cards, then place the probe before .ends
@@ -233,16 +197,31 @@ def split(text, source):
         replaced[index] = notes + [" ".join(words)]
     out = []
     for index, card in enumerate(deck):
-        if index == cell.end:
+        if index == subcircuit.end:
             out += ["* Tian's probe of the loop, 0 V and 0 A at DC",
-                    f"{VOLTAGE_PROBE} {NET} {DRIVE} dc 0 ac 0",
+                    f"{VOLTAGE_PROBE} {net} {DRIVE} dc 0 ac 0",
                     f"{CURRENT_PROBE} 0 {DRIVE} dc 0 ac 0"]
         out += replaced.get(index, card.lines)
-    return "\n".join(out) + "\n", [words[0] for _, words, _ in moved], kept
+    return "\n".join(out) + "\n", [words[0] for _, words, _ in moved], kept, path
 
 
-def deck_text(header, netlist, vdd, cdet, seed, nodeset=None):
-    probe = f"v.xdut.{VOLTAGE_PROBE}"
+def flat(text):
+    """Whether the cell places no subcircuit of the netlist's own, as in an extracted netlist."""
+    _, found = scopes(text)
+    return not any(target in found and not target.startswith(KIT_DEVICE) for target in found[CELL].instances.values())
+
+
+def mapped(name, flat_netlist):
+    # The extracted netlist names the schematic's net x1/n x1_n, and signoff maps plain decks so.
+    parts = name.split(".")
+    if not flat_netlist or len(parts) < 3 or parts[0] != "xdut":
+        return name
+    return parts[0] + "." + "_".join(parts[1:])
+
+
+def deck_text(header, netlist, vdd, cdet, seed, nodeset=None, path=()):
+    inside = "".join(f"{instance}." for instance in path)
+    probe = f"v.xdut.{inside}{VOLTAGE_PROBE}"
     start = f'.include "{nodeset}"\n' if nodeset else ""
     return f"""csa loop gain by Tian's probe at {NET}, cdet {cdet}
 .include "{header}"
@@ -260,11 +239,11 @@ set num_threads=1
 set rndseed={seed}
 alter {probe} acmag=1
 ac dec 40 10k 10g
-let drive = v(xdut.{DRIVE})
+let drive = v(xdut.{inside}{DRIVE})
 let load = v(xdut.{NET})
 set voltage_plot = $curplot
 alter {probe} acmag=0
-alter i.xdut.{CURRENT_PROBE} acmag=1
+alter i.xdut.{inside}{CURRENT_PROBE} acmag=1
 ac dec 40 10k 10g
 let current = i({probe})
 let drive = {{$voltage_plot}}.drive
@@ -381,17 +360,31 @@ def run(nodeset):
         raise LoopError(f"--nodeset {nodeset}: no such file")
 
     # split csa_out and place the probe
-    text, moved, kept = split(netlist.read_text(), netlist)
+    source = netlist.read_text()
+    text, moved, kept, inside = split(source, netlist)
     cells = folder / "loop_cells.spice"
     cells.write_text(text)
     listing = folder / "loop_split.txt"
-    listing.write_text(f"{DRIVE}\n" + "".join(f"  {name}\n" for name in moved)
+    listing.write_text(f"* split in {'.'.join(['xdut', *inside])}\n{DRIVE}\n" + "".join(f"  {name}\n" for name in moved)
                        + f"{NET}\n" + "".join(f"  {name}\n" for name in kept))
     print(f"{NET} split with {len(moved)} of {len(moved) + len(kept)} connections on {DRIVE} ({listing.name})")
 
+    # nodesets named as on this netlist
+    start = None
+    if nodeset is not None:
+        flat_netlist = flat(source)
+        entries = [(mapped(name, flat_netlist), value) for name, value in nodesets(nodeset.read_text(), nodeset)]
+        start = folder / "loop_nodeset.spice"
+        named = "each x1.n named x1_n for the flat" if flat_netlist else "as written, for the hierarchical"
+        start.write_text(f"* nodesets of {nodeset.resolve()} {named} netlist {netlist}\n"
+                         + "".join(f".nodeset v({name})={value}\n" for name, value in entries))
+
     # two AC runs of Tian's probe
     bench = folder / "loop.sp"
-    bench.write_text(deck_text(header.resolve(), cells.resolve(), vdd, cdet, seed, nodeset and nodeset.resolve()))
+    bench_text = deck_text(header.resolve(), cells.resolve(), vdd, cdet, seed, start and start.resolve(), inside)
+    bench.write_text(bench_text)
+    if start is not None:
+        check([name for name, _ in entries], bench_text, text, nodeset, cells)
     data = folder / "loop.txt"
     data.unlink(missing_ok=True)
     try:
@@ -417,7 +410,7 @@ def main():
     args = parser.parse_args()
     try:
         run(args.nodeset)
-    except (LoopError, OSError) as error:
+    except (LoopError, NodeError, OSError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -118,6 +118,92 @@ class TwoPole(Folder):
         self.assertNotIn("pm_deg", result.stdout)
 
 
+class Stages(Folder):
+    """The two-pole loop in the channel's four stages, on the schematic and flat as extracted."""
+
+    def check(self, netlist, arguments=("--nodeset", str(CASES / "nodeset.spice"))):
+        result = run(self.folder, CASES / netlist, arguments=arguments)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+        margin, crossover, band = two_pole_margin(50e-12)
+        self.assertAlmostEqual(values["pm_deg"], margin, delta=2)
+        self.assertAlmostEqual(values["loop_crossover_mhz"], crossover / 1e6, delta=0.01 * crossover / 1e6)
+        self.assertAlmostEqual(values["loop_gain_1p6mhz"], band, delta=0.01 * band)
+        start = self.folder / "loop_nodeset.spice"
+        return start.read_text().splitlines() if start.exists() else [], (self.folder / "loop.sp").read_text()
+
+    def test_hierarchical_names_kept(self):
+        nodesets, bench = self.check("stages.spice")
+        self.assertIn(".nodeset v(xdut.xpre.n1)=0.000000e+00", nodesets)
+        self.assertIn(".nodeset v(xdut.xpre.xfeedback_r.a_1)=0.000000e+00", nodesets)
+        self.assertIn(".nodeset v(xdut.csa_out)=0.000000e+00", nodesets)
+        self.assertIn(".nodeset v(in)=0.000000e+00", nodesets)
+        self.assertIn("alter v.xdut.xpre.vloop_probe acmag=1", bench)
+        self.assertIn("alter i.xdut.xpre.iloop_probe acmag=1", bench)
+        self.assertIn("let drive = v(xdut.xpre.csa_drive)", bench)
+        self.assertIn("let load = v(xdut.csa_out)", bench)
+
+    def test_flat_names_mapped(self):
+        nodesets, bench = self.check("stages_flat.spice")
+        self.assertIn(".nodeset v(xdut.xpre_n1)=0.000000e+00", nodesets)
+        self.assertIn(".nodeset v(xdut.xpre_xfeedback_r_a_1)=0.000000e+00", nodesets)
+        self.assertIn(".nodeset v(xdut.xshaper_y)=0.000000e+00", nodesets)
+        self.assertIn(".nodeset v(xdut.csa_out)=0.000000e+00", nodesets)
+        self.assertIn(".nodeset v(in)=0.000000e+00", nodesets)
+        self.assertIn("alter v.xdut.vloop_probe acmag=1", bench)
+        self.assertIn("let drive = v(xdut.csa_drive)", bench)
+
+    def test_without_nodesets(self):
+        self.check("stages.spice", arguments=())
+        self.assertFalse((self.folder / "loop_nodeset.spice").exists())
+
+    def missing(self, netlist, name):
+        result = run(self.folder, CASES / netlist, arguments=("--nodeset", str(CASES / "nodeset_missing.spice")))
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(len(result.stderr.splitlines()), 1)
+        self.assertIn("nodeset_missing.spice: 1 of 14 nodesets find no node", result.stderr)
+        self.assertIn(f"v({name})", result.stderr)
+        self.assertNotIn("pm_deg", result.stdout)
+        self.assertFalse((self.folder / "loop.log").exists())
+
+    def test_missing_node_fails_on_the_schematic(self):
+        self.missing("stages.spice", "xdut.xpre.n9")
+
+    def test_missing_node_fails_on_the_flat_netlist(self):
+        self.missing("stages_flat.spice", "xdut.xpre_n9")
+
+    def test_garbled_nodeset_fails(self):
+        garbled = self.folder / "garbled.spice"
+        garbled.write_text(".nodeset v(xdut.xpre.n1)=0 v(xdut.xpre.n2)\n")
+        result = run(self.folder, CASES / "stages.spice", arguments=("--nodeset", str(garbled)))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("is not a list of v(NODE)=VALUE", result.stderr)
+        self.assertNotIn("pm_deg", result.stdout)
+
+    def test_empty_nodeset_file_fails(self):
+        empty = self.folder / "empty.spice"
+        empty.write_text("* no nodesets\n")
+        result = run(self.folder, CASES / "stages.spice", arguments=("--nodeset", str(empty)))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no .nodeset", result.stderr)
+
+
+class Names(unittest.TestCase):
+    def test_flat_mapping(self):
+        self.assertEqual(loop.mapped("xdut.xpre.n1", True), "xdut.xpre_n1")
+        self.assertEqual(loop.mapped("xdut.xpre.xfeedback_r.a_1", True), "xdut.xpre_xfeedback_r_a_1")
+        self.assertEqual(loop.mapped("xdut.csa_out", True), "xdut.csa_out")
+        self.assertEqual(loop.mapped("in", True), "in")
+
+    def test_hierarchical_names_kept(self):
+        self.assertEqual(loop.mapped("xdut.xpre.xfeedback_r.a_1", False), "xdut.xpre.xfeedback_r.a_1")
+
+    def test_netlist_kind(self):
+        self.assertTrue(loop.flat((CASES / "stages_flat.spice").read_text()))
+        self.assertTrue(loop.flat((CASES / "two_pole.spice").read_text()))
+        self.assertFalse(loop.flat((CASES / "stages.spice").read_text()))
+
+
 class Split(unittest.TestCase):
     def split(self, name):
         path = CASES / name
@@ -134,9 +220,10 @@ class Split(unittest.TestCase):
 
     def test_row_moves_and_loads_stay(self):
         source = (CASES / "split_rows.spice").read_text()
-        text, moved, kept = self.split("split_rows.spice")
+        text, moved, kept, inside = self.split("split_rows.spice")
         self.assertEqual(moved, ["xcascode"])
         self.assertEqual(kept, ["cf", "xfollower"])
+        self.assertEqual(inside, [])
         expected = source.replace("xcascode CSA_OUT gci\n* drains of the cascode row\n+ n1 VDD cascode_row\n",
                                   "* drains of the cascode row\nxcascode csa_drive gci n1 VDD cascode_row\n")
         expected = expected.replace(".ends csa\n", "* Tian's probe of the loop, 0 V and 0 A at DC\n"
@@ -145,7 +232,8 @@ class Split(unittest.TestCase):
         self.assertEqual(text, expected)
 
     def test_mixed_connections(self):
-        text, moved, kept = self.split("split_mixed.spice")
+        text, moved, kept, inside = self.split("split_mixed.spice")
+        self.assertEqual(inside, [])
         self.assertEqual(moved, ["xload_cascode", "Mextra", "gmodel", "xswapped"])
         self.assertEqual(kept, ["xdiode", "xmixed", "xrf", "xcf", "gsense"])
         lines = text.splitlines()
@@ -170,6 +258,36 @@ class Split(unittest.TestCase):
 
     def test_drive_net_taken_refused(self):
         self.assertIn("already has a net csa_drive", self.refused("drive_taken.spice"))
+
+    def test_split_inside_the_first_stage(self):
+        text, moved, kept, inside = self.split("stages.spice")
+        self.assertEqual(inside, ["xpre"])
+        self.assertEqual(moved, ["xcascode", "xload_cascode"])
+        self.assertEqual(kept, ["rout", "cout"])
+        lines = text.splitlines()
+        self.assertIn("xcascode csa_drive n1 gci VSS test_cascode", lines)
+        self.assertIn("xload_cascode csa_drive n2 gcl VSS test_load_cascode", lines)
+        self.assertIn("xpre IN csa_out sf_out x gl gci gcl VDD VSS csa_pre", lines)
+        self.assertIn("xshaper csa_out sf_out x sout IBIAS nbias_csa VDD VSS csa_shaper", lines)
+        probe = lines.index("vloop_probe csa_out csa_drive dc 0 ac 0")
+        self.assertEqual(lines[probe + 1:probe + 3], ["iloop_probe 0 csa_drive dc 0 ac 0", ".ends csa_pre"])
+
+    def test_split_in_the_flat_cell(self):
+        text, moved, kept, inside = self.split("stages_flat.spice")
+        self.assertEqual(inside, [])
+        self.assertEqual(moved, ["g1", "g2"])
+        self.assertEqual(kept, ["r4", "c5", "g11"])
+        self.assertTrue(text.endswith("vloop_probe csa_out csa_drive dc 0 ac 0\n"
+                                      "iloop_probe 0 csa_drive dc 0 ac 0\n.ends csa\n"))
+
+    def test_drains_in_two_instances_refused(self):
+        self.assertIn("sit in xfirst and xsecond", self.refused("split_two_stages.spice"))
+
+    def test_subcircuit_placed_twice_refused(self):
+        self.assertIn(".subckt half_row is placed more than once", self.refused("split_placed_twice.spice"))
+
+    def test_two_ports_on_the_net_refused(self):
+        self.assertIn("xdiode in .subckt csa has 2 ports on csa_out", self.refused("split_two_ports.spice"))
 
 
 class Refusal(Folder):
