@@ -71,10 +71,17 @@ def input_row(active):
 
 
 class Folder(unittest.TestCase):
+    """A run folder as signoff leaves it: the deck as run.sp, with its nodesets, and the cell as cells.spice."""
+
     def setUp(self):
         scratch = tempfile.TemporaryDirectory()
         self.addCleanup(scratch.cleanup)
         self.folder = Path(scratch.name)
+        self.case("run.sp", "run.sp")
+        self.cell(200)
+
+    def cell(self, active):
+        (self.folder / "cells.spice").write_text((CASES / "cells.spice").read_text() + input_row(active))
 
     def case(self, name, as_name):
         shutil.copy(CASES / name, self.folder / as_name)
@@ -198,10 +205,6 @@ class Noise(Folder):
         super().setUp()
         self.case("noise_run.out", "run.log")
         self.case("noise_parts.txt", "noise_parts.txt")
-        self.cell(200)
-
-    def cell(self, active):
-        (self.folder / "cells.spice").write_text((CASES / "cells.spice").read_text() + input_row(active))
 
     def estimate(self, cdet):
         done = subprocess.run([str(BINARY), "size", "csa", "--cdet", cdet, "--tp", "100n", "--ibias", "2m", "--fingers", "200",
@@ -215,15 +218,15 @@ class Noise(Folder):
         expected = {
             "input": math.hypot(3e-4, 2e-4),
             "cascode": 1e-5,
-            "load": math.sqrt(1.2e-4**2 + 2e-5**2 + 2e-6**2),
+            "load": math.sqrt(1.2e-4**2 + 2e-5**2 + 2e-6**2 + 3e-6**2),
             "rf": math.hypot(4e-5, 1e-6),
             "rpz": math.hypot(3e-5, 2e-6),
             "rin": 1e-4,
-            "rs": 5e-5,
+            "rs": math.hypot(5e-5, 1e-6),
             "follower": 6e-5,
             "a1": 1.5e-4,
             "output_stage": math.hypot(2.5e-4, 1e-5),
-            "bias": math.sqrt(5e-5**2 + 8e-5**2 + 3e-6**2 + 1e-6**2),
+            "bias": math.sqrt(5e-5**2 + 8e-5**2 + 3e-6**2 + 1e-6**2 + 4e-6**2),
         }
         for name, volts in expected.items():
             self.assertAlmostEqual(values[f"enc_{name}_e"], volts / VOLTS_PER_ELECTRON, delta=0.01, msg=name)
@@ -272,6 +275,16 @@ class Noise(Folder):
         result = run("noise", self.folder)
         self.assertEqual(result.returncode, 1)
         self.assertIn("the cell has 199", result.stderr)
+
+    def test_cell_without_the_first_stage_fails(self):
+        top = "".join(line for line in (CASES / "run.sp").read_text().splitlines(keepends=True)
+                      if not line.startswith((".nodeset v(xdut", "+")))
+        (self.folder / "run.sp").write_text(top)
+        (self.folder / "cells.spice").write_text(".subckt csa IN OUT IBIAS VDD VSS\nxinput n1 VDD IN VDD csa_input\n.ends\n"
+                                                 + input_row(200))
+        result = run("noise", self.folder)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("csa places no input row xpre.xinput", result.stderr)
 
     def test_missing_parts_fail(self):
         (self.folder / "noise_parts.txt").unlink()
@@ -327,14 +340,90 @@ class Noise(Folder):
         self.assertIn("--corner", result.stderr)
 
 
+class Nodesets(Folder):
+    def nodeset(self, line, deck="run.sp"):
+        text = (CASES / deck).read_text().replace(".param cdet=50p\n", f".param cdet=50p\n{line}\n")
+        (self.folder / "run.sp").write_text(text)
+
+    def extracted(self):
+        self.case("run_flat.sp", "run.sp")
+        self.case("cells_flat.spice", "cells.spice")
+
+    def refused(self, bench, *words):
+        result = run(bench, self.folder)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertEqual(len(result.stderr.splitlines()), 1)
+        for word in words:
+            self.assertIn(word, result.stderr)
+
+    def test_schematic_names_on_the_schematic(self):
+        result = run("supply", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_flat_names_on_the_extracted_netlist(self):
+        self.extracted()
+        result = run("overload", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_schematic_names_on_the_extracted_netlist_fail(self):
+        self.case("cells_flat.spice", "cells.spice")
+        self.refused("supply", "8 of 15 nodesets find no node", "v(xdut.xpre.n1) (xdut places no xpre)")
+
+    def test_missing_node_fails_on_the_schematic(self):
+        self.nodeset(".nodeset v(xdut.xpre.n9)=1")
+        self.refused("supply", "run.sp: 1 of 16 nodesets find no node", "cells.spice", "v(xdut.xpre.n9) (csa_pre has no net n9)")
+
+    def test_missing_node_fails_on_the_extracted_netlist(self):
+        self.extracted()
+        self.nodeset(".nodeset v(xdut.xpre_n9)=1", deck="run_flat.sp")
+        self.refused("overload", "1 of 16 nodesets find no node", "v(xdut.xpre_n9) (csa has no net xpre_n9)")
+
+    def test_missing_top_level_node_fails(self):
+        self.nodeset(".nodeset v(test2)=0")
+        self.refused("supply", "v(test2) (the top level has no net test2)")
+
+    def test_port_fails(self):
+        self.nodeset(".nodeset v(xdut.xpre.csa_out)=2.2")
+        self.refused("supply", "v(xdut.xpre.csa_out) (csa_out is a port of csa_pre")
+
+    def test_node_inside_a_kit_device_fails(self):
+        self.nodeset(".nodeset v(xdut.xpre.xfeedback_r.xr1.x0.t1)=2.2")
+        self.refused("supply", "v(xdut.xpre.xfeedback_r.xr1.x0.t1) (xdut.xpre.xfeedback_r.xr1 is a kit device)")
+
+    def test_every_bench_checks(self):
+        self.nodeset(".nodeset v(xdut.xpre.n9)=1")
+        for bench in ("pulse", "lin", "noise", "supply", "overload"):
+            with self.subTest(bench=bench):
+                self.refused(bench, "v(xdut.xpre.n9)")
+
+    def test_missing_netlist_fails(self):
+        (self.folder / "cells.spice").unlink()
+        self.refused("supply", "cells.spice: no such file")
+
+    def test_missing_deck_fails(self):
+        (self.folder / "run.sp").unlink()
+        self.refused("overload", "run.sp: no such file")
+
+    def test_deck_without_nodesets_fails(self):
+        text = (CASES / "run.sp").read_text()
+        (self.folder / "run.sp").write_text("\n".join(line for line in text.splitlines() if not line.startswith((".nodeset", "+"))))
+        self.refused("supply", "no .nodeset")
+
+    def test_garbled_nodeset_fails(self):
+        self.nodeset(".nodeset v(xdut.xpre.n1)=2.9 xdut.x=0.9")
+        self.refused("supply", "is not a list of v(NODE)=VALUE")
+
+
 class Claims(unittest.TestCase):
     def test_part_in_two_groups_fails(self):
         spec = importlib.util.spec_from_file_location("post", SCRIPT)
         post = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(post)
-        groups = [("a1", r"^\.m\.xdut\.xshaper_amp\."), ("amplifiers", r"^\.m\.xdut\.xshaper_")]
+        groups = [("a1", r"^\.m\.xdut\.xshaper\.xshaper_amp\."), ("amplifiers", r"^\.m\.xdut\.xshaper\.xshaper_")]
         with self.assertRaisesRegex(post.PostError, "a1 and amplifiers"):
-            post.claimed({".m.xdut.xshaper_amp.xin_n0.msky130_fd_pr__pfet_g5v0d10v5.id": 1e-4}, groups)
+            post.claimed({".m.xdut.xshaper.xshaper_amp.xin_n0.msky130_fd_pr__pfet_g5v0d10v5.id": 1e-4}, groups)
 
 
 if __name__ == "__main__":
