@@ -22,12 +22,12 @@ vgrid grid 0 pulse(0 1 100n 2n 2n 2n 8n 20)
 set num_threads=1
 set rndseed=1
 
-* input FET current of one active finger (xm0 and xm201 are the row's dummies)
+* input FET current of one active finger (xm0 and xm81 are the row's dummies)
 op
 let input_finger_ua = 1e6*abs(@m.xdut.xpre.xinput.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
 echo "input_finger_ua = $&input_finger_ua"
 * the cell's active input fingers, which the post script checks against the netlist
-echo "input_fingers = 200"
+echo "input_fingers = 80"
 
 * charge gain at 144 fC, as the pulse bench measures it
 tran 2n 600n 0 200n

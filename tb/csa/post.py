@@ -14,6 +14,8 @@ from nodes import NodeError, check_files  # noqa: E402
 from study import Q_E, StudyError, grouped, read_values  # noqa: E402
 
 BINARY = ROOT / "target" / "release" / "wacstriptile"
+# the sizing counts the input's width in fingers of 10 um, whatever the row's own fingers
+SIZING_FINGER_UM = 10.0
 # the test step's midpoint in every bench
 T0 = "100.5n"
 PULSE_CHARGE_FC = 144
@@ -167,8 +169,27 @@ def placed(cells, path, what, netlist):
     return name
 
 
+def finger_widths(netlist, row):
+    """The w of each line of a subcircuit whose gate is its port G, in um."""
+    widths, inside = [], False
+    for line in netlist.read_text(errors="replace").lower().replace("\n+", " ").splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", row]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[2] == "g":
+            found = [word[2:] for word in words if word.startswith("w=")]
+            try:
+                widths.append(float(found[0]))
+            except (IndexError, ValueError):
+                raise PostError(f"{netlist}: {line.strip()!r} in {row} gives no w")
+    return widths
+
+
 def cell_layout(netlist):
-    """The input's active finger count and the group patterns of each resistor array's units."""
+    """The input's active finger count, its width in the sizing's fingers of 10 um, and the group
+    patterns of each resistor array's units."""
     cells = subcircuits(netlist)
     if "csa" not in cells:
         raise PostError(f"{netlist}: no .subckt csa")
@@ -178,13 +199,17 @@ def cell_layout(netlist):
     if "g" not in ports:
         raise PostError(f"{netlist}: the input row {row} has no port G")
     fingers = sum(1 for _, nodes, _ in devices if len(nodes) == 4 and nodes[1] == "g")
+    width = sum(finger_widths(netlist, row))
+    sizing_fingers = round(width / SIZING_FINGER_UM)
+    if fingers == 0 or abs(width - sizing_fingers * SIZING_FINGER_UM) > 1e-6 * width:
+        raise PostError(f"{netlist}: the input row {row} is {width:g} um wide, no whole number of the sizing's {SIZING_FINGER_UM:g} um fingers")
     units = {}
     for path, (group_a, group_b) in SIDES.items():
         for unit, nodes, _ in cells[placed(cells, path, "resistor array", netlist)][1]:
             side_b = any(node == "b1" or node == "b2" or node.startswith("b_") for node in nodes)
             group = group_b if side_b else group_a
             units.setdefault(group, []).append(rf"^_r\.xdut\.{re.escape(path)}\.{unit}\.")
-    return fingers, units
+    return fingers, sizing_fingers, units
 
 
 def claimed(noise_parts, groups):
@@ -209,7 +234,7 @@ def noise():
         if not math.isfinite(rms) or rms < 0:
             # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise.
             raise PostError(f"{parts}: the noise part onoise_total{key} is {rms:g}")
-    fingers, units = cell_layout(netlist())
+    fingers, sizing_fingers, units = cell_layout(netlist())
     if fingers != figures["input_fingers"]:
         raise PostError(f"{log} counts {figures['input_fingers']:g} input fingers, and the cell has {fingers}")
     groups = [(name, "|".join(patterns + units.get(name, []))) for name, patterns in GROUPS]
@@ -224,7 +249,7 @@ def noise():
     if not corner:
         raise PostError("SIGNOFF_CORNER is not set; signoff sets it to the run's corner")
     cdet = os.environ.get("SIGNOFF_CDET", "50p")
-    sizing, _ = wacstriptile(["size", "csa", "--cdet", cdet, "--tp", "100n", "--ibias", f"{current:.6g}", "--fingers", fingers,
+    sizing, _ = wacstriptile(["size", "csa", "--cdet", cdet, "--tp", "100n", "--ibias", f"{current:.6g}", "--fingers", sizing_fingers,
                               "--corner", corner, "--json"])
     try:
         estimate = float(json.loads(sizing.stdout)["enc_total_e"])

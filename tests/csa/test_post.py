@@ -64,8 +64,8 @@ def record(heights):
     return [points]
 
 
-def input_row(active):
-    fet = "sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5"
+def input_row(active, width=10):
+    fet = f"sky130_fd_pr__pfet_g5v0d10v5 w={width:g} l=0.5"
     fingers = [f"xm{k} D0 G S B {fet}" for k in range(1, active + 1)]
     return "\n".join([".subckt csa_input D0 S G B", f"xm0 D0 S S B {fet}", *fingers, f"xm{active + 1} D0 S S B {fet}", ".ends", ""])
 
@@ -80,8 +80,8 @@ class Folder(unittest.TestCase):
         self.case("run.sp", "run.sp")
         self.cell(200)
 
-    def cell(self, active):
-        (self.folder / "cells.spice").write_text((CASES / "cells.spice").read_text() + input_row(active))
+    def cell(self, active, width=10):
+        (self.folder / "cells.spice").write_text((CASES / "cells.spice").read_text() + input_row(active, width))
 
     def case(self, name, as_name):
         shutil.copy(CASES / name, self.folder / as_name)
@@ -234,6 +234,26 @@ class Noise(Folder):
         enc = 633.467
         self.assertAlmostEqual(values["enc_ratio"], self.estimate("50p") / enc, places=4)
         self.assertAlmostEqual(values["enc_rust_e"], self.estimate("50p"), places=1)
+
+    def test_wide_fingers_count_as_the_sizing_width(self):
+        # 80 fingers of 25 um at 25 uA each are the sizing's 200 fingers of 10 um at 2 mA
+        self.cell(80, 25)
+        log = (CASES / "noise_run.out").read_text().replace("input_finger_ua = 10", "input_finger_ua = 25")
+        (self.folder / "run.log").write_text(log.replace("input_fingers = 200", "input_fingers = 80"))
+        result = run("noise", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+        self.assertAlmostEqual(values["input_id_ma"], 2.0, places=6)
+        self.assertAlmostEqual(values["enc_rust_e"], self.estimate("50p"), places=1)
+
+    def test_width_off_the_sizing_fingers_fails(self):
+        # 80 fingers of 25.05 um make 2004 um, no whole number of 10 um fingers
+        self.cell(80, 25.05)
+        log = (CASES / "noise_run.out").read_text().replace("input_fingers = 200", "input_fingers = 80")
+        (self.folder / "run.log").write_text(log)
+        result = run("noise", self.folder)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no whole number", result.stderr)
 
     def test_ratio_at_the_strip_of_the_run(self):
         result = run("noise", self.folder, SIGNOFF_CDET="20p")
