@@ -1,4 +1,4 @@
-channel supply current at the operating point, the bias input included
+channel supply current at the operating point, the bias input included, and the CSA output's load
 
 .param cdet=50p
 
@@ -12,6 +12,10 @@ cdet in 0 {cdet}
 vtest test 0 0
 ctest test in 1p
 cload out 0 10p
+* The CSA output's load at 1.6 MHz with IN held at AC ground: Cf, the cascodes' drains and the
+* follower's gate. The 1 F capacitor leaves the operating point alone.
+chold in 0 1
+iload 0 xdut.csa_out dc 0 ac 1
 
 .control
 set num_threads=1
@@ -30,6 +34,13 @@ if baseline_v > 0.3 & baseline_v < 0.9
 else
   echo "OUT is at $&baseline_v V, off its baseline; no idd_ma"
 end
+
+ac lin 1 1.6meg 1.6meg
+let admittance = 1/v(xdut.csa_out)
+let csa_out_pf = 1e12*imag(admittance)/(2*pi*1.6e6)
+let csa_out_us = 1e6*real(admittance)
+echo "csa_out_pf = $&csa_out_pf"
+echo "csa_out_us = $&csa_out_us"
 .endc
 
 .end
