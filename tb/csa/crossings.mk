@@ -1,5 +1,6 @@
 # The pulse bench on the channel's schematic at the crossings, outside CI: the corner, its
-# supply, the cell and the bench's own lines after its title, as signoff would put them.
+# supply, the cell, its nodesets and the bench's own lines after its title, as signoff would put
+# them, then the post script's nodeset check and Rust measure.
 CROSSINGS := ss_cold ff_hot ss_passives_low ff_passives_high
 CROSSING_VDD_ff_hot := 3.135
 CROSSING_CDETS := 50p 20p
@@ -20,12 +21,13 @@ build/crossings/%/figures.txt: tb/csa/pulse.sp tb/csa/crossings.mk build/csa.spi
 	    echo ".option gminsteps=0 rshunt=1e15"; \
 	    echo ".param vdd=$$vdd"; \
 	    echo ".include $(CURDIR)/build/csa.spice"; \
-	    echo ".include $(CURDIR)/build/csa_nodeset.spice"; \
+	    cat $(CURDIR)/build/csa_nodeset.spice; \
 	    sed -e '1d' -e "s/^\.param cdet=.*/.param cdet=$$cdet/" -e '/csa_nodeset/d' tb/csa/pulse.sp; } > $(@D)/run.sp && \
 	  cd $(@D) && ngspice -b run.sp > run.log 2>&1 || { echo "ngspice failed at $*; see $(@D)/run.log"; exit 1; }; \
 	  grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$$' run.log > figures.tmp || true; \
 	  test -s figures.tmp || { echo "no figures at $*; see $(@D)/run.log"; exit 1; }; \
-	  $(CURDIR)/$(BIN) measure pulse pulse.raw --node out --charge 144 --t0 100.5n >> figures.tmp || { echo "measure pulse failed at $*"; exit 1; }; \
+	  SIGNOFF_DIR=$(CURDIR)/$(@D) SIGNOFF_NETLIST=$(CURDIR)/build/csa.spice $(PYTHON_EXE) $(CURDIR)/tb/csa/post.py pulse >> figures.tmp \
+	    || { echo "the nodesets or the Rust measure failed at $*"; exit 1; }; \
 	  mv figures.tmp figures.txt
 
 # the power-up ramp at the specification's corners, outside CI
