@@ -72,12 +72,12 @@ const OUTPUT_STAGE_DELAY: [f64; 3] = [7.0e-9, 8.0e-9, 6.7e-9];
 /// strip: the pulse bench's peaking time on the channel cell (tb/csa/pulse.sp at 50 pF, with the
 /// cell of 80 input fingers of 25 um at 2 mA and the 1000/2 um cascode that `make csa` built
 /// before this fit) less its drawn Rs Cs at the corner's RC factor and less these terms.
-const CHANNEL_REST_DELAY: [f64; 3] = [4.88e-9, 2.51e-9, 6.76e-9];
+const CHANNEL_REST_DELAY: [f64; 3] = [4.60e-9, 2.21e-9, 6.71e-9];
 /// The shortest strip of the specification, at which the peaking time is lowest at ff.
 const SHORT_STRIP_C: f64 = 20e-12;
-/// The same rest at ff on the short strip, from the same bench at 20 pF. It is 0.9 ns under the
+/// The same rest at ff on the short strip, from the same bench at 20 pF. It is 1.1 ns under the
 /// 50 pF figure, so the CSA's rise changes with Cdet more than the two-pole term above says.
-const CHANNEL_REST_DELAY_SHORT_FF: f64 = 5.80e-9;
+const CHANNEL_REST_DELAY_SHORT_FF: f64 = 5.62e-9;
 /// Charge gain that the channel keeps beyond the terms above, at tt, ss and ff: the pulse bench's
 /// gain on the channel cell (tb/csa/pulse.sp at 50 pF, on the same cell as the delays above) over
 /// this estimate's for the cell as drawn. It holds the CSA's charge fraction, Cf's own corner,

@@ -56,13 +56,14 @@ const QUIET_C: f64 = 5e-12;
 const NBIAS_FILTER_R: f64 = 2e6;
 const NBIAS_FILTER_C: f64 = 1.8e-12;
 const LOAD_CASCODE_DECOUPLING_C: f64 = 9e-12;
-const LEVEL_UNIT_R: f64 = 6.3e3;
+const LEVEL_UNIT_R: f64 = 23.1e3;
 /// Stripes of the input cascode's gate drop, and the load cascode's gate above the load's.
-const GATE_LEVEL_STRIPES: u32 = 11;
+const GATE_LEVEL_STRIPES: u32 = 3;
 const LOAD_CASCODE_LEVEL_DROP: f64 = 0.77;
-// A1's reference, 7 / 34 of the supply for a 0.6 V baseline at OUT
-const REFERENCE_STRIPES: (u32, u32) = (27, 7);
-const REFERENCE_UNIT_R: f64 = 303.9e3;
+// A1's reference, 4 / 19 of the supply for a baseline near 0.6 V at OUT, in few stripes, since
+// each stripe's body is a behavioural resistor that costs the benches more than a transistor
+const REFERENCE_STRIPES: (u32, u32) = (15, 4);
+const REFERENCE_UNIT_R: f64 = 543.7e3;
 const REFERENCE_C: f64 = 1.8e-12;
 /// The follower's sink in a few wide units at the current density of the NMOS bias diode, A/um.
 const FOLLOWER_SINK_UNITS: u32 = 5;
