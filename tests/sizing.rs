@@ -96,15 +96,15 @@ fn enc_matches_a_hand_calculation() {
         (cin * cout + cf * (cin + cout)) / (gm * cf)
     };
     let csa_tt = csa(50e-12, 20e-3, 4e-12, 1.0);
-    let d_ss = csa(50e-12, 16e-3, 4.4e-12, 1.1) + 14.35e-9 + 8.0e-9 + 2.51e-9;
-    let d_ff = csa(50e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 6.76e-9;
-    let d_ff_short = csa(20e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 5.80e-9;
+    let d_ss = csa(50e-12, 16e-3, 4.4e-12, 1.1) + 14.35e-9 + 8.0e-9 + 2.21e-9;
+    let d_ff = csa(50e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 6.71e-9;
+    let d_ff_short = csa(20e-12, 24e-3, 3.8e-12, 0.9) + 8.9e-9 + 6.7e-9 + 5.62e-9;
     near("delay_csa_tt", figure(&object, "delay_csa_tt_ns") * 1e-9, csa_tt, 1e-6);
     let (rc_ss, rc_ff) = (1.05 * 1.1, 0.95 * 0.9);
     // 125 ns - (rc_ss tau + d_ss) = (rc_ff tau + d_ff_short) - 75 ns
     let tau = (200e-9 - d_ss - d_ff_short) / (rc_ss + rc_ff);
     near("tau", figure(&object, "tau_ns") * 1e-9, tau, 1e-6);
-    near("tp_tt", figure(&object, "tp_tt_ns") * 1e-9, tau + csa_tt + 11.05e-9 + 7.0e-9 + 4.88e-9, 1e-6);
+    near("tp_tt", figure(&object, "tp_tt_ns") * 1e-9, tau + csa_tt + 11.05e-9 + 7.0e-9 + 4.60e-9, 1e-6);
     near("tp_ss", figure(&object, "tp_ss_ns") * 1e-9, rc_ss * tau + d_ss, 1e-6);
     near("tp_ff", figure(&object, "tp_ff_ns") * 1e-9, rc_ff * tau + d_ff, 1e-6);
     near("tp_ff_short_strip", figure(&object, "tp_ff_short_strip_ns") * 1e-9, rc_ff * tau + d_ff_short, 1e-6);
@@ -209,7 +209,7 @@ fn margins_are_equal_at_ss_and_ff() {
 #[test]
 fn peaking_time_window_flag_follows_the_margins() {
     // the spread table's RC of 1.3225 at ss and 0.7225 at ff and the amplifiers' delays leave
-    // equal margins, at ss on 50 pF and at ff on 20 pF, that cross zero near 96.4 ns
+    // equal margins, at ss on 50 pF and at ff on 20 pF, that cross zero near 96.1 ns
     let spread = "tests/cases/sizing/spread";
     for (tp, inside) in [("96n", true), ("97n", false), ("150n", false)] {
         let object = figures(&[("--tables", spread), ("--tp", tp)]);
@@ -260,8 +260,8 @@ fn bad_input_is_refused() {
         (&[("--ibias", "2.61m")], "--ibias", "the input cascode of 1000/2 um would carry 2.6100e-6 A/um"),
         (&[("--ibias", "1.39m")], "--ibias", "the input cascode of 1000/2 um would carry 1.3900e-6 A/um"),
         (&[("--tp", "30n")], "--tp", "too short for the amplifiers' delays"),
-        // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 36.15 ns on the round table
-        (&[("--tp", "36.1n")], "--tp", "too short for the amplifiers' delays"),
+        // Rin = tau Rpz / (Rf Cf - tau) - r_sf crosses zero near 35.91 ns on the round table
+        (&[("--tp", "35.9n")], "--tp", "too short for the amplifiers' delays"),
         // tau before the delays, 2 tp / (1.155 + 0.855), reaches Rf Cf = 5 us at 5.025 us
         (&[("--tp", "5.026u")], "--tp", "too long for the pole-zero network"),
         (&[("--cdet", "")], "--cdet", "not a number"),
@@ -279,7 +279,7 @@ fn bad_input_is_refused() {
     for (ibias, fingers) in [("2.19m", 219.0), ("1.81m", 181.0)] {
         assert_eq!(figure(&figures(&[("--ibias", ibias)]), "fingers"), fingers, "{ibias}");
     }
-    for tp in ["36.2n", "5.024u"] {
+    for tp in ["36.0n", "5.024u"] {
         assert!(figure(&figures(&[("--tp", tp)]), "rin_kohm") > 0.0, "{tp}");
     }
 }
@@ -309,7 +309,7 @@ fn fingers_given_fix_the_input_width() {
         (&[WIDE, ("--fingers", "")], "--fingers", "give a whole number of input fingers from 100 to 300"),
         (&[("--fingers", "199")], "--fingers", "199 fingers of 10 um carry 1.0050e-6 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
         (&[("--fingers", "201")], "--fingers", "201 fingers of 10 um carry 9.9502e-7 A/um, outside the 9.9800e-7 to 1.0020e-6 A/um"),
-        (&[("--fingers", "200"), ("--tp", "36.1n")], "--tp", "too short for the amplifiers' delays at 200 fingers"),
+        (&[("--fingers", "200"), ("--tp", "35.9n")], "--tp", "too short for the amplifiers' delays at 200 fingers"),
     ];
     let mut failures = Vec::new();
     for (changes, argument, allowed) in cases {
