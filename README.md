@@ -35,7 +35,7 @@ read an ngspice raw file, binary or ascii, and print `name = value` lines. `puls
 
     wacstriptile block csa --cdet 50p --tp 100n --ibias 2m --fingers 200 --noise-view build/csa_resistor_noise.spice
 
-sizes the channel with `size csa` and writes build/csa.spice, the cell csa built from mirror rows, resistor arrays and capacitor arrays of kit devices (Channel csa, in doc/). `make csa` runs it. Until the layout is drawn it writes the SPICE view alone. `--noise-view` also writes a bench view that adds the thermal noise of the cell's xhigh_po resistors, which the kit's model leaves out under ngspice. `signoff run signoff/csa.toml` judges the cell with the benches in tb/csa: pulse, linearity, noise, supply, overload and the CSA's loop. `make crossings` runs the pulse bench at the crossings beyond the specification's corners, and `make power-up` the channel's start from a supply ramp, both outside CI.
+sizes the channel with `size csa` and writes build/csa.spice: the top cell csa and its four stages, csa_pre (preamplifier), csa_shaper (follower, pole-zero network and shaper), csa_buffer (output stage) and csa_bias (bias from IBIAS), each built from mirror rows, resistor arrays and capacitor arrays of kit devices (Channel csa, in doc/). The summary line gives the device lines of the channel and of each stage. `make csa` runs it and writes the nodesets that every bench starts from. Until the layout is drawn it writes the SPICE view alone. `--noise-view` also writes a bench view that adds the thermal noise of the cell's xhigh_po resistors, which the kit's model leaves out under ngspice. `signoff run signoff/csa.toml` judges the cell with the benches in tb/csa: pulse, linearity, noise, supply, overload and the CSA's loop. Nothing of the channel is signed off yet. Its rows are met on the schematic and stay on the pending list until the layout is drawn and extracted. `make crossings` runs the pulse bench at the crossings beyond the specification's corners, and `make power-up` the channel's start from a supply ramp, both outside CI.
 
 ## Set-up
 
