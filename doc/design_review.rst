@@ -62,7 +62,7 @@ Findings of the first review
      - Eleven charges 2 us apart leave 513 fC on Cf when the 360 fC charge arrives, so the linearity row fails for the bench's sake, and overload was never simulated.
      - high
      - Charges at least 25 us apart, an overload bench at 720 fC and 2.16 pC, and a stretch row on the recovery from 2.16 pC.
-     - The overload bench at three corners, and lin at 25 us spacing. In ``signoff run signoff/csa.toml`` the recovery from 2.16 pC takes 4.23 to 6.34 us and from 720 fC 0.44 to 0.72 us, and the linearity bench's eleven charges are 25 us apart in one record.
+     - The overload bench at three corners, and lin with each charge from the operating point. In ``signoff run signoff/csa.toml`` the recovery from 2.16 pC takes 4.23 to 6.34 us and from 720 fC 0.44 to 0.72 us. The linearity bench runs each of its eleven charges in its own transient from the operating point, so none is left on Cf, in place of one record with the charges 25 us apart.
      - covered on the schematic
    * - 9
      - The CI budget gave 57 of 60 minutes to the build and the four sign-off runs and none to the faults and the tests.

@@ -1,6 +1,9 @@
-channel linearity over the charges 0, 36 ... 360 fC, 25 us apart in one record
+channel linearity over the charges 0, 36 ... 360 fC, each in its own transient from the operating point
 
 .param cdet=50p
+* scale of the paced steps and the step ceiling, 0.1 in make bench-steps
+.param step_scale=1
+.csparam step_scale={step_scale}
 
 * the cell's operating point at tt as the start of this one's, written by make csa
 .include build/csa_nodeset.spice
@@ -9,35 +12,42 @@ xdut in out ibias vdd 0 csa
 vdd vdd 0 {vdd}
 Ibias ibias 0 10u
 cdet in 0 {cdet}
-* A staircase of 1 ns steps, the k-th of k times 36 mV, injects k times 36 fC through 1 pF at
-* 100 ns + k 25 us, the 0 fC slot starting at 100 ns. 25 us is five Rf Cf, so the charge of one
-* step has left Cf before the next.
-vtest test 0 pwl(0 0 25.1u 0 25.101u 0.036 50.1u 0.036 50.101u 0.108 75.1u 0.108 75.101u 0.216 100.1u 0.216 100.101u 0.36
-+ 125.1u 0.36 125.101u 0.54 150.1u 0.54 150.101u 0.756 175.1u 0.756 175.101u 1.008 200.1u 1.008 200.101u 1.296
-+ 225.1u 1.296 225.101u 1.62 250.1u 1.62 250.101u 1.98)
+* the control block sets the height of the 1 ns test step at 100 ns for each charge
+vtest test 0 dc 0 pulse(0 0 100n 1n 1n 1u 2u)
 ctest test in 1p
 cload out 0 10p
 
-* Breakpoints every 2 ns over the 160 ns after each injection hold the step at 2 ns at most over
-* the rise and the peak, and the step stays under 200 ns between the pulses. The worst deviation
-* then agrees within 0.01 % of full scale with a run of ten times tighter reltol, where a 1 us
-* ceiling between the pulses, or 2 ns steps over the peak alone, moved it by 0.04 to 0.08 %.
-vgrid1 grid1 0 pulse(0 1 25.1u 2n 2n 2n 8n 20)
-vgrid2 grid2 0 pulse(0 1 50.1u 2n 2n 2n 8n 20)
-vgrid3 grid3 0 pulse(0 1 75.1u 2n 2n 2n 8n 20)
-vgrid4 grid4 0 pulse(0 1 100.1u 2n 2n 2n 8n 20)
-vgrid5 grid5 0 pulse(0 1 125.1u 2n 2n 2n 8n 20)
-vgrid6 grid6 0 pulse(0 1 150.1u 2n 2n 2n 8n 20)
-vgrid7 grid7 0 pulse(0 1 175.1u 2n 2n 2n 8n 20)
-vgrid8 grid8 0 pulse(0 1 200.1u 2n 2n 2n 8n 20)
-vgrid9 grid9 0 pulse(0 1 225.1u 2n 2n 2n 8n 20)
-vgrid10 grid10 0 pulse(0 1 250.1u 2n 2n 2n 8n 20)
+* Pace the step near 1.3 ns over the rise and the peak, as in the pulse bench. Against step_scale
+* 0.1 in make bench-steps, on the cell of make csa with 995 lines of kit devices, the deck holds
+* inl_pct within 0.02 % of full scale and the gain within 0.02 %, twice the pulse bench's
+* tolerance, because at ff on 20 pF the largest charges' heights move against the others' with the
+* step. The linearity rows allow 1 %, 0.7 % above the worst here.
+*   figure        tt, 50 pF, 1 and 0.1    ff, 20 pF, 1 and 0.1
+*   inl_pct       0.18787   0.18643       0.29803   0.28546
+*   gain_mv_fc    4.85893   4.85884       5.61060   5.61138
+.func pace(start, stop, frequency, phase) {time > start && time < stop ? cos(phase) - cos(2*pi*frequency/step_scale*(time - start) + phase) : 0}
+bfast_1 fast_1 0 v = pace(100n, 240n, 250meg, 0)
+bfast_2 fast_2 0 v = pace(100n, 240n, 250meg, 2*pi/3)
+bfast_3 fast_3 0 v = pace(100n, 240n, 250meg, 4*pi/3)
+cfast_1 fast_1 0 1f
+cfast_2 fast_2 0 1f
+cfast_3 fast_3 0 1f
 
 .control
 set num_threads=1
 set rndseed=1
-tran 2n 251.5u 0 200n
-write lin.raw v(out)
+let step_ceiling = 100n*step_scale
+* Each charge starts from the operating point, so none is left on Cf from the one before. alter
+* keeps the parsed circuit, which alterparam and reset would expand again for every charge. The
+* first plot replaces lin.raw and the other ten are appended. Each record ends 75 ns after the
+* latest peak that the specification allows.
+foreach charge 0 36 72 108 144 180 216 252 288 324 360
+  let step_v = $charge*1e-3
+  alter @vtest[pulse] = [ 0 $&step_v 100n 1n 1n 1u 2u ]
+  tran 1n 300n 0 $&step_ceiling
+  write lin.raw v(out)
+  set appendwrite
+end
 .endc
 
 .end

@@ -1,6 +1,9 @@
 channel noise at OUT from 1 kHz to 1 GHz over the charge gain, with the parts of each device
 
 .param cdet=50p
+* scale of the paced steps and the step ceiling, 0.1 in make bench-steps
+.param step_scale=1
+.csparam step_scale={step_scale}
 .include build/csa_resistor_noise.spice
 
 * the cell's operating point at tt as the start of this one's, written by make csa
@@ -15,8 +18,17 @@ vtest test 0 dc 0 ac 1 pulse(0 0.144 100n 1n 1n 40u 80u)
 ctest test in 1p
 cload out 0 10p
 
-* breakpoints every 2 ns over the rise and the peak, as in the pulse bench
-vgrid grid 0 pulse(0 1 100n 2n 2n 2n 8n 20)
+* Pace the step near 1.3 ns over the rise and the peak, as in the pulse bench. Against step_scale
+* 0.1 in make bench-steps at tt on 50 pF, on the cell of make csa with 995 lines of kit devices,
+* the gain read 4.86956 and 4.86933 mV/fC and enc_e 1555.42 and 1555.50 e-, within the 0.01 % that
+* the deck holds.
+.func pace(start, stop, frequency, phase) {time > start && time < stop ? cos(phase) - cos(2*pi*frequency/step_scale*(time - start) + phase) : 0}
+bfast_1 fast_1 0 v = pace(100n, 240n, 250meg, 0)
+bfast_2 fast_2 0 v = pace(100n, 240n, 250meg, 2*pi/3)
+bfast_3 fast_3 0 v = pace(100n, 240n, 250meg, 4*pi/3)
+cfast_1 fast_1 0 1f
+cfast_2 fast_2 0 1f
+cfast_3 fast_3 0 1f
 
 .control
 set num_threads=1
@@ -30,7 +42,8 @@ echo "input_finger_ua = $&input_finger_ua"
 echo "input_fingers = 200"
 
 * charge gain at 144 fC, as the pulse bench measures it
-tran 2n 600n 0 200n
+let step_ceiling = 100n*step_scale
+tran 1n 600n 0 $&step_ceiling
 meas tran baseline_v find v(out) at=100n
 meas tran peak_v max v(out) from=100.5n to=600n
 let gain_mv_fc = 1e3*(peak_v - baseline_v)/144

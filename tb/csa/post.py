@@ -15,8 +15,6 @@ BINARY = ROOT / "target" / "release" / "wacstriptile"
 # the test step's midpoint in every bench
 T0 = "100.5n"
 PULSE_CHARGE_FC = 144
-# the linearity bench's charges are 25 us apart in one record
-LIN_SPACING = "25u"
 
 # The noise parts of each group, from the instance names of the csa cell and the resistor names of
 # its noise view. The kit heads of a resistor array's units join the group of their side, found in
@@ -124,8 +122,7 @@ def pulse():
 
 
 def lin():
-    figures = measured(["measure", "lin", folder() / "lin.raw", "--node", "out", "--first", T0, "--spacing", LIN_SPACING],
-                       ["gain_mv_fc", "inl_pct"])
+    figures = measured(["measure", "lin", folder() / "lin.raw", "--node", "out", "--t0", T0], ["gain_mv_fc", "inl_pct"])
     return [("gain_mv_fc", figures["gain_mv_fc"]), ("inl_pct", figures["inl_pct"])]
 
 

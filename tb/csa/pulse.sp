@@ -1,6 +1,9 @@
 channel pulse of 144 fC for the charge gain, peaking time and FW1%M, with OUT written for measure pulse
 
 .param cdet=50p
+* scale of the paced steps and the step ceiling, 0.1 in make bench-steps
+.param step_scale=1
+.csparam step_scale={step_scale}
 
 * the cell's operating point at tt as the start of this one's, written by make csa
 .include build/csa_nodeset.spice
@@ -14,19 +17,40 @@ vtest test 0 dc 0 pulse(0 0.144 100n 1n 1n 40u 80u)
 ctest test in 1p
 cload out 0 10p
 
-* Breakpoints every 2 ns over the 160 ns after the injection hold the step at 2 ns at most over
-* the rise and the peak, and every 5 ns over the next 1.24 us hold it at 5 ns over the tail's
-* fall through 1 %. Against a run of 0.05 ns steps at tt, this puts the peak's time within
-* 0.05 ns, once found by the derivative's zero, the height within 0.01 % and FW1%M within 1 ns;
-* a 200 ns ceiling over the tail alone read FW1%M 39 ns short. The step then grows, and 20 us holds
-* the tail of a pulse whose pole-zero is off.
-vgrid grid 0 pulse(0 1 100n 2n 2n 2n 8n 20)
-vtail tail 0 pulse(0 1 260n 5n 5n 5n 20n 62)
+* Pace the step with three sines 120 degrees apart on 1 fF each, whose truncation error holds it
+* near 1.3 ns over the rise and the peak and near 7 ns over the fall through 1 %. ngspice takes a
+* backward-Euler step after every breakpoint and about four more points to regrow, so a grid of
+* breakpoints costs more points and moves the height. Each window opens after the test step's
+* breakpoint, where the step is already below its period, and holds whole periods, so that it
+* closes at zero. The fast window closes 15 ns after the latest peak that the specification allows.
+* Against step_scale 0.1 in make bench-steps, on the cell of make csa with 995 lines of kit
+* devices, the deck holds the gain within 0.01 %, tp within 0.05 ns, under a third of its 0.16 ns
+* margin at ss, and FW1%M within 1 ns. tp_rust_err_pct and gain_rust_err_pct stayed under 0.003 %.
+*   figure        tt, 50 pF, 1 and 0.1    ff, 20 pF, 1 and 0.1
+*   gain_mv_fc    4.86956   4.86933       5.65856   5.65820
+*   tp_ns         99.671    99.670        75.757    75.747
+*   fw1pm_ns      496.26    496.37        361.61    361.75
+.func pace(start, stop, frequency, phase) {time > start && time < stop ? cos(phase) - cos(2*pi*frequency/step_scale*(time - start) + phase) : 0}
+bfast_1 fast_1 0 v = pace(100n, 240n, 250meg, 0)
+bfast_2 fast_2 0 v = pace(100n, 240n, 250meg, 2*pi/3)
+bfast_3 fast_3 0 v = pace(100n, 240n, 250meg, 4*pi/3)
+cfast_1 fast_1 0 1f
+cfast_2 fast_2 0 1f
+cfast_3 fast_3 0 1f
+btail_1 tail_1 0 v = pace(240n, 1.04u, 50meg, 0)
+btail_2 tail_2 0 v = pace(240n, 1.04u, 50meg, 2*pi/3)
+btail_3 tail_3 0 v = pace(240n, 1.04u, 50meg, 4*pi/3)
+ctail_1 tail_1 0 1f
+ctail_2 tail_2 0 1f
+ctail_3 tail_3 0 1f
 
 .control
 set num_threads=1
 set rndseed=1
-tran 2n 20u 0 200n
+* The step grows to the ceiling after the pacers, and 20 us holds the tail of a pulse whose
+* pole-zero is off.
+let step_ceiling = 1u*step_scale
+tran 1n 20u 0 $&step_ceiling
 write pulse.raw v(out)
 
 meas tran baseline_v find v(out) at=100n

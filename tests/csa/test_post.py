@@ -55,9 +55,14 @@ def triangle(height, falls=True):
     return points
 
 
+def plots(heights):
+    """The linearity bench's plots, a triangle of each height injected at 100.5 ns."""
+    return [triangle(height) for height in heights]
+
+
 def record(heights):
-    """One record of the linearity bench: a triangle of each height, injected 25 us apart from
-    100.5 ns on."""
+    """The linearity bench's former single record: a triangle of each height, injected 25 us
+    apart from 100.5 ns on."""
     points = []
     for slot, height in enumerate(heights):
         points += [(slot * 25e-6 + time, volts) for time, volts in triangle(height)]
@@ -163,23 +168,42 @@ class Pulse(Folder):
 class Lin(Folder):
     CHARGES = range(0, 361, 36)
 
-    def test_one_bent_height_against_a_hand_check(self):
-        # 5 mV/fC with the 180 fC height 18 mV high: the least-squares line misses that height by
-        # 10/11 of 18 mV and the others by 1/11, so inl is 100 (10/11) 18 mV / 1.8 V.
-        heights = [5e-3 * charge + (0.018 if charge == 180 else 0) for charge in self.CHARGES]
-        raw_file(self.folder / "lin.raw", record(heights))
+    def bent(self, bent_charge):
+        """Figures of 5 mV/fC with the height at one charge 18 mV high."""
+        heights = [5e-3 * charge + (0.018 if charge == bent_charge else 0) for charge in self.CHARGES]
+        raw_file(self.folder / "lin.raw", plots(heights))
         result = run("lin", self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        values = figures(result.stdout)
+        return figures(result.stdout)
+
+    def test_one_bent_height_against_a_hand_check(self):
+        # The least-squares line misses the 180 fC height by 10/11 of 18 mV and the others by 1/11,
+        # so inl is 100 (10/11) 18 mV / 1.8 V.
+        values = self.bent(180)
         self.assertAlmostEqual(values["inl_pct"], 100 * (10 / 11) * 0.018 / 1.8, places=4)
         self.assertAlmostEqual(values["gain_mv_fc"], 5.0, places=4)
 
-    def test_a_record_without_the_last_charge_fails(self):
-        raw_file(self.folder / "lin.raw", record([5e-3 * charge for charge in self.CHARGES][:10]))
+    def test_a_bent_height_off_the_middle(self):
+        # 18 mV at 72 fC tilts the line by 18 mV (72 - 180) fC / 142560 fC^2, where 142560 fC^2 is
+        # the charges' sum of squares about 180 fC, and the line misses that height by
+        # 18 mV (1 - 1/11 - 108^2/142560) = 14.89 mV, against 4.09 mV at 0 fC.
+        values = self.bent(72)
+        self.assertAlmostEqual(values["inl_pct"], 100 * 0.018 * (1 - 1 / 11 - 108**2 / 142560) / 1.8, places=4)
+        self.assertAlmostEqual(values["gain_mv_fc"], 5.0 + 18 * (72 - 180) / 142560, places=4)
+
+    def test_ten_plots_fail(self):
+        raw_file(self.folder / "lin.raw", plots([5e-3 * charge for charge in self.CHARGES][:10]))
         result = run("lin", self.folder)
         self.assertEqual(result.returncode, 1)
         self.assertEqual(result.stdout, "")
-        self.assertIn("measure lin", result.stderr)
+        self.assertIn("holds 10 plots", result.stderr)
+
+    def test_the_former_single_record_fails(self):
+        raw_file(self.folder / "lin.raw", record([5e-3 * charge for charge in self.CHARGES]))
+        result = run("lin", self.folder)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("holds 1 plot", result.stderr)
 
     def test_missing_raw_fails(self):
         result = run("lin", self.folder)

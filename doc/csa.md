@@ -37,13 +37,13 @@ Each bench in tb/csa is a plain ngspice deck that places the cell as `xdut in ou
 | bench | what it runs | figures |
 |---|---|---|
 | pulse | 144 fC in a 20 us transient, then `wacstriptile measure pulse` on the raw file | gain_mv_fc, tp_ns, fw1pm_ns, tp_rust_err_pct, gain_rust_err_pct |
-| lin | 0, 36 ... 360 fC, 25 us apart in one record, then `wacstriptile measure lin` | inl_pct |
+| lin | 0, 36 ... 360 fC, each in its own 300 ns transient from the operating point, then `wacstriptile measure lin` on the eleven plots | inl_pct |
 | noise | the gain at 144 fC, then .noise at OUT from 1 kHz to 1 GHz | enc_e, the ENC of each device group, enc_ratio |
 | supply | the operating point | idd_ma |
 | overload | 360 fC for full scale, then 720 fC and 2.16 pC, each from the operating point | t_recover_720_us, t_recover_us |
 | loop | Tian's probe at csa_out, a command bench on the signed-off netlist (tb/csa/loop.py) | pm_deg, loop_crossover_mhz, loop_gain_1p6mhz |
 
-The pulse bench steps at 2 ns at most over the 160 ns after the injection and at 5 ns over the tail, through breakpoints of two pulse sources that drive nothing. The linearity bench does the same over each pulse. The noise bench adds the thermal noise of each xhigh_po resistor through the bench view that `block csa --noise-view` writes, a resistor of the model's value at the corner in parallel with a VCCS of the opposite conductance, because the kit models the resistor's body as a noiseless equation resistor under ngspice. The Rust estimate behind enc_ratio is `size csa` at the input FET's measured current and the cell's finger count.
+The pulse, linearity, noise and overload benches pace ngspice's time step with sines on 1 fF that drive nothing, near 1.3 ns over the rise and the peak and coarser over the tail, because ngspice takes a backward-Euler step after every breakpoint, which made the former grid of breakpoints cost more points and move the height. `make bench-steps` runs each of these benches once more at ten times finer steps and writes the figures and the cost of both runs to build/bench_steps/report.txt. The linearity bench sets each charge's test step with `alter`, so its eleven transients share one parsed circuit. The noise bench adds the thermal noise of each xhigh_po resistor through the bench view that `block csa --noise-view` writes, a resistor of the model's value at the corner in parallel with a VCCS of the opposite conductance, because the kit models the resistor's body as a noiseless equation resistor under ngspice. The Rust estimate behind enc_ratio is `size csa` at the input FET's measured current and the cell's finger count.
 
 ## Results
 
