@@ -36,6 +36,7 @@ include tb/study/study.mk
 include tb/study/stages.mk
 include tb/study/channel.mk
 include tb/csa/crossings.mk
+include tb/csa/steps.mk
 
 $(BIN): $(SOURCES)
 	$(CARGO) build --release --locked

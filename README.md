@@ -33,7 +33,7 @@ read an ngspice raw file, binary or ascii, and print `name = value` lines. `puls
 
     wacstriptile block csa --cdet 50p --tp 100n --ibias 2m --fingers 200 --noise-view build/csa_resistor_noise.spice
 
-sizes the channel with `size csa` and writes build/csa.spice, the cell csa built from mirror rows, resistor arrays and capacitor arrays of kit devices (Channel csa, in doc/). `make csa` runs it. Until the layout is drawn it writes the SPICE view alone. `--noise-view` also writes a bench view that adds the thermal noise of the cell's xhigh_po resistors, which the kit's model leaves out under ngspice. `signoff run signoff/csa.toml` judges the cell with the benches in tb/csa: pulse, linearity, noise, supply, overload and the CSA's loop. `make crossings` runs the pulse bench at the crossings beyond the specification's corners, and `make power-up` the channel's start from a supply ramp, both outside CI.
+sizes the channel with `size csa` and writes build/csa.spice, the cell csa built from mirror rows, resistor arrays and capacitor arrays of kit devices (Channel csa, in doc/). `make csa` runs it. Until the layout is drawn it writes the SPICE view alone. `--noise-view` also writes a bench view that adds the thermal noise of the cell's xhigh_po resistors, which the kit's model leaves out under ngspice. `signoff run signoff/csa.toml` judges the cell with the benches in tb/csa: pulse, linearity, noise, supply, overload and the CSA's loop. `make crossings` runs the pulse bench at the crossings beyond the specification's corners, and `make power-up` the channel's start from a supply ramp, both outside CI. `make bench-steps` runs the pulse, linearity, noise and overload benches once as committed and once at ten times finer steps, and writes both runs' figures and cost to build/bench_steps/report.txt, also outside CI.
 
 ## Set-up
 
