@@ -18,13 +18,14 @@ ctest test in 1p
 cload out 0 10p
 
 * Pace the step near 1.3 ns over the rise and the peak, as in the pulse bench. Against step_scale
-* 0.1 in make bench-steps, on the cell of make csa with 995 lines of kit devices, the deck holds
-* inl_pct within 0.02 % of full scale and the gain within 0.02 %, twice the pulse bench's
-* tolerance, because at ff on 20 pF the largest charges' heights move against the others' with the
-* step. The linearity rows allow 1 %, 0.7 % above the worst here.
+* 0.1 in make bench-steps, on the four-stage cell of make csa with 434 kit devices, the deck holds inl_pct
+* within 0.02 % of full scale and the gain within 0.02 %, twice the pulse bench's tolerance,
+* because at ff on 20 pF the largest charges' heights move against the others' with the step. On
+* the cell of 1002 devices before it, inl_pct at ff on 20 pF moved 0.0126 % of full scale. The
+* linearity rows allow 1 %, 0.7 % above the worst here.
 *   figure        tt, 50 pF, 1 and 0.1    ff, 20 pF, 1 and 0.1
-*   inl_pct       0.18787   0.18643       0.29803   0.28546
-*   gain_mv_fc    4.85893   4.85884       5.61060   5.61138
+*   inl_pct       0.22880   0.22803       0.28514   0.28437
+*   gain_mv_fc    4.85708   4.85698       5.60304   5.60363
 .func pace(start, stop, frequency, phase) {time > start && time < stop ? cos(phase) - cos(2*pi*frequency/step_scale*(time - start) + phase) : 0}
 bfast_1 fast_1 0 v = pace(100n, 240n, 250meg, 0)
 bfast_2 fast_2 0 v = pace(100n, 240n, 250meg, 2*pi/3)

@@ -19,9 +19,9 @@ ctest test in 1p
 cload out 0 10p
 
 * Pace the step near 1.3 ns over the rise and the peak, as in the pulse bench. Against step_scale
-* 0.1 in make bench-steps at tt on 50 pF, on the cell of make csa with 995 lines of kit devices,
-* the gain read 4.86956 and 4.86933 mV/fC and enc_e 1555.42 and 1555.50 e-, within the 0.01 % that
-* the deck holds.
+* 0.1 in make bench-steps at tt on 50 pF, on the four-stage cell of make csa with 434 kit devices, the gain
+* read 4.87929 and 4.87920 mV/fC and enc_e 1603.18 and 1603.21 e-, within the 0.01 % that the deck
+* holds.
 .func pace(start, stop, frequency, phase) {time > start && time < stop ? cos(phase) - cos(2*pi*frequency/step_scale*(time - start) + phase) : 0}
 bfast_1 fast_1 0 v = pace(100n, 240n, 250meg, 0)
 bfast_2 fast_2 0 v = pace(100n, 240n, 250meg, 2*pi/3)

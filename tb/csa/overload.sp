@@ -21,13 +21,13 @@ cload out 0 10p
 * through the recovery, up to 10.24 us, past the 10 us of the recovery row. In copies of this deck
 * with the fast pacer alone, at tt on 50 pF, the trapezoidal rule rang through the recovery and
 * put it at 5.38 us after 2.16 pC with a 1 us ceiling and at 5.22 us with a 200 ns ceiling, against
-* 5.19 us at ten times finer steps. Against step_scale 0.1 in make bench-steps at tt on 50 pF, on
-* the cell of make csa with 995 lines of kit devices, the deck holds each recovery within 0.05 us
-* and full scale within 0.01 %.
+* 5.19 us at ten times finer steps, on the cell of 1002 devices before this one. Against
+* step_scale 0.1 in make bench-steps at tt on 50 pF, on the four-stage cell of make csa with 434 kit devices,
+* the deck holds each recovery within 0.05 us and full scale within 0.01 %.
 *   figure              1 and 0.1
-*   full_scale_v        1.74663   1.74661
-*   t_recover_720_us    0.552     0.565
-*   t_recover_us        5.190     5.189
+*   full_scale_v        1.74619   1.74617
+*   t_recover_720_us    0.566     0.575
+*   t_recover_us        5.490     5.490
 .func pace(start, stop, frequency, phase) {time > start && time < stop ? cos(phase) - cos(2*pi*frequency/step_scale*(time - start) + phase) : 0}
 bfast_1 fast_1 0 v = pace(100n, 240n, 250meg, 0)
 bfast_2 fast_2 0 v = pace(100n, 240n, 250meg, 2*pi/3)

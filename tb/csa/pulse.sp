@@ -23,13 +23,13 @@ cload out 0 10p
 * breakpoints costs more points and moves the height. Each window opens after the test step's
 * breakpoint, where the step is already below its period, and holds whole periods, so that it
 * closes at zero. The fast window closes 15 ns after the latest peak that the specification allows.
-* Against step_scale 0.1 in make bench-steps, on the cell of make csa with 995 lines of kit
-* devices, the deck holds the gain within 0.01 %, tp within 0.05 ns, under a third of its 0.16 ns
-* margin at ss, and FW1%M within 1 ns. tp_rust_err_pct and gain_rust_err_pct stayed under 0.003 %.
+* Against step_scale 0.1 in make bench-steps, on the four-stage cell of make csa with 434 kit devices, the deck holds the
+* gain within 0.01 %, tp within 0.05 ns, a tenth of tp's 0.46 ns margin at ff on 20 pF, and FW1%M
+* within 1 ns. tp_rust_err_pct and gain_rust_err_pct stayed under 0.012 %.
 *   figure        tt, 50 pF, 1 and 0.1    ff, 20 pF, 1 and 0.1
-*   gain_mv_fc    4.86956   4.86933       5.65856   5.65820
-*   tp_ns         99.671    99.670        75.757    75.747
-*   fw1pm_ns      496.26    496.37        361.61    361.75
+*   gain_mv_fc    4.87929   4.87920       5.65964   5.65947
+*   tp_ns         98.872    98.864        75.507    75.498
+*   fw1pm_ns      501.29    501.36        365.66    365.82
 .func pace(start, stop, frequency, phase) {time > start && time < stop ? cos(phase) - cos(2*pi*frequency/step_scale*(time - start) + phase) : 0}
 bfast_1 fast_1 0 v = pace(100n, 240n, 250meg, 0)
 bfast_2 fast_2 0 v = pace(100n, 240n, 250meg, 2*pi/3)

@@ -24,13 +24,14 @@ build/bench_steps/%/cost.txt: $(STEP_DECKS) tb/csa/post.py tb/csa/steps.mk build
 	    echo ".option gminsteps=0 rshunt=1e15"; \
 	    echo ".param vdd=3.3"; \
 	    echo ".include $(CURDIR)/build/csa.spice"; \
-	    echo ".include $(CURDIR)/build/csa_nodeset.spice"; \
+	    cat $(CURDIR)/build/csa_nodeset.spice; \
 	    sed -e '1d' -e "s/^\.param cdet=.*/.param cdet=$$cdet/" -e "s/^\.param step_scale=1$$/.param step_scale=$$scale/" \
 	      -e '/csa_nodeset/d' -e 's|^\.include build/|.include $(CURDIR)/build/|' -e 's/^\.endc$$/rusage all\n.endc/' $$deck; } > $(@D)/run.sp && \
 	  start=$$(date +%s.%N) && \
 	  { (cd $(@D) && ngspice -b run.sp > run.log 2>&1) || { echo "ngspice failed on $*; see $(@D)/run.log"; exit 1; }; } && \
 	  end=$$(date +%s.%N) && \
 	  case $$bench in pulse|lin) \
-	    SIGNOFF_DIR=$(CURDIR)/$(@D) $(PYTHON_EXE) tb/csa/post.py $$bench > $(@D)/post.txt || { echo "post.py $$bench failed on $*"; exit 1; };; \
+	    SIGNOFF_DIR=$(CURDIR)/$(@D) SIGNOFF_NETLIST=$(CURDIR)/build/csa.spice $(PYTHON_EXE) tb/csa/post.py $$bench > $(@D)/post.txt \
+	      || { echo "post.py $$bench failed on $*"; exit 1; };; \
 	  esac && \
 	  awk -v start=$$start -v end=$$end 'BEGIN { printf "wall_s = %.2f\n", end - start }' > $@
