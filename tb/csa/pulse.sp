@@ -58,10 +58,12 @@ meas tran peak_v max v(out) from=100.5n to=20u
 let gain_mv_fc = 1e3*(peak_v - baseline_v)/144
 echo "gain_mv_fc = $&gain_mv_fc"
 
-* peak time from the derivative's zero next to the highest sample
+* Find the peak time from the derivative's zero next to the highest sample. The search starts
+* 20 ns before that sample, about three of the tail's steps, so that a peak past the fast window, as with
+* the shaper's resistors doubled, still finds its zero.
 meas tran peak_sample_s max_at v(out) from=100.5n to=20u
 let slope = deriv(v(out))
-let search_s = peak_sample_s - 5n
+let search_s = peak_sample_s - 20n
 meas tran peak_s when slope=0 fall=1 from=$&search_s
 let tp_ns = 1e9*(peak_s - 100.5n)
 echo "tp_ns = $&tp_ns"
