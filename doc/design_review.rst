@@ -20,7 +20,7 @@ Findings of the first review
      - A 2 mA load mirrored 1:200 from a 10 uA PMOS diode adds about 4500 e- at the input, against the 3100 e- ENC row, and the Rust estimate of the input FET and Rf alone reads under half of the .noise figure.
      - high
      - An RC filter of 10 to 16 MOhm and 10 to 15 pF on each bias gate line of the signal path, unequal Rf and Rpz unit counts, and the load, filter and shaper-resistor terms in the estimate.
-     - .noise at tt on the channel's schematic with each device's share, the load mirror under 500 e-, then the enc and enc_estimate rows over 40 samples. In the CSA study (``make study-csa``, runs chosen_mirror and chosen_tt) the 1:200 load mirror without a filter gives 1343 e- from its gate and 1583 e- in all, and with a 13.27 MOhm, 12.36 pF filter the mirror's share is 405 e- and the total 839 e-. The noise study's estimate carries the load, filter and shaper-resistor terms. On the channel's schematic (``signoff run signoff/csa.toml``, bench noise) the load mirror with its diode, cascode and gate filter gives 421 e- at tt, and the enc and enc_estimate rows hold over 40 samples (1489 to 1610 e-, ratio 0.71 to 0.82 over the corners).
+     - .noise at tt on the channel's schematic with each device's share, the load mirror under 500 e-, then the enc and enc_estimate rows over 40 samples. In the CSA study (``make study-csa``, runs chosen_mirror and chosen_tt) the 1:200 load mirror without a filter gives 1343 e- from its gate and 1583 e- in all, and with a 13.27 MOhm, 12.36 pF filter the mirror's share is 405 e- and the total 839 e-. The noise study's estimate carries the load, filter and shaper-resistor terms. On the channel's four-stage schematic (``signoff run signoff/csa.toml``, bench noise) the load mirror with its diode, cascode and gate filter gives 492 e- at tt, and the enc and enc_estimate rows hold over 40 samples (1531 to 1694 e-, ratio 0.69 to 0.78 over the corners).
      - covered on the schematic, open for the extracted view
    * - 2
      - Magic joins every ptap outside a deep n-well into one substrate net, so a ptap ring's own port extracts on the inner cell's substrate net and LVS fails on every ringed cell.
@@ -56,13 +56,13 @@ Findings of the first review
      - With Cf doubled the tail stays above 1 % for over 10 us, FW1%M has no crossing in a short transient, the run is voided and spec:gain is never judged.
      - medium
      - A 20 us transient, FW1%M in the bench's may_fail, and the Rust measure failing fw1pm_ns alone on a missing edge.
-     - The cf_doubled fault fails spec:gain near 2.35 mV/fC with no voided run, and shaper_r_doubled fails spec:tp alike. In ``signoff run signoff/csa.toml`` cf_doubled reads 2.354 to 2.671 mV/fC over the 40 samples and shaper_r_doubled 161.5 to 172.7 ns, each outside its row with no voided run. On this cell the doubled Cf's tail falls back within 1 % after about 7.5 us, so FW1%M is measured, and the may_fail path was tried on a 3 us copy of the pulse bench, where fw1pm_ns had no value and the gain was still judged at 2.50 mV/fC.
+     - The cf_doubled fault fails spec:gain near 2.35 mV/fC with no voided run, and shaper_r_doubled fails spec:tp alike. In ``signoff run signoff/csa.toml`` on the four-stage cell cf_doubled reads 2.414 to 2.636 mV/fC over the 40 samples and shaper_r_doubled 158.7 to 173.5 ns, each outside its row with no voided run. The pulse bench's search for the peak starts 20 ns before the highest sample, since with the paced time step a peak past 240 ns, as with the doubled shaper resistor, left 17 of 40 runs of that fault with no tp. On this cell the doubled Cf's tail falls back within 1 % after about 7.5 us, so FW1%M is measured, and the may_fail path was tried on a 3 us copy of the pulse bench, where fw1pm_ns had no value and the gain was still judged at 2.50 mV/fC.
      - covered on the schematic
    * - 8
      - Eleven charges 2 us apart leave 513 fC on Cf when the 360 fC charge arrives, so the linearity row fails for the bench's sake, and overload was never simulated.
      - high
      - Charges at least 25 us apart, an overload bench at 720 fC and 2.16 pC, and a stretch row on the recovery from 2.16 pC.
-     - The overload bench at three corners, and lin with each charge from the operating point. In ``signoff run signoff/csa.toml`` the recovery from 2.16 pC takes 4.23 to 6.34 us and from 720 fC 0.44 to 0.72 us. The linearity bench runs each of its eleven charges in its own transient from the operating point, so none is left on Cf, in place of one record with the charges 25 us apart.
+     - The overload bench at three corners, and lin with each charge from the operating point. In ``signoff run signoff/csa.toml`` on the four-stage cell the recovery from 2.16 pC takes 4.41 to 8.02 us and from 720 fC 0.44 to 0.73 us. The linearity bench runs each of its eleven charges in its own transient from the operating point, so none is left on Cf, in place of one record with the charges 25 us apart.
      - covered on the schematic
    * - 9
      - The CI budget gave 57 of 60 minutes to the build and the four sign-off runs and none to the faults and the tests.
@@ -100,7 +100,7 @@ Findings of the second review
      - Every channel bench uses 50 pF, the top of the 20 to 50 pF strip range. With Cf = 1 pF the feedback factor rises from 1/53.6 at 50 pF to 1/23.6 at 20 pF, so the loop gain is 2.3 times higher on a short strip, and a CSA that is stable at 50 pF can ring or oscillate at 20 pF while every row passes.
      - high
      - The rows gain_20pf, tp_20pf and linearity_20pf run the pulse and linearity benches at 20 pF, and phase_margin holds the CSA loop to 45 degrees at 20 pF and 50 pF.
-     - Those four rows at every corner in the channel's sign-off run. On the schematic (``signoff run signoff/csa.toml``) the 20 pF gain is 4.41 to 5.66 mV/fC, tp 75.75 to 120.76 ns, linearity at most 0.29 %, and the phase margin at least 97.9 degrees at 20 pF and 50 pF. The extracted view is not drawn yet.
+     - Those four rows at every corner in the channel's sign-off run. On the four-stage schematic (``signoff run signoff/csa.toml``) the 20 pF gain is 4.40 to 5.66 mV/fC, tp 75.51 to 121.01 ns, linearity at most 0.29 %, and the phase margin at least 84.6 degrees at 20 pF and 92.0 degrees at 50 pF. The extracted view is not drawn yet.
      - covered on the schematic, open for the extracted view
    * - 13
      - The crosstalk rows compared peaks above baseline, but the CSA inverts, so coupling into a neighbour's input gives a negative pulse. 10 fF from channel 2's CSA output to channel 1's input moves channel 1's output by about 17 mV at 360 fC, 1.0 % of full scale, while the positive excursion reads about 0.05 %.
@@ -132,23 +132,61 @@ Findings of the review of the channel's plan
      - An RC-filtered load gate follows the output through the load's gate-drain capacitance, so the load acts as a conductance of about 250 uS in the shaper's band, the CSA's open-loop gain falls to about 110, and a channel centred at tt fails gain_20pf at ff.
      - high
      - A cascoded load and an open-loop gain of at least 1000 in the shaper's band, which ``size csa`` reports with the charge fraction at 20 pF and 50 pF.
-     - The CSA study's loop bench (``make study-csa``) gives 1270, 1114 and 1255 at tt, ss and ff with the filtered, cascoded load, and charge fractions of 0.980 at 20 pF and 0.958 at 50 pF. ``size csa`` prints open_loop_gain and both fractions. On the channel's schematic the gain is 4.87 mV/fC at tt on 50 pF and 4.99 on 20 pF, 2.6 % apart, and gain and gain_20pf hold at every corner (``signoff run signoff/csa.toml``).
+     - The CSA study's loop bench (``make study-csa``) gives 1270, 1114 and 1255 at tt, ss and ff with the filtered, cascoded load, and charge fractions of 0.980 at 20 pF and 0.958 at 50 pF. ``size csa`` prints open_loop_gain and both fractions. On the channel's four-stage schematic the gain is 4.88 mV/fC at tt on 50 pF and 4.99 on 20 pF, 2.3 % apart, and gain and gain_20pf hold at every corner (``signoff run signoff/csa.toml``). Its cascodes of 1000/2 um and 200/0.5 um give 2396 in ``size csa``.
      - covered on the schematic, open for the extracted view
    * - 16
      - RC is 1.14 of nominal at ss and 0.84 at ff, and the amplifiers' delays come on top, so an RC of 100 ns peaks near 125 ns at ss.
      - high
      - RC is sized from the predicted peaking time, with the amplifiers' delays, at equal margin inside 75 to 125 ns at ss and ff.
-     - ``size csa`` sizes tau that way from the passives' ratios in data/ and the measured delays. The kit's models under ngspice give a wider spread than the finding assumed, since the xhigh_po model's temperature coefficient is not applied (its body is an equation resistor), so RC is 1.33 of nominal at ss and 0.73 at ff with 5 um MIM plates. For the chosen design the estimate leaves 1.09 ns of margin at ss and ff, and the whole-channel study (``make study-channel``) measures 123.90 ns at ss and 76.09 ns at ff on 50 pF, but 71.35 ns at ff on 20 pF. ``size csa`` now centres tau between ss on the requested strip and ff on the 20 pF strip, with delays fitted from the channel's pulse bench, and on the channel's schematic (``signoff run signoff/csa.toml``) tp is 124.84 ns at ss on 50 pF and 75.75 ns at ff on 20 pF, 0.16 ns and 0.75 ns inside the row.
+     - ``size csa`` sizes tau that way from the passives' ratios in data/ and the measured delays. The kit's models under ngspice give a wider spread than the finding assumed, since the xhigh_po model's temperature coefficient is not applied (its body is an equation resistor), so RC is 1.33 of nominal at ss and 0.73 at ff with 5 um MIM plates. For the chosen design the estimate leaves 1.09 ns of margin at ss and ff, and the whole-channel study (``make study-channel``) measures 123.90 ns at ss and 76.09 ns at ff on 50 pF, but 71.35 ns at ff on 20 pF. ``size csa`` now centres tau between ss on the requested strip and ff on the 20 pF strip, with delays fitted from the channel's pulse bench, and on the channel's four-stage schematic (``signoff run signoff/csa.toml``) tp is 124.44 ns at ss on 50 pF and 75.51 ns at ff on 20 pF, 0.56 ns and 0.51 ns inside the row.
      - covered on the schematic with little margin, open for the extracted view
    * - 17
      - signoff supplies the cell and drops a deck's own copy, and a plain deck can load an inner net but not cut it, so a loop deck would measure a hand-made copy or not run.
      - high
      - A command bench with ``cell = "csa"`` whose script splits the amplifier output net of the signed-off netlist and inserts Tian's probe. The generator gives that net a fixed name.
-     - The script against a two-pole loop of known phase margin, then the phase_margin row. tb/csa/loop.py gives 62.37 and 45.09 degrees on the two-pole loop of tests/cases/loop against 62.38 and 45.09 in closed form (tests/loop), and 97.9 to 102.9 degrees on the channel's schematic at every corner and both strips.
+     - The script against a two-pole loop of known phase margin, then the phase_margin row. tb/csa/loop.py gives 62.37 and 45.09 degrees on the two-pole loop of tests/cases/loop against 62.38 and 45.09 in closed form (tests/loop), the same in four stages and flat, and 84.6 to 94.7 degrees on the channel's four-stage schematic at every corner and both strips, where it splits csa_out inside csa_pre.
      - covered on the schematic, open for the extracted view
    * - 18
      - Cf is 11.75 % low at ff, so 360 fC gives 1.92 V, and the gain row allows 2.12 V, so on a 0.9 V baseline the peak would reach 2.82 V, beyond the planned 2.6 V.
      - high
      - A 0.6 V baseline and a class-AB output stage with common-source output devices that reaches 2.75 V at ss and 70 C.
-     - The stages study's output stage (``make study-stages``, benches output_stage_dc and output_stage_pulse) gives 2.7491 V for 2.75 V in at ss and 70 C, a largest DC error of 0.89 mV over 0.6 to 2.75 V, and 0.10 % deviation of the pulse peaks from their line over 0.6 to 2.72 V. On the channel's schematic full scale is 1.96 V at ff above a 0.599 V baseline, and the linearity at ff is 0.26 % on 50 pF (``signoff sim signoff/csa.toml lin --corner ff --schematic --samples 0 --at cdet=50p``) and 0.29 % on 20 pF (``signoff run signoff/csa.toml``).
+     - The stages study's output stage (``make study-stages``, benches output_stage_dc and output_stage_pulse) gives 2.7491 V for 2.75 V in at ss and 70 C, a largest DC error of 0.89 mV over 0.6 to 2.75 V, and 0.10 % deviation of the pulse peaks from their line over 0.6 to 2.72 V. On the channel's four-stage schematic full scale is 1.96 V at ff above a 0.621 V baseline, and the linearity at ff is 0.28 % on 50 pF (``signoff sim signoff/csa.toml lin --schematic --samples 0 --at cdet=50p``) and 0.29 % on 20 pF (``signoff run signoff/csa.toml``).
      - covered on the schematic, open for the extracted view
+
+Findings of the review of the channel's layout plan
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 19
+     - The channel's sign-off run took 1016 s on 8 cores in a clean-clone CI run, about 68 minutes on 2 cores before extraction, against 25 minutes for its rows and faults. A pulse run spent 18.4 s on 1591 time points.
+     - high
+     - At most 500 device lines, a linearity bench of short transients from the operating point, fewer forced time points, and the run measured on 2 cores on the schematic before any stage is drawn.
+     - CI_RUN_19
+     - CI_STATUS_19
+   * - 20
+     - 442 of the 466 nodesets named nodes below the top level, many inside kit devices, which a flat extracted netlist does not have. loop.py failed on ngspice's warning, and the plain decks dropped the nodesets silently.
+     - high
+     - Nodesets on nets only, in the schematic's form that signoff maps to the flat names (x1/n becomes x1_n), mapped in loop.py as signoff maps plain decks, and a bench that fails where a nodeset finds no node.
+     - tb/csa/nodesets.py keeps 127 nets of the four-stage cell's operating point at tt and drops the nodes inside kit devices, and every bench's post script checks each nodeset of its deck against the netlist that signoff supplied (tests/csa). loop.py maps the names on a flat netlist and splits csa_out inside csa_pre or in a flat csa, on the two-pole loop in four stages and flat (tests/loop). In ``signoff run signoff/csa.toml`` every run of every bench passed the check, with no stepping in any log. The loop and pulse benches on the first extracted stage and on csa are still to run.
+     - covered on the schematic, open for the extracted view
+   * - 21
+     - Channels of the quad are mirrored onto a shared rail, so an IBIAS pin on the bottom edge touches its neighbour's and joins two bias outputs.
+     - high
+     - IBIAS on the right end of the strip, set back from both rails, reached by vertical met5 bias lines.
+     - lvs of the quad, and a test that finds IBIAS set back from both rails in the channel's LEF and GDS.
+     - open, the channel is not drawn
+   * - 22
+     - signoff's wiring_fF is the sum over a cell, and Cpz's bottom plate alone would give about 27 fF, which taken as Cs's parasitic shortens tp at ff on 20 pF under the row.
+     - medium
+     - tau centred on the extracted tp at ss on 50 pF and ff on 20 pF, with any sizing correction taken from the capacitance between A1's summing node and its output in the extracted netlist alone.
+     - tp and tp_20pf at every corner on the extracted view. The four-stage schematic leaves 0.56 ns at ss on 50 pF and 0.51 ns at ff on 20 pF.
+     - open, the channel is not drawn

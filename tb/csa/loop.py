@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from nodes import KIT_DEVICE, NodeError, cards, check, comment, instance_parts, nodesets, scopes, tokens  # noqa: E402
+from nodes import KIT_DEVICE, NodeError, cards, check, comment, instance_parts, nodesets, scopes, subcircuit_ports, tokens  # noqa: E402
 
 CELL = "csa"
 NET = "csa_out"
@@ -43,12 +43,7 @@ def subcircuits(deck):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word.lower())
-            subcircuit = Subcircuit(words[1].lower(), ports)
+            subcircuit = Subcircuit(words[1].lower(), subcircuit_ports(words))
             found.setdefault(subcircuit.name, subcircuit)
             open_.append(subcircuit)
         elif keyword == ".ends" and open_:

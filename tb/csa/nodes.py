@@ -120,6 +120,16 @@ def element_nodes(words):
     return nodes
 
 
+def subcircuit_ports(words):
+    """The ports of a .subckt line's words, ahead of its parameters, in lower case."""
+    ports = []
+    for word in words[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word.lower())
+    return ports
+
+
 def scopes(text, deck=False):
     """The top level and the subcircuits of a netlist, or of a deck, whose first line is its title."""
     top = Scope("")
@@ -138,12 +148,7 @@ def scopes(text, deck=False):
         elif keyword == ".control":
             control = True
         elif keyword == ".subckt" and len(words) > 1:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word.lower())
-            scope = Scope(words[1].lower(), ports)
+            scope = Scope(words[1].lower(), subcircuit_ports(words))
             found.setdefault(scope.name, scope)
             open_.append(scope)
         elif keyword == ".ends":

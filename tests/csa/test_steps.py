@@ -64,7 +64,7 @@ class Steps(unittest.TestCase):
 
     def test_the_cell_is_named_with_its_device_lines(self):
         result = self.run_steps()
-        self.assertIn(f"on {CELL}, with 6 lines that place a kit device", result.stdout)
+        self.assertIn(f"on {CELL}, with 20 lines that place a kit device", result.stdout)
 
     def test_relative_difference_just_inside(self):
         for coarse in ("5.000495", "4.999505"):
