@@ -68,8 +68,8 @@ Findings of the first review
      - The CI budget gave 57 of 60 minutes to the build and the four sign-off runs and none to the faults and the tests.
      - medium
      - A budget with lines for tests and faults that ends at 50 minutes, wall times printed by the CI script, and finger count, time step and pulse spacing chosen for the cost.
-     - A whole CI run on a 2-core machine, faults included, within 50 minutes, before the channel's rows land. The CI script prints each step's wall time, and ``make signoff`` the time of each configuration. The channel's run was timed on this 8-core machine only (Channel csa, section Cost); no 2-core run was made.
-     - open, no 2-core run
+     - A whole CI run on a 2-core machine, faults included, within 50 minutes, before the channel's rows land. The CI script prints each step's wall time, and ``make signoff`` the time of each configuration. ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME took 1244 s with the four-stage channel on its schematic, the channel's rows 652 s and its two faults 229 s (Channel csa, section Cost). The channel's extracted view, the reference and the four-channel block are not in it yet.
+     - covered on the schematic, open for the extracted view and the blocks to come
    * - 10
      - A wide FET written as one line, ``w=2000 nf=200 l=0.5``, has no model bin, because the 5 V bins stop at 1010 um per instance.
      - high
@@ -170,8 +170,8 @@ Findings of the review of the channel's layout plan
      - The channel's sign-off run took 1016 s on 8 cores in a clean-clone CI run, about 68 minutes on 2 cores before extraction, against 25 minutes for its rows and faults. A pulse run spent 18.4 s on 1591 time points.
      - high
      - At most 500 device lines, a linearity bench of short transients from the operating point, fewer forced time points, and the run measured on 2 cores on the schematic before any stage is drawn.
-     - CI_RUN_19
-     - CI_STATUS_19
+     - The channel has 434 devices in four stages (``channel_holds_at_most_500_device_lines`` in tests/block.rs), the linearity bench runs eleven transients of 300 ns from the operating point, and the benches pace their time step, each held to a run at ten times finer steps (``make bench-steps``, in each deck's comment). A pulse run at tt now takes 2.7 s on one core, 278 time points. ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME took 1244 s, of which the channel's run took 882 s (Channel csa, section Cost). The run on the extracted view is still to come.
+     - covered on the schematic, open for the extracted view
    * - 20
      - 442 of the 466 nodesets named nodes below the top level, many inside kit devices, which a flat extracted netlist does not have. loop.py failed on ngspice's warning, and the plain decks dropped the nodesets silently.
      - high

@@ -53,7 +53,7 @@ Each bench in tb/csa is a plain ngspice deck that places the cell as `xdut in ou
 | overload | 360 fC for full scale, then 720 fC and 2.16 pC, each from the operating point | t_recover_720_us, t_recover_us |
 | loop | Tian's probe at csa_out, a command bench on the signed-off netlist (tb/csa/loop.py) | pm_deg, loop_crossover_mhz, loop_gain_1p6mhz |
 
-The pulse, linearity, noise and overload benches pace ngspice's time step with sines on 1 fF that drive nothing, near 1.3 ns over the rise and the peak and coarser over the tail, because ngspice takes a backward-Euler step after every breakpoint, which made the former grid of breakpoints cost more points and move the height. `make bench-steps` runs each of these benches once more at ten times finer steps and writes the figures and the cost of both runs to build/bench_steps/report.txt. The linearity bench sets each charge's test step with `alter`, so its eleven transients share one parsed circuit. The noise bench adds the thermal noise of each xhigh_po resistor through the bench view that `block csa --noise-view` writes, a resistor of the model's value at the corner in parallel with a VCCS of the opposite conductance, because the kit models the resistor's body as a noiseless equation resistor under ngspice. The Rust estimate behind enc_ratio is `size csa` at the input FET's measured current and the input's width, counted in the sizing's fingers of 10 um. Every bench runs its post script (tb/csa/post.py), which first checks that each nodeset of the run's deck names a net of the netlist that signoff supplied, since ngspice drops a nodeset on a missing node with no error.
+The pulse, linearity, noise and overload benches pace ngspice's time step with sines on 1 fF that drive nothing, near 1.3 ns over the rise and the peak and coarser over the tail, because ngspice takes a backward-Euler step after every breakpoint, which made the former grid of breakpoints cost more points and move the height. `make bench-steps` runs each of these benches once more at ten times finer steps and writes the figures and the cost of both runs to build/bench_steps/report.txt. The linearity bench sets each charge's test step with `alter`, so its eleven transients share one parsed circuit. The noise bench adds the thermal noise of each xhigh_po resistor through the bench view that `block csa --noise-view` writes, a resistor of the model's value at the corner in parallel with a VCCS of the opposite conductance, because the kit models the resistor's body as a noiseless equation resistor under ngspice. The Rust estimate behind enc_ratio is `size csa` at the input FET's measured current and the input's width, counted in the sizing's fingers of 10 um. Every plain bench runs its post script (tb/csa/post.py), which first checks that each nodeset of the run's deck names a net of the netlist that signoff supplied, since ngspice drops a nodeset on a missing node with no error, and the loop bench makes the same check before it runs.
 
 ## Results
 
@@ -116,6 +116,38 @@ The supply bench reads the CSA output's load at 1.6 MHz with IN held at AC groun
 ### Peaking time margin
 
 `size csa` centres tau between ss on 50 pF and ff on 20 pF, where the peaking time is longest and shortest. On the schematic the margins are 0.56 ns at ss (124.44 ns) and 0.51 ns at ff on 20 pF (75.51 ns), against 0.16 and 0.75 ns for the single cell before it. The passives decide the window. RC spreads from 0.729 to 1.330 of typical, since the xhigh_po model's temperature coefficient is left out under ngspice, and that takes 0.601 tau, 43 ns, of the 50 ns. The amplifiers' delays spread by a further 6.0 ns between the two ends. With tau centred as above, the two margins sum to about 0.292 (D_ss + D_ff) - (D_ss - D_ff) - 8.4 ns, where D_ss and D_ff are the delays beside RC at the two ends. So a delay that spreads less than RC widens the margins, and a faster CSA helps only by the part of its rise that differs between the strips, since a shorter delay also lengthens tau. In the sizing's fit the new cell's delays spread about 1.0 ns less than the single cell's and sum to about 2.5 ns less, which leaves the margins about 0.2 ns wider in sum, 1.07 ns against 0.91 ns as measured. Extraction adds wiring capacitance, which lengthens tp at every corner and takes margin from ss unless tau is taken down with it.
+
+## Cost
+
+The channel's run is set by the number of bench runs and by what each costs ngspice. The table gives one run of each bench at tt from the run folders of the sign-off run above, with signoff's ngspice settings, on one core of this machine, and the runs that a whole sign-off run makes of each. ngspice's own account (`rusage all`) puts the expansion and parsing of the four-stage cell at 0.9 to 1.2 s.
+
+| bench | one run at tt (s) | ngspice's analysis (s) | time points | runs in a sign-off run |
+|---|---|---|---|---|
+| pulse | 2.7 | 1.7 | 278 | 52, and 80 more for the two faults |
+| lin | 17.1 | 15.6 | 1497 over eleven transients | 43 |
+| noise | 2.6 | 1.4 | 140 | 43 |
+| supply | 1.5 | 0.2 | | 40 |
+| overload | 6.8 | 5.9 | 729 | 3 |
+| loop | 5.1 | | | 6 |
+
+The single cell before it took 33 s for a pulse run at tt, of which 18.4 s went to 1591 time points, and about 80 s for a linearity run. The 19.3 s that design review finding 19 gives for expanding and parsing that cell was read outside signoff. Under signoff's compatibility mode (`set ngbehavior=hsa`) ngspice expanded and parsed it in about 3.5 s, against 29 s without it, so `make bench-steps` writes the same settings into its run folders. Three changes cut the cost. The cell has 434 devices in place of 1002. The kit's xhigh_po body is a behavioural resistor whose expression is evaluated at every iteration, and on the four-stage cell with the reference and gate drops still in short stripes it took 72 % of a pulse run's load time, so the reference divider and the cascodes' gate drops now use 28 fewer stripes. The benches pace their time step in place of forcing it with breakpoints, and the linearity bench runs eleven short transients from the operating point in place of one 251 us record. The linearity bench is now the largest cost, about two thirds of the spec check.
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of main with an empty HOME took 1244 s, 20 min 44 s, on two cores of this machine, and the same script on all eight cores took EIGHT_TOTAL. The channel's run took 882 s of the two-core run, 652 s for the rows and 229 s for the two faults, within the 30 minutes that it may take while the reference and the four-channel block are still to come.
+
+| step | 2 cores (s) | 8 cores (s) | budget on 2 cores |
+|---|---|---|---|
+| install | 2 | EIGHT_INSTALL | |
+| cargo build from clean | 115 | EIGHT_BUILD | 3 min |
+| make all | 9 | EIGHT_ALL | 1 min |
+| make test | 136 | EIGHT_TEST | 5 min with the installs |
+| make tables-check | 28 | EIGHT_TABLES | |
+| signoff prims | 62 | EIGHT_PRIMS | 2 min |
+| signoff csa, rows | 652 | EIGHT_SPEC | 20 min |
+| signoff csa, faults | 229 | EIGHT_FAULTS | 10 min |
+| implant and layout checks | 10 | EIGHT_CHECKS | |
+| total | 1244 | EIGHT_SUM | 55 min |
+
+The rows on the extracted view will cost more, since extraction adds capacitors and the parasitics of every wire to each run.
 
 ## Crossings
 
