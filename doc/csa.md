@@ -132,20 +132,20 @@ The channel's run is set by the number of bench runs and by what each costs ngsp
 
 The single cell before it took 33 s for a pulse run at tt, of which 18.4 s went to 1591 time points, and about 80 s for a linearity run. The 19.3 s that design review finding 19 gives for expanding and parsing that cell was read outside signoff. Under signoff's compatibility mode (`set ngbehavior=hsa`) ngspice expanded and parsed it in about 3.5 s, against 29 s without it, so `make bench-steps` writes the same settings into its run folders. Three changes cut the cost. The cell has 434 devices in place of 1002. The kit's xhigh_po body is a behavioural resistor whose expression is evaluated at every iteration, and on the four-stage cell with the reference and gate drops still in short stripes it took 72 % of a pulse run's load time, so the reference divider and the cascodes' gate drops now use 28 fewer stripes. The benches pace their time step in place of forcing it with breakpoints, and the linearity bench runs eleven short transients from the operating point in place of one 251 us record. The linearity bench is now the largest cost, about two thirds of the spec check.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of main with an empty HOME took 1244 s, 20 min 44 s, on two cores of this machine, and the same script on all eight cores took EIGHT_TOTAL. The channel's run took 882 s of the two-core run, 652 s for the rows and 229 s for the two faults, within the 30 minutes that it may take while the reference and the four-channel block are still to come.
+`taskset -c 0,1 bash .ci/run` on a clean clone of main with an empty HOME took 1244 s, 20 min 44 s, on two cores of this machine, and the same script on all eight cores took 452 s, against 1804 s for the single cell before it. The channel's run took 882 s of the two-core run, 652 s for the rows and 229 s for the two faults, within the 30 minutes that it may take while the reference and the four-channel block are still to come.
 
 | step | 2 cores (s) | 8 cores (s) | budget on 2 cores |
 |---|---|---|---|
-| install | 2 | EIGHT_INSTALL | |
-| cargo build from clean | 115 | EIGHT_BUILD | 3 min |
-| make all | 9 | EIGHT_ALL | 1 min |
-| make test | 136 | EIGHT_TEST | 5 min with the installs |
-| make tables-check | 28 | EIGHT_TABLES | |
-| signoff prims | 62 | EIGHT_PRIMS | 2 min |
-| signoff csa, rows | 652 | EIGHT_SPEC | 20 min |
-| signoff csa, faults | 229 | EIGHT_FAULTS | 10 min |
-| implant and layout checks | 10 | EIGHT_CHECKS | |
-| total | 1244 | EIGHT_SUM | 55 min |
+| install | 2 | 3 | |
+| cargo build from clean | 115 | 39 | 3 min |
+| make all | 9 | 10 | 1 min |
+| make test | 136 | 88 | 5 min with the installs |
+| make tables-check | 28 | 21 | |
+| signoff prims | 62 | 32 | 2 min |
+| signoff csa, rows | 652 | 177 | 20 min |
+| signoff csa, faults | 229 | 70 | 10 min |
+| implant and layout checks | 10 | 11 | |
+| total | 1244 | 452 | 55 min |
 
 The rows on the extracted view will cost more, since extraction adds capacitors and the parasitics of every wire to each run.
 
