@@ -98,13 +98,19 @@ def cards(text):
     return out
 
 
-def instance_parts(words):
-    # the nodes and the subcircuit of an x line, ahead of its parameters
-    args = []
-    for word in words[1:]:
+def ahead_of_parameters(words):
+    """The words before the first parameter or the keyword params:."""
+    out = []
+    for word in words:
         if "=" in word or word.lower() == "params:":
             break
-        args.append(word)
+        out.append(word)
+    return out
+
+
+def instance_parts(words):
+    # the nodes and the subcircuit of an x line, ahead of its parameters
+    args = ahead_of_parameters(words[1:])
     return args[:-1], (args[-1].lower() if args else "")
 
 
@@ -122,12 +128,7 @@ def element_nodes(words):
 
 def subcircuit_ports(words):
     """The ports of a .subckt line's words, ahead of its parameters, in lower case."""
-    ports = []
-    for word in words[2:]:
-        if "=" in word or word.lower() == "params:":
-            break
-        ports.append(word.lower())
-    return ports
+    return [word.lower() for word in ahead_of_parameters(words[2:])]
 
 
 def scopes(text, deck=False):
