@@ -17,8 +17,6 @@ pub const PRE_PORTS: [&str; 9] = ["IN", "csa_out", "sf_out", "x", "gl", "gci", "
 pub const SHAPER_PORTS: [&str; 8] = ["csa_out", "sf_out", "x", "sout", "IBIAS", "nbias_csa", "VDD", "VSS"];
 pub const BUFFER_PORTS: [&str; 6] = ["sout", "OUT", "IBIAS", "nbias", "VDD", "VSS"];
 pub const BIAS_PORTS: [&str; 8] = ["IBIAS", "nbias", "nbias_csa", "gl", "gci", "gcl", "VDD", "VSS"];
-/// The stages as the top cell places them: instance and cell.
-pub const STAGES: [(&str, &str); 4] = [("pre", "csa_pre"), ("shaper", "csa_shaper"), ("buffer", "csa_buffer"), ("bias", "csa_bias")];
 /// The amplifier output, which the loop bench splits at the cascodes' drains.
 pub const AMPLIFIER_OUTPUT: &str = "csa_out";
 
@@ -29,7 +27,6 @@ const FINGER_UM: f64 = 10.0;
 const WIDE_FINGER_UM: f64 = 25.0;
 /// Widest finger of the load, which stays inside the model bin of the 10 um fingers of the tables.
 const LOAD_FINGER_UM: f64 = 20.0;
-const LOAD_L_UM: f64 = 8.0;
 const SINK_UNIT_UM: f64 = 5.0;
 
 // xhigh_po of 0.35 um at typical: 2000 ohm/sq over the width less its offset and the narrow-stripe
@@ -160,11 +157,14 @@ pub fn build(args: &CsaArguments, rules: &Rules) -> Result<Csa> {
     let load_ratio = request.ibias / sizing::LOAD_DIODE_CURRENT;
     let (load_fingers, load_finger) = fingers_of(branch.load.w_um, LOAD_FINGER_UM, rules);
     let load_limit = mirror::MAX_FINGERS - 2;
-    if !(1..=load_limit).contains(&load_fingers) || load_ratio < 1.0 {
+    if load_ratio < 1.0 {
+        return Err(Error::argument("--ibias", args.ibias, format!("the load mirrors its diode's {:e} A; give at least that, such as 2m", sizing::LOAD_DIODE_CURRENT)));
+    }
+    if load_fingers > load_limit {
         return Err(Error::argument(
             "--ibias",
             args.ibias,
-            format!("the load mirrors {:e} A in rows of at most {load_limit} fingers; give 1 to about 800 times that, such as 2m", sizing::LOAD_DIODE_CURRENT),
+            format!("the load of {:.1} um would need {load_fingers} fingers of at most {LOAD_FINGER_UM} um, allowed {load_limit}; give less, such as 2m", branch.load.w_um),
         ));
     }
     let diode_width = um(branch.load.w_um / load_ratio);
@@ -225,7 +225,7 @@ pub fn build(args: &CsaArguments, rules: &Rules) -> Result<Csa> {
     place(&mut pre, "cascode", cascode, &[("D0", AMPLIFIER_OUTPUT), ("S", "n1"), ("G", "gci"), ("B", "VDD")])?;
     let load_cascode = wide_row("csa_load_cascode", MosKind::Nfet5v, load_cascode_fingers, load_cascode_finger, um(branch.load_cascode.l_um), rules)?;
     place(&mut pre, "load_cascode", load_cascode, &[("D0", AMPLIFIER_OUTPUT), ("S", "n2"), ("G", "gcl"), ("B", "VSS")])?;
-    let load = wide_row("csa_load", MosKind::Nfet5v, load_fingers, load_finger, um(LOAD_L_UM), rules)?;
+    let load = wide_row("csa_load", MosKind::Nfet5v, load_fingers, load_finger, um(branch.load.l_um), rules)?;
     place(&mut pre, "load", load, &[("D0", "n2"), ("S", "VSS"), ("G", "gl"), ("B", "VSS")])?;
     place(&mut pre, "cf", capacitors("csa_cf", feedback_plates, signal_side, rules)?, &[("C0", "IN"), ("C1", AMPLIFIER_OUTPUT)])?;
     let feedback_r = resistor_pair("csa_feedback_r", feedback_length, rf_stripes, rpz_stripes, rules)?;
@@ -282,7 +282,7 @@ pub fn build(args: &CsaArguments, rules: &Rules) -> Result<Csa> {
     place(&mut bias, "level_r", level_r, &[("A1", "gb"), ("A2", "vg"), ("B1", "gcl"), ("B2", "nb"), ("SUB", "VSS")])?;
     resistors.push(poly("bias", "rgate", "gb", "vg", GATE_LEVEL_STRIPES, level_length));
     resistors.push(poly("bias", "rload_cascode", "gcl", "nb", load_cascode_stripes, level_length));
-    place(&mut bias, "load_diode", row("csa_load_diode", MosKind::Nfet5v, &[1], diode_width, um(LOAD_L_UM), true, true, rules)?, &[("D0", "nb"), ("S", "VSS"), ("B", "VSS")])?;
+    place(&mut bias, "load_diode", row("csa_load_diode", MosKind::Nfet5v, &[1], diode_width, um(branch.load.l_um), true, true, rules)?, &[("D0", "nb"), ("S", "VSS"), ("B", "VSS")])?;
     place(&mut bias, "cdec_load", capacitors("csa_cdec_load", plates(LOAD_CASCODE_DECOUPLING_C), filter_plate, rules)?, &[("C0", "gcl"), ("C1", "VSS")])?;
     place(&mut bias, "gate_diode", pdiode.clone(), &[("D0", "ga"), ("S", "VDD"), ("B", "VDD")])?;
     place(&mut bias, "gate_replica", pdiode, &[("D0", "gb"), ("S", "ga"), ("B", "ga")])?;
