@@ -138,12 +138,13 @@ def lin():
 
 
 def subcircuits(netlist):
-    """{name: (ports, [(instance, nodes, model)])} of a SPICE netlist, in lower case."""
+    """{name: (ports, [(instance, nodes, model, parameters)])} of a SPICE netlist, in lower case."""
     if not netlist.is_file():
         raise PostError(f"{netlist}: no such file")
     found, current = {}, None
     for line in netlist.read_text(errors="replace").lower().replace("\n+", " ").splitlines():
         words = [word for word in line.split() if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in line.split() if "=" in word)
         if not words or words[0].startswith("*"):
             continue
         if words[0] == ".subckt" and len(words) > 1:
@@ -151,7 +152,7 @@ def subcircuits(netlist):
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0][0] == "x" and len(words) > 2:
-            current[1].append((words[0], words[1:-1], words[-1]))
+            current[1].append((words[0], words[1:-1], words[-1], parameters))
     return found
 
 
@@ -159,29 +160,11 @@ def placed(cells, path, what, netlist):
     """The subcircuit that an instance path below csa places."""
     name = "csa"
     for instance in path.split("."):
-        children = {child: model for child, _, model in cells[name][1]}
+        children = {child: model for child, _, model, _ in cells[name][1]}
         if children.get(instance) not in cells:
             raise PostError(f"{netlist}: csa places no {what} {path}")
         name = children[instance]
     return name
-
-
-def finger_widths(netlist, row):
-    """The w of each line of a subcircuit whose gate is its port G, in um."""
-    widths, inside = [], False
-    for line in netlist.read_text(errors="replace").lower().replace("\n+", " ").splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", row]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and len(words) > 5 and words[2] == "g":
-            found = [word[2:] for word in words if word.startswith("w=")]
-            try:
-                widths.append(float(found[0]))
-            except (IndexError, ValueError):
-                raise PostError(f"{netlist}: {line.strip()!r} in {row} gives no w")
-    return widths
 
 
 def cell_layout(netlist):
@@ -195,14 +178,18 @@ def cell_layout(netlist):
     ports, devices = cells[row]
     if "g" not in ports:
         raise PostError(f"{netlist}: the input row {row} has no port G")
-    fingers = sum(1 for _, nodes, _ in devices if len(nodes) == 4 and nodes[1] == "g")
-    width = sum(finger_widths(netlist, row))
+    active = [(unit, parameters) for unit, nodes, _, parameters in devices if len(nodes) == 4 and nodes[1] == "g"]
+    fingers = len(active)
+    try:
+        width = sum(float(parameters["w"]) for _, parameters in active)
+    except (KeyError, ValueError):
+        raise PostError(f"{netlist}: a finger of the input row {row} gives no w in um")
     sizing_fingers = round(width / SIZING_FINGER_UM)
     if fingers == 0 or abs(width - sizing_fingers * SIZING_FINGER_UM) > 1e-6 * width:
         raise PostError(f"{netlist}: the input row {row} is {width:g} um wide, no whole number of the sizing's {SIZING_FINGER_UM:g} um fingers")
     units = {}
     for path, (group_a, group_b) in SIDES.items():
-        for unit, nodes, _ in cells[placed(cells, path, "resistor array", netlist)][1]:
+        for unit, nodes, _, _ in cells[placed(cells, path, "resistor array", netlist)][1]:
             side_b = any(node == "b1" or node == "b2" or node.startswith("b_") for node in nodes)
             group = group_b if side_b else group_a
             units.setdefault(group, []).append(rf"^_r\.xdut\.{re.escape(path)}\.{unit}\.")
