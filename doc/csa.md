@@ -28,6 +28,10 @@ Every current is mirrored from IBIAS, where the bias block's sink draws 10 uA ou
 | VDD | 3.3 V supply |
 | VSS | ground |
 
+The rows are held with IBIAS at 10 uA and 10 pF on OUT. A1 and the output stage run on currents mirrored from IBIAS, and the peaking time is within about half a nanosecond of its row at ss on 50 pF and at ff on 20 pF (section Peaking time margin). The peaking time at ss on 50 pF passes 125 ns when IBIAS falls a little below 10 uA or when OUT carries a light load. At ff on 20 pF it falls below 75 ns when IBIAS rises a little above 10 uA. The reference's rows allow each of its outputs 7 to 13 uA, and with 13 uA on IBIAS the channel draws more than the 3 mA of the supply row at tt and ff.
+
+The input FET's source is VDD and the strip returns to ground, so noise on VDD enters as a charge of Cdet per volt (50 fC per mV at 50 pF), and the ENC row holds for a quiet supply.
+
 The branch currents are those of the cell's operating point at tt with an ideal 10 uA sink on IBIAS (ngspice on build/csa.spice with the tt corner and the nodesets of `make csa`, the devices' drain currents).
 
 | branch | devices | current at tt |
@@ -75,7 +79,7 @@ The figures come from `signoff run signoff/csa.toml` on the schematic of the fou
 | phase margin on 50 pF (degrees) | 45 min | 92.7 | 92.0 | 94.7 | |
 | phase margin on 20 pF (degrees) | 45 min | 86.0 | 84.6 | 89.3 | |
 
-signoff runs the rows that carry samples on the 40 samples at tt alone. Their corner figures for linearity and supply current come from `signoff sim signoff/csa.toml lin --schematic --samples 0 --at cdet=50p` and `signoff sim signoff/csa.toml supply --schematic --samples 0` on the same cell. Over the 40 samples the gain has a mean of 4.899 mV/fC and a sigma of 0.149 mV/fC (3.0 %), tp a sigma of 2.34 ns, the ENC a sigma of 33 e-, the supply current a sigma of 0.083 mA, and the linearity a mean of 0.39 % and a sigma of 0.17 %. The gain spread misses its 0.5 % stretch row.
+signoff runs the rows that carry samples on the 40 samples at tt alone, and the corner columns are the nominal samples. Their corner figures for linearity and supply current come from `signoff sim signoff/csa.toml lin --schematic --samples 0 --at cdet=50p` and `signoff sim signoff/csa.toml supply --schematic --samples 0` on the same cell. Over the 40 samples the gain has a mean of 4.899 mV/fC and a sigma of 0.149 mV/fC (3.0 %), tp a sigma of 2.34 ns, the ENC a sigma of 33 e-, the supply current a sigma of 0.083 mA, and the linearity a mean of 0.39 % and a sigma of 0.17 %. Mismatch takes a share of channels out of the tp row at ss and at ff, and at ff some channels also leave the gain and linearity rows. The sigma of tp at tt is about four times its margin at ss on 50 pF and at ff on 20 pF (section Peaking time margin), and more than half of its 4.27 ns at ff on 50 pF. The gain spread misses its 0.5 % stretch row.
 
 The linearity over mismatch is set by the output stage. In the worst sample, 0.906 % of full scale, A1's output rises by 175.8 to 178.7 mV for each 36 fC step, while OUT rises by 173.8 to 196.4 mV, because OUT's offset from A1's output moves by about 30 mV where the stage hands the input over from one complementary pair to the other, between 1.2 and 1.8 V at OUT. The pairs' and summing circuit's mismatch sets that offset. The row holds on every sample, with 0.09 % of full scale left in the worst, and the next three samples read 0.738, 0.693 and 0.691 %. The spread of the 40 samples suggests that a few percent of channels would miss the row, which this run can't show.
 
@@ -86,7 +90,7 @@ The linearity over mismatch is set by the output stage. In the worst sample, 0.9
 | recovery after 720 fC (us) | | 0.57 | 0.73 | 0.44 |
 | full scale, 360 fC above baseline (V) | | 1.746 | 1.543 | 1.964 |
 
-The peaking time at 0 C and 70 C at every corner lies between 79.27 and 124.44 ns. FW1%M misses at tt and ss, as a CR-RC of this tp must, since its width is 7.6 tp.
+The peaking time at 0 C and 70 C at every corner lies between 79.27 and 124.44 ns. FW1%M misses at tt and ss. From the table, the width is 5.07 tp at tt, 5.27 tp at ss and 4.70 tp at ff.
 
 ### Noise
 
